@@ -1,0 +1,139 @@
+"""Post-processing of one bench run: python3 -m grenlo.post BENCH.
+
+Reads the raw files that the bench's deck wrote in $SIGNOFF_DIR and prints its figures as
+`name = number`. Any failure (a missing, short or malformed raw file, a missing vector, a failed
+check) prints a message naming it on stderr, no figure, and exits 1.
+"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+from . import CheckError, GrenloError, rf, settle
+from .rawfile import read_plot
+
+ILNA_MIN, ILNA_MAX = 1e-3, 5e-3  # A: an LNA current outside this is not a biased macro (F9)
+OP_AGREEMENT = 0.02  # the transient's final I(LNA) against the operating point's
+
+
+def check_ilna(ilna, where):
+    """The LNA drain current lies within 1-5 mA."""
+    if not ILNA_MIN <= ilna <= ILNA_MAX:
+        raise CheckError("ilna_range", f"{where}: I(LNA) = {ilna * 1e3:.4g} mA is outside "
+                                       f"{ILNA_MIN * 1e3:g}-{ILNA_MAX * 1e3:g} mA (a macro powered down or unbiased)")
+
+
+def op_value(path, name):
+    """The one value of vector name in the operating-point plot of path."""
+    data = read_plot(path, "op")[name]
+    if len(data) != 1 or not math.isfinite(data[0]):
+        raise GrenloError(f"{path}: {name} holds {len(data)} values, or is not finite; an operating point has one")
+    return float(data[0])
+
+
+def settled_ilna(folder, raw, op_raw, stop, start):
+    """(settling time from start, final I(LNA)) of a transient whose I(LNA) must reach the
+    operating point's: the final value must not drift, lie within 1-5 mA and agree within 2 %
+    with the .op of the same deck (a generator that never started must not read as fast)."""
+    tran = read_plot(folder / raw, "tran")
+    t, ilna = tran["time"], tran["ilna"]
+    final = settle.final_value(t, ilna, stop, name="I(LNA)")
+    check_ilna(final, f"{raw}, final")
+    ilna_op = op_value(folder / op_raw, "ilna")
+    if abs(final - ilna_op) > OP_AGREEMENT * abs(ilna_op):
+        raise CheckError("op_agreement", f"final I(LNA) {final * 1e3:.4g} mA differs from {op_raw}'s "
+                                         f"{ilna_op * 1e3:.4g} mA by more than {OP_AGREEMENT * 100:g} %")
+    return settle.settling_time(t, ilna, start(tran), final), final
+
+
+def bench_rf(folder, env):
+    """gain_db, s11_db, nf_db at 2.45 GHz and the operating point's ilna_ma."""
+    ilna = op_value(folder / "rf_op.raw", "ilna")
+    check_ilna(ilna, "rf_op.raw")
+    temp_c = env_number(env, "SIGNOFF_TEMP")
+    found = rf.figures(read_plot(folder / "rf_ac.raw", "ac"), read_plot(folder / "rf_noise.raw", "noise"), temp_c)
+    return found | {"ilna_ma": ilna * 1e3}
+
+
+def bench_wake(folder, env):
+    """wake_us from the EN edge (its first rise through half its final value) to the last exit
+    of I(LNA) from the 2 % band; ilna_ma, the final I(LNA)."""
+
+    def en_edge(tran):
+        t, en = tran["time"], tran["en"]
+        high = settle.mean_between(t, en, t[-1] - settle.WINDOW, t[-1])
+        if not high > 0:
+            raise CheckError("edge", f"EN ends at {high:.4g} V: it never went high")
+        return settle.rising_edge(t, en, high / 2)
+
+    wake, final = settled_ilna(folder, "wake.raw", "wake_op.raw", settle.STOP, en_edge)
+    return {"wake_us": wake * 1e6, "ilna_ma": final * 1e3}
+
+
+def bench_ramp(folder, env):
+    """startup_us from t = 0 (the start of the supply ramp) to the last exit of I(LNA) from the
+    2 % band of a 20 us run; ilna_ma, the final I(LNA)."""
+    startup, final = settled_ilna(folder, "ramp.raw", "ramp_op.raw", 20e-6, lambda tran: 0.0)
+    return {"startup_us": startup * 1e6, "ilna_ma": final * 1e3}
+
+
+def bench_pd(folder, env):
+    """ipd_ua, the mean current that VDD delivers over the last 2 us of an 8 us run."""
+    tran = read_plot(folder / "pd.raw", "tran")
+    ipd = settle.final_value(tran["time"], -tran["i(vdd)"], settle.STOP, name="-I(VDD)")
+    if ipd < 0:
+        raise CheckError("sign", f"the supply takes in {-ipd * 1e6:.4g} uA: -i(vdd) must be positive (reversed sign, F7)")
+    return {"ipd_ua": ipd * 1e6}
+
+
+def bench_power(folder, env):
+    """pdc_mw, the mean of V(VDD) * -I(VDD) over the last 2 us of an 8 us run; ilna_ma there."""
+    tran = read_plot(folder / "power.raw", "tran")
+    t = tran["time"]
+    power = settle.final_value(t, tran["v(vdd)"] * -tran["i(vdd)"], settle.STOP, name="P(VDD)")
+    if power < 0:
+        raise CheckError("sign", f"the supply takes in {-power * 1e3:.4g} mW: V(VDD) * -i(vdd) must be positive (reversed sign, F7)")
+    ilna = settle.final_value(t, tran["ilna"], settle.STOP, name="I(LNA)")
+    check_ilna(ilna, "power.raw, final")
+    return {"pdc_mw": power * 1e3, "ilna_ma": ilna * 1e3}
+
+
+BENCHES = {"rf": bench_rf, "rf_fixed": bench_rf, "wake": bench_wake, "ramp": bench_ramp,
+           "pd": bench_pd, "power": bench_power}
+
+
+def env_number(env, name):
+    try:
+        return float(env[name])
+    except KeyError:
+        raise GrenloError(f"${name} is not set") from None
+    except ValueError:
+        raise GrenloError(f"${name} = {env[name]!r} is not a number") from None
+
+
+def main(argv=None, env=None):
+    """Run the post of one bench; 0 with the figures on stdout, or 1 with the failure on stderr."""
+    argv = sys.argv[1:] if argv is None else argv
+    env = os.environ if env is None else env
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m grenlo.post BENCH, BENCH one of {', '.join(BENCHES)}", file=sys.stderr)
+        return 2
+    bench = argv[0]
+    try:
+        if not env.get("SIGNOFF_DIR"):
+            raise GrenloError("$SIGNOFF_DIR is not set")
+        figures = BENCHES[bench](Path(env["SIGNOFF_DIR"]), env)
+        if bad := [name for name, value in figures.items() if not math.isfinite(value)]:
+            raise GrenloError(f"figures that are not finite: {', '.join(bad)}")
+    except GrenloError as error:
+        corner = f" at {env['SIGNOFF_CORNER']}" if env.get("SIGNOFF_CORNER") else ""
+        print(f"grenlo.post {bench}{corner}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.7g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

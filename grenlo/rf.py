@@ -1,0 +1,81 @@
+"""RF figures at 2.45 GHz from the ac and noise plots: gain, input reflection, noise figure.
+
+The source is an EMF behind Rs = 50 ohm into RFIN; the output is the mixer gate, node mixg.
+Every quantity is taken at F0 by linear interpolation in frequency between the nearest points.
+"""
+
+import math
+
+import numpy as np
+
+from . import GrenloError
+
+F0 = 2.45e9  # Hz, the channel centre
+RS = 50.0  # ohm, source resistance
+K_BOLTZMANN = 1.380649e-23  # J/K
+T0 = 290.0  # K, the reference temperature of the noise figure
+
+
+def at_f0(frequency, values, f0=F0):
+    """values (real or complex) at f0, linear in frequency between the nearest points."""
+    frequency = np.real(np.asarray(frequency))
+    values = np.asarray(values)
+    if len(frequency) < 1 or np.any(np.diff(frequency) <= 0):
+        raise GrenloError("the frequency vector is empty or not increasing")
+    if not frequency[0] <= f0 <= frequency[-1]:
+        raise GrenloError(f"{f0 / 1e9:g} GHz is outside the swept range {frequency[0] / 1e9:g}-{frequency[-1] / 1e9:g} GHz")
+    if np.iscomplexobj(values):
+        return complex(np.interp(f0, frequency, values.real), np.interp(f0, frequency, values.imag))
+    return float(np.interp(f0, frequency, values))
+
+
+def transfer(v_emf, v_mixg):
+    """H = V(mixg) / EMF."""
+    if v_emf == 0:
+        raise GrenloError("V(emf) is zero at F0: the ac source is missing")
+    return v_mixg / v_emf
+
+
+def gain_db(v_emf, v_mixg):
+    """Voltage gain, 20 log10 |V(mixg) / EMF|."""
+    return 20 * math.log10(abs(transfer(v_emf, v_mixg)))
+
+
+def z_in(v_emf, v_rfin):
+    """Input impedance at RFIN: V(rfin) over the current through Rs, (V(emf) - V(rfin)) / Rs."""
+    return v_rfin / ((v_emf - v_rfin) / RS)
+
+
+def s11_db(v_emf, v_rfin):
+    """Input reflection in dB, Gamma = (Zin - Rs) / (Zin + Rs)."""
+    if v_emf == v_rfin:
+        raise GrenloError("V(emf) = V(rfin) at F0: no current enters RFIN, S11 is undefined")
+    zin = z_in(v_emf, v_rfin)
+    return 20 * math.log10(abs((zin - RS) / (zin + RS)))
+
+
+def nf_db(onoise, h, temp_c):
+    """Noise figure with the source counted at 290 K, whatever the circuit temperature T:
+    F = (Sout - 4kT Rs |H|^2 + 4k 290 Rs |H|^2) / (4k 290 Rs |H|^2), Sout = onoise^2 in V^2/Hz."""
+    t = temp_c + 273.15
+    sout = onoise**2
+    source_t = 4 * K_BOLTZMANN * t * RS * abs(h) ** 2
+    source_t0 = 4 * K_BOLTZMANN * T0 * RS * abs(h) ** 2
+    f = (sout - source_t + source_t0) / source_t0
+    if not f > 0:
+        raise GrenloError(f"noise factor {f:g} is not positive: the output noise is below the source's own")
+    return 10 * math.log10(f)
+
+
+def figures(ac, noise, temp_c, f0=F0):
+    """gain_db, s11_db and nf_db at f0 from an ac plot (frequency, v(emf), v(rfin), v(mixg))
+    and a noise plot (frequency, onoise_spectrum in V/sqrt(Hz)); temp_c is the circuit's, in deg C."""
+    v_emf = at_f0(ac["frequency"], ac["v(emf)"], f0)
+    v_rfin = at_f0(ac["frequency"], ac["v(rfin)"], f0)
+    v_mixg = at_f0(ac["frequency"], ac["v(mixg)"], f0)
+    sout = at_f0(noise["frequency"], np.abs(noise["onoise_spectrum"]) ** 2, f0)
+    return {
+        "gain_db": gain_db(v_emf, v_mixg),
+        "s11_db": s11_db(v_emf, v_rfin),
+        "nf_db": nf_db(math.sqrt(sout), transfer(v_emf, v_mixg), temp_c),
+    }

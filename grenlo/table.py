@@ -1,0 +1,144 @@
+"""Results table: python3 -m grenlo.table PATH/values.csv [--limits FILE ...].
+
+Reads signoff's spec/values.csv (row, where, value, unit, netlist; `where` is the corner, then
+NAME=VALUE conditions, then "sample N" or ", STATISTIC of N samples") and prints a markdown table:
+each row's figure at tt 27 C 1.2 V, its worst over corners and where, and its spread. A row's
+direction (a min or a max limit) comes from the [[spec]] rows of the limits files.
+"""
+
+import argparse
+import csv
+import math
+import re
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import GrenloError
+from .corners import aggregate
+
+COLUMNS = ["row", "where", "value", "unit", "netlist"]
+NETLISTS = ("schematic", "configured", "layout")
+WHERE = re.compile(r"(?P<corner>[A-Za-z0-9_+-]+)(?P<changes>(?: [A-Za-z_]\w*=[^\s,]+)*)"
+                   r"(?: sample (?P<seed>\d+))?(?:, (?P<statistic>[\w/]+) of (?P<count>\d+) samples)?")
+NOMINAL = {"temp": 27.0, "vdd": 1.2}
+DEFAULT_LIMITS = ["signoff/grenlo.limits.toml", "signoff/grenlo.toml"]
+
+
+@dataclass(frozen=True)
+class Value:
+    row: str
+    where: str
+    corner: str
+    changes: dict
+    value: float
+    unit: str
+
+
+def parse_where(where):
+    """(corner, {condition: value}) of a `where` cell; an unknown layout raises GrenloError."""
+    found = WHERE.fullmatch(where)
+    if not found:
+        raise GrenloError(f"unknown layout of 'where': {where!r}")
+    changes = dict(word.split("=", 1) for word in found["changes"].split())
+    return found["corner"], changes
+
+
+def read_values(path):
+    """The rows of values.csv, checked against signoff's layout."""
+    try:
+        with open(path, newline="") as stream:
+            lines = list(csv.reader(stream))
+    except OSError as error:
+        raise GrenloError(f"{path}: cannot read: {error.strerror}") from None
+    if not lines or lines[0] != COLUMNS:
+        raise GrenloError(f"{path}: unknown layout: the header is {lines[0] if lines else 'missing'}, not {COLUMNS}")
+    values = []
+    for number, line in enumerate(lines[1:], 2):
+        if len(line) != len(COLUMNS) or line[4] not in NETLISTS:
+            raise GrenloError(f"{path}:{number}: unknown layout: {line}")
+        row, where, value, unit, _ = line
+        try:
+            value = float(value)
+        except ValueError:
+            raise GrenloError(f"{path}:{number}: value {value!r} is not a number") from None
+        if not math.isfinite(value):
+            raise GrenloError(f"{path}:{number}: value {value!r} is not finite")
+        corner, changes = parse_where(where)
+        values.append(Value(row, where, corner, changes, value, unit))
+    return values
+
+
+def read_limits(paths):
+    """{row: (min, max)} from the [[spec]] rows of these TOML files; a missing file is skipped."""
+    limits = {}
+    for path in map(Path, paths):
+        if not path.exists():
+            continue
+        with open(path, "rb") as stream:
+            rows = tomllib.load(stream).get("spec", [])
+        for spec in rows:
+            bounds = (spec.get("min"), spec.get("max"))
+            if limits.setdefault(spec["name"], bounds) != bounds:
+                raise GrenloError(f"row {spec['name']} has other limits in {path}")
+    return limits
+
+
+def tt_value(values):
+    """The value at tt 27 C 1.2 V where the row has such points, or the row's one tt value."""
+    tt = [v for v in values if v.corner == "tt"]
+    nominal = [v for v in tt if all(float(v.changes.get(name, value)) == value for name, value in NOMINAL.items())]
+    chosen = nominal if len(nominal) == 1 else tt if len(tt) == 1 else []
+    if not chosen:
+        return "—"
+    shown = " ".join(f"{name}={value}" for name, value in chosen[0].changes.items())
+    return f"{chosen[0].value:.4g}" + (f" ({shown})" if chosen is tt and shown else "")
+
+
+def worst(values, bounds):
+    """(worst value, where, spread) over the row's values, by its min or max limit."""
+    results = {v.where: v.value for v in values}
+    directions = [name for name, bound in zip(("min", "max"), bounds) if bound is not None]
+    if not directions:
+        found = aggregate(results, "max")
+        return None, "", found.spread
+    margins = []
+    for direction, bound in zip(directions, [b for b in bounds if b is not None]):
+        found = aggregate(results, direction)
+        margins.append(((found.worst - bound) * (1 if direction == "min" else -1), found))
+    found = min(margins, key=lambda pair: pair[0])[1]
+    return found.worst, found.worst_at, found.spread
+
+
+def table(values, limits):
+    """The markdown table, one line per row in the order of values.csv."""
+    lines = ["| Row | Limit | tt 27 C 1.2 V | Worst | Where | Spread | Unit |", "|---" * 7 + "|"]
+    for name in dict.fromkeys(v.row for v in values):
+        if name not in limits:
+            raise GrenloError(f"row {name} is in no limits file, so its direction is unknown")
+        mine = [v for v in values if v.row == name]
+        low, high = limits[name]
+        limit = " ".join(text for text in (f">= {low:g}" if low is not None else "", f"<= {high:g}" if high is not None else "") if text)
+        value, where, spread = worst(mine, limits[name])
+        shown = f"{value:.4g}" if value is not None else "—"
+        lines.append(f"| {name} | {limit or 'none'} | {tt_value(mine)} | {shown} | {where or '—'} | {spread:.3g} | {mine[0].unit} |")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m grenlo.table", description=__doc__.splitlines()[0])
+    parser.add_argument("values", help="signoff's spec/values.csv")
+    parser.add_argument("--limits", action="append", help="a TOML file with [[spec]] rows (default: "
+                        + ", ".join(DEFAULT_LIMITS) + ")")
+    args = parser.parse_args(argv)
+    try:
+        print(table(read_values(args.values), read_limits(args.limits or DEFAULT_LIMITS)))
+    except GrenloError as error:
+        print(f"grenlo.table: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

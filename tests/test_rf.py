@@ -1,0 +1,83 @@
+"""grenlo.rf and the rf post against networks of known gain, reflection and noise figure."""
+
+import math
+import re
+
+import numpy as np
+import pytest
+
+from conftest import CASES
+from grenlo import GrenloError, post, rf
+from grenlo.rawfile import read_plot
+
+K = 1.380649e-23
+
+
+def rlc_params():
+    line = next(line for line in (CASES / "rlc.sp").read_text().splitlines() if line.startswith(".param"))
+    units = {"n": 1e-9, "p": 1e-12, "": 1.0}
+    return {name: float(number) * units[unit] for name, number, unit in re.findall(r"(\w+)=([\d.]+)([np]?)", line)}
+
+
+def run_post(folder, bench, temp):
+    return post.main([bench], {"SIGNOFF_DIR": str(folder), "SIGNOFF_TEMP": str(temp), "SIGNOFF_VDD": "1.2", "SIGNOFF_CORNER": "tt"})
+
+
+def test_rlc_gain_s11_nf(ngspice, capsys):
+    """Series R-L-C behind 50 ohm: gain, S11 and NF at 2.45 GHz equal the analytic values within 0.01 dB."""
+    folder = ngspice("rlc.sp")
+    p = rlc_params()
+    w = 2 * math.pi * rf.F0
+    z = p["rser"] + 1j * w * p["lser"] + 1 / (1j * w * p["cser"])  # RFIN to ground
+    loop = z + rf.RS
+    gain = 20 * math.log10(abs(p["rser"] / loop))
+    s11 = 20 * math.log10(abs((z - rf.RS) / (z + rf.RS)))
+    # Output noise of Rs and R at 300.15 K; F counts Rs at 290 K.
+    t = 300.15
+    h2 = abs(p["rser"] / loop) ** 2
+    sout = 4 * K * t * rf.RS * h2 + 4 * K * t * p["rser"] * abs((loop - p["rser"]) / loop) ** 2
+    nf = 10 * math.log10((sout - 4 * K * t * rf.RS * h2 + 4 * K * 290 * rf.RS * h2) / (4 * K * 290 * rf.RS * h2))
+    found = rf.figures(read_plot(folder / "rf_ac.raw", "ac"), read_plot(folder / "rf_noise.raw", "noise"), 27)
+    assert found["gain_db"] == pytest.approx(gain, abs=0.01)
+    assert found["s11_db"] == pytest.approx(s11, abs=0.01)
+    assert found["nf_db"] == pytest.approx(nf, abs=0.01)
+    assert run_post(folder, "rf", 27) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert list(printed) == ["gain_db", "s11_db", "nf_db", "ilna_ma"]
+    assert float(printed["gain_db"]) == pytest.approx(gain, abs=0.01)
+    assert float(printed["ilna_ma"]) == pytest.approx(1.2 / p["rbias"] * 1e3, rel=1e-6)
+
+
+def test_pad_noise_figure_is_its_loss(ngspice):
+    """A matched 3.0 dB resistive pad at 290 K, noiseless load: NF = 3.0 dB within 0.05 dB."""
+    folder = ngspice("pad.sp")
+    found = rf.figures(read_plot(folder / "rf_ac.raw", "ac"), read_plot(folder / "rf_noise.raw", "noise"), 16.85)
+    assert found["nf_db"] == pytest.approx(3.0, abs=0.05)
+    assert found["s11_db"] < -40  # matched
+    assert found["gain_db"] == pytest.approx(-3.0 - 6.0206, abs=0.01)  # loss, and EMF to a matched load
+
+
+def test_f9_rf_post_fails_at_zero_lna_current(ngspice, capsys):
+    """Design review F9: I(LNA) = 0 in rf_op (a macro biased powered down) fails the rf post, printing nothing."""
+    deck = (CASES / "rlc.sp").read_text().replace("vsup=1.2", "vsup=0")
+    folder = ngspice(deck)
+    assert run_post(folder, "rf", 27) == 1
+    out = capsys.readouterr()
+    assert out.out == ""
+    assert "ilna_range" in out.err
+
+
+def test_rf_post_fails_without_temperature(ngspice, capsys):
+    folder = ngspice("rlc.sp")
+    assert post.main(["rf_fixed"], {"SIGNOFF_DIR": str(folder)}) == 1
+    assert "SIGNOFF_TEMP" in capsys.readouterr().err
+
+
+def test_f0_outside_sweep_fails():
+    with pytest.raises(GrenloError, match="outside the swept range"):
+        rf.at_f0(np.array([1e9, 2e9, 2.4e9]), np.array([1.0, 2.0, 3.0]))
+
+
+def test_linear_interpolation_between_points():
+    assert rf.at_f0([2.4e9, 2.5e9], np.array([1.0, 3.0])) == pytest.approx(2.0)
+    assert rf.at_f0([2.4e9, 2.5e9], np.array([1 + 1j, 3 - 1j])) == pytest.approx(2 + 0j)

@@ -1,0 +1,60 @@
+"""grenlo.table on a values.csv in signoff's layout, with the directions of the locked limits file."""
+
+import csv
+
+import pytest
+
+from grenlo import GrenloError, table
+
+ROOT_LIMITS = ["signoff/grenlo.limits.toml"]
+
+
+def write_values(path, rows):
+    with open(path, "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(table.COLUMNS)
+        writer.writerows([row, where, value, unit, "schematic"] for row, where, value, unit in rows)
+    return path
+
+
+def gain_rows():
+    rows = []
+    for corner, offset in (("tt", 0.0), ("ss_cold", -1.5), ("ff_hot", 0.8)):
+        for temp in (-40, 27, 85):
+            for vdd in (1.08, 1.2, 1.32):
+                rows.append(("gain", f"{corner} temp={temp} vdd={vdd}", 17.0 + offset + 0.01 * temp + (vdd - 1.2), "dB"))
+    return rows
+
+
+def test_table_rows(tmp_path, monkeypatch):
+    monkeypatch.chdir(table.Path(__file__).parents[1])
+    rows = gain_rows() + [("nf", "tt temp=27 vdd=1.2", 3.1, "dB"), ("nf", "ss_cold temp=-40 vdd=1.08", 3.6, "dB"),
+                          ("pd_current", "tt temp=85", 0.2, "uA"), ("pd_current", "ff_hot temp=85", 0.7, "uA"),
+                          ("startup_ramp", "tt", 1.5, "us"), ("startup_ramp", "ss_cold", 2.5, "us")]
+    text = table.table(table.read_values(write_values(tmp_path / "values.csv", rows)), table.read_limits(ROOT_LIMITS))
+    lines = {line.split(" | ")[0].strip("| "): line for line in text.splitlines()[2:]}
+    assert lines["gain"] == "| gain | >= 10 | 17.27 | 14.98 | ss_cold temp=-40 vdd=1.08 | 3.79 | dB |"
+    assert lines["nf"] == "| nf | <= 5 | 3.1 | 3.6 | ss_cold temp=-40 vdd=1.08 | 0.5 | dB |"
+    assert lines["pd_current"] == "| pd_current | <= 1 | 0.2 (temp=85) | 0.7 | ff_hot temp=85 | 0.5 | uA |"
+    assert lines["startup_ramp"] == "| startup_ramp | none | 1.5 | — | — | 1 | us |"
+
+
+def test_where_layouts():
+    assert table.parse_where("tt") == ("tt", {})
+    assert table.parse_where("ss_cold temp=-40 vdd=1.08") == ("ss_cold", {"temp": "-40", "vdd": "1.08"})
+    assert table.parse_where("tt sample 10001") == ("tt", {})
+    assert table.parse_where("tt, sigma of 30 samples") == ("tt", {})
+    with pytest.raises(GrenloError, match="unknown layout"):
+        table.parse_where("tt at 27 C")
+
+
+def test_unknown_layouts_fail(tmp_path):
+    (tmp_path / "a.csv").write_text("row,corner,value\ngain,tt,17\n")
+    with pytest.raises(GrenloError, match="unknown layout"):
+        table.read_values(tmp_path / "a.csv")
+    (tmp_path / "b.csv").write_text("row,where,value,unit,netlist\ngain,tt,17,dB,extracted\n")
+    with pytest.raises(GrenloError, match="unknown layout"):
+        table.read_values(tmp_path / "b.csv")
+    write_values(tmp_path / "c.csv", [("mystery", "tt", 1.0, "V")])
+    with pytest.raises(GrenloError, match="in no limits file"):
+        table.table(table.read_values(tmp_path / "c.csv"), {"gain": (10, None)})

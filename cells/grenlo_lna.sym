@@ -1,0 +1,49 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -10 80 -10 {}
+L 4 80 -10 80 130 {}
+L 4 80 130 -80 130 {}
+L 4 -80 130 -80 -10 {}
+T {@symname} -60 140 0 0 0.3 0.3 {}
+T {@name} -60 -30 0 0 0.2 0.2 {}
+T {LNA core: M1/M2 cascode, Rb, Cin, Cex, clamp, Rsh, Ct, Cout} -60 165 0 0 0.15 0.15 {}
+L 4 -100 10 -80 10 {}
+T {EN} -75 4 0 0 0.15 0.15 {}
+L 4 -100 30 -80 30 {}
+T {PCHG} -75 24 0 0 0.15 0.15 {}
+L 4 -100 50 -80 50 {}
+T {VBIAS} -75 44 0 0 0.15 0.15 {}
+L 4 -100 70 -80 70 {}
+T {VCAS} -75 64 0 0 0.15 0.15 {}
+L 4 -100 90 -80 90 {}
+T {VBP} -75 84 0 0 0.15 0.15 {}
+L 4 -100 110 -80 110 {}
+T {RFG} -75 104 0 0 0.15 0.15 {}
+L 4 80 10 100 10 {}
+T {VDD} 75 4 0 1 0.15 0.15 {}
+L 4 80 30 100 30 {}
+T {VSS} 75 24 0 1 0.15 0.15 {}
+L 4 80 50 100 50 {}
+T {SRC} 75 44 0 1 0.15 0.15 {}
+L 4 80 70 100 70 {}
+T {DRN} 75 64 0 1 0.15 0.15 {}
+L 4 80 90 100 90 {}
+T {OUT} 75 84 0 1 0.15 0.15 {}
+B 5 97.5 7.5 102.5 12.5 {name=VDD dir=io}
+B 5 97.5 27.5 102.5 32.5 {name=VSS dir=io}
+B 5 -102.5 7.5 -97.5 12.5 {name=EN dir=in}
+B 5 -102.5 27.5 -97.5 32.5 {name=PCHG dir=in}
+B 5 -102.5 47.5 -97.5 52.5 {name=VBIAS dir=in}
+B 5 -102.5 67.5 -97.5 72.5 {name=VCAS dir=in}
+B 5 -102.5 87.5 -97.5 92.5 {name=VBP dir=in}
+B 5 -102.5 107.5 -97.5 112.5 {name=RFG dir=io}
+B 5 97.5 47.5 102.5 52.5 {name=SRC dir=io}
+B 5 97.5 67.5 102.5 72.5 {name=DRN dir=io}
+B 5 97.5 87.5 102.5 92.5 {name=OUT dir=out}

@@ -36,14 +36,14 @@ L 4 80 70 100 70 {}
 T {DRN} 75 64 0 1 0.15 0.15 {}
 L 4 80 90 100 90 {}
 T {OUT} 75 84 0 1 0.15 0.15 {}
-B 5 97.5 7.5 102.5 12.5 {name=VDD dir=io}
-B 5 97.5 27.5 102.5 32.5 {name=VSS dir=io}
+B 5 97.5 7.5 102.5 12.5 {name=VDD dir=inout}
+B 5 97.5 27.5 102.5 32.5 {name=VSS dir=inout}
 B 5 -102.5 7.5 -97.5 12.5 {name=EN dir=in}
 B 5 -102.5 27.5 -97.5 32.5 {name=PCHG dir=in}
 B 5 -102.5 47.5 -97.5 52.5 {name=VBIAS dir=in}
 B 5 -102.5 67.5 -97.5 72.5 {name=VCAS dir=in}
 B 5 -102.5 87.5 -97.5 92.5 {name=VBP dir=in}
-B 5 -102.5 107.5 -97.5 112.5 {name=RFG dir=io}
-B 5 97.5 47.5 102.5 52.5 {name=SRC dir=io}
-B 5 97.5 67.5 102.5 72.5 {name=DRN dir=io}
+B 5 -102.5 107.5 -97.5 112.5 {name=RFG dir=inout}
+B 5 97.5 47.5 102.5 52.5 {name=SRC dir=inout}
+B 5 97.5 67.5 102.5 72.5 {name=DRN dir=inout}
 B 5 97.5 87.5 102.5 92.5 {name=OUT dir=out}

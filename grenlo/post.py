@@ -15,6 +15,10 @@ from .rawfile import read_plot
 
 ILNA_MIN, ILNA_MAX = 1e-3, 5e-3  # A: an LNA current outside this is not a biased macro (F9)
 OP_AGREEMENT = 0.02  # the transient's final I(LNA) against the operating point's
+# rf_fixed holds VBIAS at its typical value at every corner: its current moves with process
+# and temperature by design (0.6 mA at ss, -40 C, 1.08 V), which is what that bench shows. Its
+# check is only that the macro is powered up: a macro biased powered down reads nanoamperes.
+ILNA_POWERED = 0.1e-3  # A
 
 
 def check_ilna(ilna, where):
@@ -47,10 +51,16 @@ def settled_ilna(folder, raw, op_raw, stop, start):
     return settle.settling_time(t, ilna, start(tran), final), final
 
 
-def bench_rf(folder, env):
-    """gain_db, s11_db, nf_db at 2.45 GHz and the operating point's ilna_ma."""
+def bench_rf(folder, env, fixed_bias=False):
+    """gain_db, s11_db, nf_db at 2.45 GHz and the operating point's ilna_ma. The rf bench fails
+    unless I(LNA) is 1-5 mA (F9); rf_fixed, whose gate bias is held constant, unless it is at
+    least 0.1 mA (powered up)."""
     ilna = op_value(folder / "rf_op.raw", "ilna")
-    check_ilna(ilna, "rf_op.raw")
+    if not fixed_bias:
+        check_ilna(ilna, "rf_op.raw")
+    elif not ilna >= ILNA_POWERED:
+        raise CheckError("ilna_powered", f"rf_op.raw: I(LNA) = {ilna * 1e3:.4g} mA is below "
+                                         f"{ILNA_POWERED * 1e3:g} mA: the macro is powered down (F9)")
     temp_c = env_number(env, "SIGNOFF_TEMP")
     found = rf.figures(read_plot(folder / "rf_ac.raw", "ac"), read_plot(folder / "rf_noise.raw", "noise"), temp_c)
     return found | {"ilna_ma": ilna * 1e3}
@@ -99,7 +109,7 @@ def bench_power(folder, env):
     return {"pdc_mw": power * 1e3, "ilna_ma": ilna * 1e3}
 
 
-BENCHES = {"rf": bench_rf, "rf_fixed": bench_rf, "wake": bench_wake, "ramp": bench_ramp,
+BENCHES = {"rf": bench_rf, "rf_fixed": lambda folder, env: bench_rf(folder, env, fixed_bias=True), "wake": bench_wake, "ramp": bench_ramp,
            "pd": bench_pd, "power": bench_power}
 
 

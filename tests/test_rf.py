@@ -67,6 +67,20 @@ def test_f9_rf_post_fails_at_zero_lna_current(ngspice, capsys):
     assert "ilna_range" in out.err
 
 
+def test_rf_fixed_post_takes_a_low_current_but_not_a_powered_down_macro(ngspice, capsys):
+    """rf_fixed holds VBIAS constant, so 0.6 mA at a slow cold corner is a result, not a fault;
+    I(LNA) = 0 still fails it (F9). The same 0.6 mA fails the rf post."""
+    low = ngspice((CASES / "rlc.sp").read_text().replace("rbias=400", "rbias=2000"))
+    assert run_post(low, "rf_fixed", 27) == 0
+    assert float(dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())["ilna_ma"]) == pytest.approx(0.6)
+    assert run_post(low, "rf", 27) == 1
+    assert "ilna_range" in capsys.readouterr().err
+    off = ngspice((CASES / "rlc.sp").read_text().replace("vsup=1.2", "vsup=0"), folder=low.parent / "off")
+    assert run_post(off, "rf_fixed", 27) == 1
+    out = capsys.readouterr()
+    assert out.out == "" and "ilna_powered" in out.err
+
+
 def test_rf_post_fails_without_temperature(ngspice, capsys):
     folder = ngspice("rlc.sp")
     assert post.main(["rf_fixed"], {"SIGNOFF_DIR": str(folder)}) == 1

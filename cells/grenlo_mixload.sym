@@ -1,0 +1,28 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -10 80 -10 {}
+L 4 80 -10 80 50 {}
+L 4 80 50 -80 50 {}
+L 4 -80 50 -80 -10 {}
+T {@symname} -60 60 0 0 0.3 0.3 {}
+T {@name} -60 -30 0 0 0.2 0.2 {}
+T {mixer input pair copy (load)} -60 85 0 0 0.15 0.15 {}
+L 4 -100 10 -80 10 {}
+T {IN} -75 4 0 0 0.15 0.15 {}
+L 4 -100 30 -80 30 {}
+T {VCM} -75 24 0 0 0.15 0.15 {}
+L 4 80 10 100 10 {}
+T {VDD} 75 4 0 1 0.15 0.15 {}
+L 4 80 30 100 30 {}
+T {VSS} 75 24 0 1 0.15 0.15 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=IN dir=in}
+B 5 -102.5 27.5 -97.5 32.5 {name=VCM dir=in}
+B 5 97.5 7.5 102.5 12.5 {name=VDD dir=inout}
+B 5 97.5 27.5 102.5 32.5 {name=VSS dir=inout}

@@ -1,0 +1,157 @@
+# grenlo_lna sizing record
+
+The sizing runs of the LNA core (`cells/grenlo_lna.sch`), its coils (`spice/grenlo.spice`)
+and its load (`cells/grenlo_mixload.sch`). Every figure is from ngspice-45 with the IHP
+SG13G2 models (`mos_*`, `res_*`, `cap_*` as named), one thread a run. Gain is
+20 log|V(mixg)/EMF| at 2.45 GHz, S11 from Zin = V(rfin)/((V(emf) - V(rfin))/50), NF from
+`.noise` with the source counted at 290 K (architecture). "Stub" runs replace
+`grenlo_bias` by a stand-in of the same ports (VBIAS ideal, VCAS 0.85 V behind 5 kohm, VBP
+from a 10/1 um diode PMOS at 20 uA, all to their off rails with EN low); "generator" runs
+use the generator's draft schematic through `signoff sim`.
+
+## 1. M1 as fixed by the lead (tt, 27 C, VGS 0.469 V, VDS 0.4 V)
+
+| Quantity | Value | How |
+|---|---|---|
+| Id | 3.03 mA | .op |
+| gm, gds | 38.0 mS, 2.4 mS | .op |
+| Cgg | 0.49 pF | AC, Im(Ygg)/w, drain at AC ground |
+| Cgs, Cgd, Cgb | 0.25, 0.13, 0.03 pF | AC, gate charge against each terminal |
+
+Cgd is a quarter of Cgg: with M1's drain swinging about as much as its gate (cascode
+node, gm1/gm2 about 1), its Miller share lands from the gate to ground, not gate to
+source, and lowers wT,eff = (Rin - R_Lg - R_Ls)/Ls to 22e9 rad/s against
+gm/(Cgs + Cex) = 70e9 (or gm/(Cgg + Cex) = 48e9). Ls therefore is 1.83 nH, not the
+0.8 nH of the hand estimate.
+
+## 2. Passives (tt, 27 C)
+
+| Device | Geometry | Value |
+|---|---|---|
+| rppd | w 1 um, l 38.5 um | 9.96 kohm (Rb) |
+| rppd | w 2 um, l 5.9 um | 797 ohm (Rsh) |
+| rppd | w 1 um, l 76 um | 19.6 kohm (mixer load bias) |
+| cap_cmim | 71 x 71 um | 7.57 pF (Cin) |
+| cap_cmim | 50 x 50 um | 3.76 pF (Cdec) |
+| cap_cmim | 14 x 14 um | 0.30 pF (Cex) |
+| cap_cmim | 13 x 13 um | 0.26 pF (Ct) |
+| cap_cmim | 12 x 12 um | 0.22 pF (Cout) |
+| mixer load input | | 18.8 fF at 2.45 GHz |
+
+rppd makes thermal noise in `.noise` (checked: 1 kohm noiseless in series with the 9.8 kohm
+rppd gave 1.19 nV/rtHz at the divider, against 1.18 expected); replacing Rb by a noiseless
+resistor lowers NF from 2.05 to 2.01 dB at tt.
+
+## 3. Sizing runs (stub, tt, 27 C, 1.2 V, VBIAS 0.469 V unless named)
+
+Each line: what changed, then Lg/Ls/Ld (nH), Rsh, gain, S11, NF, I(LNA). Lg, Ls set
+Zin = 50 ohm, Ld sets Im(Z(DRN)) = 0 and Rsh sets Re(Z(DRN)) = 3 w0 Ld (loaded Q 3), found by a
+4 x 4 Newton loop on those four conditions (`/tmp/lna/tune.py`, scratch).
+
+| Run | Change | Lg/Ls/Ld | Rsh | Gain dB | S11 dB | NF dB | I(LNA) mA | Remark |
+|---|---|---|---|---|---|---|---|---|
+| 1 | first cut, M2 200 um, Ls 0.8 nH | 5.3/0.8/7 | 487 | 9.8 | -10.0 | 2.13 | 2.64 | Rin 28 ohm; drain tank resonates far above 2.45 GHz |
+| 2 | M2 300, 400 um | 5.3/0.8/7 | 487 | 11.1, 12.3 | -10.2 | 2.10 | 2.71, 2.75 | M1 VDS only 0.32-0.34 V: M2's body effect |
+| 3 | Ld swept to 14 nH (M2 300 um) | 5.3/0.8/14 | 487 | 17.7 | -9.7 | 2.06 | 2.70 | drain node alone is 0.30 pF: QL 3 would give 22 dB, over target |
+| 4 | M2 500 um, Ct 11 um, tuned | 4.82/1.71/8.30 | 680 | 17.8 | < -50 | 2.07 | 2.64 | supply 1.08-1.32 V: 0.30 dB |
+| 5 | M2 300 um, Ct 14 um, tuned | 4.73/1.77/8.35 | 660 | 17.4 | < -50 | 2.08 | 2.56 | supply 0.20 dB |
+| 6 | M2 400 um, Ct 12 um, tuned | 4.74/1.73/8.70 | 700 | 18.0 | < -50 | 2.06 | 2.61 | supply 0.26 dB |
+| 7 | Cex 18 um (0.47 pF), M2 500 um | 4.09/1.94/8.32 | 650 | 16.4 | < -50 | 2.38 | 2.60 | more Cgs,tot: -1.4 dB, +0.3 dB NF |
+| 8 | M2 300 um, Ct 13 um, Cdec 36 um, tuned | 4.70/1.78/9.10 | 735 | 18.2 | -56 | 2.05 | 2.56 | chosen first |
+| 9 | generator draft in place of the stub (run 8) | | | 17.2 | -22.5 | 2.07 | 2.57 | VCAS swings 0.51 V per V of EMF |
+| 10 | stub VCAS behind 5 kohm (run 8) | | | 17.2 | -22.4 | 2.07 | 2.56 | reproduces run 9: Cdec 1.95 pF too small |
+| 11 | Cdec 50, 63, 75 um (generator draft) | | | 17.7, 17.8, 17.9 | -28, -31, -34 | | | VCAS ripple 0.27, 0.19, 0.14 V/V |
+| 12 | Cdec 50 um, retuned: **final** | 4.43/1.83/9.00 | 797 | 17.96 | -55 | 2.02 | 2.56 | |
+
+Power-down leakage (section 6) chose M2 300 um over 400-500 um.
+
+## 4. Final design at the corners (stub; netlist of the schematic)
+
+| Corner | T C | V | VBIAS V | Gain dB | NF dB | S11 dB | I(LNA) mA |
+|---|---|---|---|---|---|---|---|
+| tt | 27 | 1.20 | 0.469 | 17.96 | 2.02 | -55 | 2.56 |
+| tt | 27 | 1.08 | 0.469 | 17.85 | 2.01 | -42 | 2.54 |
+| tt | 27 | 1.32 | 0.469 | 18.06 | 2.02 | -42 | 2.57 |
+| tt | -40 | 1.20 | 0.469 | 16.94 | 1.90 | -26 | 1.53 |
+| tt | 85 | 1.20 | 0.469 | 18.28 | 2.22 | -38 | 3.54 |
+| ss, res/cap wcs | -40 | 1.08 | 0.543 (restoring) | 18.13 | 1.73 | -30 | 1.99 |
+| ss, res/cap wcs | -40 | 1.08 | 0.469 (tt value) | 13.60 | 3.01 | -14 | 0.54 |
+| ff, res/cap bcs | 85 | 1.32 | 0.398 (restoring) | 17.52 | 2.27 | -27 | 3.16 |
+| ff, res/cap bcs | 85 | 1.32 | 0.469 (tt value) | 18.67 | 1.97 | -22 | 5.69 |
+| sf | 27 | 1.20 | 0.469 | 17.10 | 2.26 | -26 | 1.79 |
+| fs | 27 | 1.20 | 0.469 | 18.67 | 1.84 | -29 | 3.47 |
+| tt, res wcs (Rsh +10 %) | 27 | 1.20 | 0.469 | 18.38 | 2.00 | -43 | 2.56 |
+| tt, res bcs (Rsh -10 %) | 27 | 1.20 | 0.469 | 17.47 | 2.04 | -45 | 2.56 |
+| tt, cap wcs | 27 | 1.20 | 0.469 | 17.84 | 2.07 | -31 | 2.56 |
+| tt, cap bcs | 27 | 1.20 | 0.469 | 17.84 | 1.97 | -29 | 2.56 |
+
+Budget lines (section "Budgets" of the architecture): Rsh +/-10 % moves the gain +0.42/-0.49 dB
+(<= 0.7); cmim +/-10 % detunes by -0.12 dB (<= 0.3); supply 1.08-1.32 V moves it 0.21 dB at
+tt 27 C (<= 0.3). Loaded Q of the drain: Re Z(DRN) 416 ohm / (w0 Ld = 138.5 ohm) = 3.0.
+Drain node total capacitance 1/(w0^2 Ld) = 0.47 pF (0.3-0.8).
+
+## 5. With the generator's draft (`signoff sim signoff/grenlo.toml rf`, schematic)
+
+| Corner | Gain dB over 3 T x 3 V | NF dB, worst | S11 dB, worst | tt 27 C 1.2 V |
+|---|---|---|---|---|
+| tt | 17.73-18.10 | 2.35 | -34.6 | 17.97 dB, -52.8 dB, 2.01 dB, 2.57 mA |
+| ss_cold | 18.00-18.56 | 2.39 | -29.5 | |
+| ff_hot | 17.14-17.42 | 2.35 | -26.1 | |
+| sf | 17.78-18.16 | 2.35 | -36.3 | |
+| fs | 17.71-18.09 | 2.35 | -31.4 | |
+
+Gain spread over all 45 runs: 17.14-18.56 dB = 1.42 dB (draft generator, not final).
+`rf_fixed` at tt (VBIAS held at 0.469 V): 16.94-18.30 dB over 3 T x 3 V.
+The power bench read 3.38 mW at tt (LNA 2.57 mA x 1.2 V = 3.08 mW).
+
+NF breakdown at tt, 27 C, 1.2 V (generator draft, shares of the 290 K source's noise at the
+output; NF 2.01 dB, F - 1 = 0.59): M1 0.227, Lg 0.141, M2 0.072, Rsh 0.061, Ld 0.035,
+Ls 0.034, Rb 0.013, mixer load 0.004, generator 0.002.
+
+## 6. Power-down (EN low, PCHG low, VBIAS = VCAS = 0, VBP = VDD; cell alone, 8 us transient)
+
+| Corner | T C | V | I(VDD) of grenlo_lna |
+|---|---|---|---|
+| ff, res/cap bcs | 85 | 1.32 | 0.393 uA (M1/M2 stack 0.383 uA) |
+| tt | 85 | 1.20 | 0.088 uA |
+| ss, res/cap wcs | 85 | 1.08 | 0.011 uA |
+
+M2 400 um read 0.442 uA at ff 85 C, 200 um 0.322 uA. The leak is M1 (VGS 0, VDS 36 mV)
+in series with M2 (VGS -36 mV): sg13_lv_nmos leaks more per um at longer L (2.4 nA/um at
+0.13 um, 7.9 nA/um at 0.2 um, VDS 1.28 V, ff 85 C: reverse short-channel effect), so
+lengthening M2 makes it worse. The pd bench with the generator draft read 0.54 uA for the
+macro at ff_hot.
+
+## 7. Pre-charge clamp settling (EN and PCHG rise together at 10 ns, PCHG 500 ns)
+
+Stub B: VBIAS is the gate of a diode sg13_lv_nmos 20/1 um fed by 20 uA (the placeholder
+NM1), so that the replica (4 x 20/1 um at 4 x 20 uA) aims at the same voltage.
+
+| Corner | T C | V | Gate - VBIAS at release | Within 20 mV after the edge |
+|---|---|---|---|---|
+| tt | 27 | 1.20 | -1.0 mV | 33 ns |
+| ss, res/cap wcs | -40 | 1.08 | -1.9 mV | 43 ns |
+| ff, res/cap bcs | 85 | 1.32 | +0.2 mV | 24 ns |
+
+Stub A (VBIAS ideal 0.469 V) with the same placeholder: the replica sits at 0.26 V
+(sg13_lv_nmos at L = 1 um has a low threshold), -199 mV at release at tt and ss -40 C; the
+gate then settles through Rb (84 ns time constant) to 20 mV 192 ns after release. The
+replica has to copy the device whose gate is VBIAS. With the generator draft, where VBIAS is
+NM5 (8.6/0.6 um, 2 fingers) fed by PM5 (4 unit PMOS), the placeholder left -188 mV at release
+(ss_cold); a trial with MNR = NM5's copy and MPM = PM5's copy (80/1 um, 8 fingers) left
+-7.4 mV, with the gate within 20 mV 0.11 us after the edge (ss_cold). The schematic keeps the
+placeholder until the lead aligns it.
+
+## 8. Input network alone (`benches/input_match.sp`, generator draft)
+
+| Corner | f_res GHz | Rin at 2.45 GHz | Xin at 2.45 GHz |
+|---|---|---|---|
+| tt | 2.449 | 49.8 ohm | +0.05 ohm |
+| ss_cold | 2.402 | 52.3 ohm | +2.5 ohm |
+| ff_hot | 2.499 | 46.5 ohm | -3.3 ohm |
+
+## 9. Names
+
+I(LNA) in the rf deck: `i(v.xdut.xc.vlna)` (XDUT = grenlo, XC = grenlo_core, VLNA);
+in rf_fixed, where grenlo_core is instantiated at the top as XC: `i(v.xc.vlna)`.
+ngspice writes the `let` vector `ilna` (type current) into rf_op.raw as `i(ilna)`.

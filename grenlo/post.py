@@ -37,18 +37,32 @@ def op_value(path, name):
 
 
 def settled_ilna(folder, raw, op_raw, stop, start):
-    """(settling time from start, final I(LNA)) of a transient whose I(LNA) must reach the
-    operating point's: the final value must not drift, lie within 1-5 mA and agree within 2 %
-    with the .op of the same deck (a generator that never started must not read as fast)."""
+    """(settling time from start, final I(LNA)) of a transient that must reach the operating
+    point that the same deck solves with EN held high, as the RF benches bias the macro.
+
+    That operating point must lie within 1-5 mA. If the mean of the run's last 2 us is not within
+    2 % of it, the macro had not woken by the end of the run (a generator that stayed at zero
+    current, second review of the plan, case 2): the settling time then reads as the whole time
+    observed after start, a lower bound that fails any limit shorter than the run, and not as the
+    short time in which a flat, dead waveform enters its own band. Otherwise the final value (mean
+    of the last 2 us, drift-checked, within 1-5 mA) is used, and the settling time is the later of
+    the last exits from the 2 % bands around the final value and around the operating point."""
     tran = read_plot(folder / raw, "tran")
     t, ilna = tran["time"], tran["ilna"]
+    settle.check_run(t, stop)
+    t0 = start(tran)
+    ilna_op = op_value(folder / op_raw, "ilna")
+    check_ilna(ilna_op, op_raw)
+    end = float(t[-1])
+    last = settle.mean_between(t, ilna, end - settle.WINDOW, end)
+    if not abs(last - ilna_op) <= OP_AGREEMENT * abs(ilna_op):
+        print(f"note: I(LNA) ends at {last * 1e3:.4g} mA, not within {OP_AGREEMENT * 100:g} % of the operating "
+              f"point's {ilna_op * 1e3:.4g} mA: not awake by the end of the run; the settling time reads as the "
+              f"{(end - t0) * 1e6:.4g} us observed", file=sys.stderr)
+        return end - t0, last
     final = settle.final_value(t, ilna, stop, name="I(LNA)")
     check_ilna(final, f"{raw}, final")
-    ilna_op = op_value(folder / op_raw, "ilna")
-    if abs(final - ilna_op) > OP_AGREEMENT * abs(ilna_op):
-        raise CheckError("op_agreement", f"final I(LNA) {final * 1e3:.4g} mA differs from {op_raw}'s "
-                                         f"{ilna_op * 1e3:.4g} mA by more than {OP_AGREEMENT * 100:g} %")
-    return settle.settling_time(t, ilna, start(tran), final), final
+    return max(settle.settling_time(t, ilna, t0, final), settle.settling_time(t, ilna, t0, ilna_op)), final
 
 
 def bench_rf(folder, env, fixed_bias=False):
@@ -68,7 +82,7 @@ def bench_rf(folder, env, fixed_bias=False):
 
 def bench_wake(folder, env):
     """wake_us from the EN edge (its first rise through half its final value) to the last exit
-    of I(LNA) from the 2 % band; ilna_ma, the final I(LNA)."""
+    of I(LNA) from the 2 % bands (settled_ilna); ilna_ma, the final I(LNA)."""
 
     def en_edge(tran):
         t, en = tran["time"], tran["en"]
@@ -83,7 +97,7 @@ def bench_wake(folder, env):
 
 def bench_ramp(folder, env):
     """startup_us from t = 0 (the start of the supply ramp) to the last exit of I(LNA) from the
-    2 % band of a 20 us run; ilna_ma, the final I(LNA)."""
+    2 % bands (settled_ilna) of a 20 us run; ilna_ma, the final I(LNA)."""
     startup, final = settled_ilna(folder, "ramp.raw", "ramp_op.raw", 20e-6, lambda tran: 0.0)
     return {"startup_us": startup * 1e6, "ilna_ma": final * 1e3}
 

@@ -45,19 +45,31 @@ def test_wake_reads_the_2_percent_settling(tmp_path, capsys, binary):
     assert float(printed["ilna_ma"]) == pytest.approx(3.0, rel=1e-4)
 
 
-def test_issue4_generator_never_started_fails(tmp_path, capsys):
-    """ilna stays at leakage: a flat run is 'settled' at once, and must not read as a fast wake."""
+def test_issue4_generator_never_started_reads_as_not_awake(tmp_path, capsys):
+    """ilna stays at leakage: a flat run is 'settled' at once in its own band, and must not read as
+    a fast wake. It never reaches the operating point's band, so it reads as the whole 7 us observed
+    after the EN edge, which fails the 2 us row by its value."""
     code, printed, err = run(wake_files(tmp_path, final=1e-9), "wake", capsys)
-    assert code == 1 and not printed
-    assert "check ilna_range failed" in err
+    assert code == 0, err
+    assert float(printed["wake_us"]) == pytest.approx(8 - 1.0005, abs=1e-6)
+    assert float(printed["wake_us"]) > 2
+    assert "not awake" in err
 
 
-def test_issue4_final_disagreeing_with_op_fails(tmp_path, capsys):
+def test_issue4_final_disagreeing_with_op_reads_as_not_awake(tmp_path, capsys):
     code, printed, err = run(wake_files(tmp_path, final=3e-3, op=3.1e-3), "wake", capsys)
-    assert code == 1 and not printed
-    assert "check op_agreement failed" in err
+    assert code == 0 and float(printed["wake_us"]) == pytest.approx(8 - 1.0005, abs=1e-6)
     code, printed, err = run(wake_files(tmp_path, final=3e-3, op=3.05e-3), "wake", capsys)
     assert code == 0, err
+    # within 1.7 % of the op: the later exit is from the op's band, 3 mA * (1 - e^(-x/tau)) = 0.98 * 3.05 mA
+    x = -TAU * np.log(1 - 0.98 * 3.05 / 3.0)
+    assert float(printed["wake_us"]) == pytest.approx((x - 0.0005e-6) * 1e6, abs=0.002)
+
+
+def test_wake_operating_point_outside_1_to_5_ma_fails(tmp_path, capsys):
+    """The deck's own operating point (EN high, as the RF benches bias it) must be a biased macro."""
+    code, printed, err = run(wake_files(tmp_path, final=0.5e-3, op=0.5e-3), "wake", capsys)
+    assert code == 1 and not printed and "check ilna_range failed" in err
 
 
 def test_wake_short_file_fails(tmp_path, capsys):

@@ -11,7 +11,7 @@ CELLS       := grenlo_bias grenlo_lna grenlo_mixload
 NETLISTS    := $(CELLS:%=build/netlists/%.spice)
 CONFIG      := signoff/grenlo.toml
 
-.PHONY: all netlists signoff table test pytest clean
+.PHONY: all netlists signoff table test pytest plots clean
 
 all: netlists signoff table
 
@@ -39,3 +39,7 @@ test: pytest signoff
 
 clean:
 	rm -rf build
+
+# Datasheet plots from the last sign-off run (run `make` first); needs matplotlib.
+plots:
+	$(PYTHON) docs/plots.py

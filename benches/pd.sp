@@ -2,16 +2,10 @@
 * The transient starts from the EN-low operating point and must not drift (design
 * review F7: a failed operating point would start a transient that is still charging).
 * The mixer load has its own supply, so its tail current is not counted.
-.include spice/grenlo.spice
+.include benches/fixture.spice
 VDD vdd 0 {vdd}
-VDDM vddm 0 {vdd}
 VEN en 0 0
 VPCHG pchg 0 0
-VSRC emf 0 0
-RSRC emf rfin 50
-XDUT vdd 0 en pchg rfin mixg grenlo
-XLOAD mixg vcm vddm 0 grenlo_mixload
-VCM vcm 0 {0.6 + 0}
 .control
 set num_threads=1
 save i(vdd)

@@ -1,15 +1,9 @@
 * Grenlo active power: EN high and PCHG low as DC sources (design review F9),
 * the macro's own supply only (F7), mean of v(vdd) * -i(vdd) over the last 2 us of 8 us.
-.include spice/grenlo.spice
+.include benches/fixture.spice
 VDD vdd 0 {vdd}
-VDDM vddm 0 {vdd}
 VEN en 0 {vdd}
 VPCHG pchg 0 0
-VSRC emf 0 0
-RSRC emf rfin 50
-XDUT vdd 0 en pchg rfin mixg grenlo
-XLOAD mixg vcm vddm 0 grenlo_mixload
-VCM vcm 0 {0.6 + 0}
 .control
 set num_threads=1
 save v(vdd) i(vdd) i(v.xdut.xc.vlna)

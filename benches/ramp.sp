@@ -3,17 +3,13 @@
 * so the transient starts from 0 V. After it, kr = 0 gives the operating point at the
 * full supply, which the post script compares with the final I(LNA) (second review of the plan, case 2).
 * PCHG is held low: the ramp shows the generator's own start-up (design review F1).
-.include spice/grenlo.spice
+.include benches/fixture.spice
 .param kr=1
 VDDC vddc 0 {vdd}
 VRAMP vddc vdd PWL(0 {vdd*kr} 10u 0)
-VDDM vddm 0 {vdd}
 VPCHG pchg 0 0
-VSRC emf 0 0
-RSRC emf rfin 50
-XDUT vdd 0 vdd pchg rfin mixg grenlo
-XLOAD mixg vcm vddm 0 grenlo_mixload
-VCM vcm 0 {0.6 + 0}
+* EN tied to the ramping supply
+VEN en vdd 0
 .control
 set num_threads=1
 save v(vdd) i(v.xdut.xc.vlna)

@@ -10,6 +10,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from . import CheckError, GrenloError, rf, settle
 from .rawfile import read_plot
 
@@ -80,19 +82,30 @@ def bench_rf(folder, env, fixed_bias=False):
     return found | {"ilna_ma": ilna * 1e3}
 
 
-def bench_wake(folder, env):
-    """wake_us from the EN edge (its first rise through half its final value) to the last exit
-    of I(LNA) from the 2 % bands (settled_ilna); ilna_ma, the final I(LNA)."""
+def bench_wake(folder, env, last_edge=False):
+    """wake_us from the EN edge (its rise through half its final value: the first such rise, or
+    with last_edge the last) to the last exit of I(LNA) from the 2 % bands (settled_ilna);
+    ilna_ma, the final I(LNA); clamp_error_mv, |V(gate) - VBIAS| at the last fall of PCHG through
+    half its high level (design review F5), and clamp_offset_mv, the same signed (F8)."""
+
+    def edges(tran, name):
+        t, y = tran["time"], tran[name]
+        high = float(np.max(y))
+        if not high > 0:
+            raise CheckError("edge", f"{name.upper()} never goes high")
+        return t, y, high / 2
 
     def en_edge(tran):
-        t, en = tran["time"], tran["en"]
-        high = settle.mean_between(t, en, t[-1] - settle.WINDOW, t[-1])
-        if not high > 0:
-            raise CheckError("edge", f"EN ends at {high:.4g} V: it never went high")
-        return settle.rising_edge(t, en, high / 2)
+        t, en, half = edges(tran, "en")
+        return (settle.last_crossing if last_edge else settle.rising_edge)(t, en, half)
 
     wake, final = settled_ilna(folder, "wake.raw", "wake_op.raw", settle.STOP, en_edge)
-    return {"wake_us": wake * 1e6, "ilna_ma": final * 1e3}
+    tran = read_plot(folder / "wake.raw", "tran")
+    t, pchg, half = edges(tran, "pchg")
+    release = settle.last_crossing(t, pchg, half, rising=False)
+    offset = float(np.interp(release, t, tran["vgate"] - tran["vbias"]))
+    return {"wake_us": wake * 1e6, "ilna_ma": final * 1e3, "clamp_error_mv": abs(offset) * 1e3,
+            "clamp_offset_mv": offset * 1e3}
 
 
 def bench_ramp(folder, env):
@@ -123,7 +136,8 @@ def bench_power(folder, env):
     return {"pdc_mw": power * 1e3, "ilna_ma": ilna * 1e3}
 
 
-BENCHES = {"rf": bench_rf, "rf_fixed": lambda folder, env: bench_rf(folder, env, fixed_bias=True), "wake": bench_wake, "ramp": bench_ramp,
+BENCHES = {"rf": bench_rf, "rf_fixed": lambda folder, env: bench_rf(folder, env, fixed_bias=True), "wake": bench_wake,
+           "wake_glitch": lambda folder, env: bench_wake(folder, env, last_edge=True), "ramp": bench_ramp,
            "pd": bench_pd, "power": bench_power}
 
 

@@ -75,3 +75,16 @@ def rising_edge(t, y, level):
         raise CheckError("edge", f"the signal never rises through {level:.6g}")
     i = up[0]
     return float(t[i] + (level - y[i]) / (y[i + 1] - y[i]) * (t[i + 1] - t[i]))
+
+
+def last_crossing(t, y, level, rising=True):
+    """Time of the last rising (or, with rising=False, falling) crossing of level by y."""
+    t, y = np.asarray(t, float), np.asarray(y, float)
+    if rising:
+        found = np.flatnonzero((y[:-1] < level) & (y[1:] >= level))
+    else:
+        found = np.flatnonzero((y[:-1] > level) & (y[1:] <= level))
+    if len(found) == 0:
+        raise CheckError("edge", f"the signal never {'rises' if rising else 'falls'} through {level:.6g}")
+    i = found[-1]
+    return float(t[i] + (level - y[i]) / (y[i + 1] - y[i]) * (t[i + 1] - t[i]))

@@ -20,12 +20,23 @@ def times(stop=8e-6, edge=1e-6):
     return np.unique(np.concatenate([np.linspace(0, stop, 801), np.linspace(edge, edge + 2e-6, 4001)]))
 
 
-def wake_files(folder, final=3e-3, op=3e-3, leakage=1e-9, stop=8e-6, binary=True):
+def wake_files(folder, final=3e-3, op=3e-3, leakage=1e-9, stop=8e-6, binary=True, glitch=False):
+    """A wake run: EN rises at 1 us (with glitch, it also falls at 1.2 us and rises again at
+    1.25 us, where I(LNA) restarts); PCHG is high for 0.5 us from the (last) EN edge; the gate
+    sits 5 mV below VBIAS at the release of PCHG."""
     t = times(stop)
-    en = np.interp(t, [0, 1e-6, 1.001e-6, stop], [0, 0, 1.2, 1.2])
-    on = t > 1e-6
-    ilna = np.where(on, leakage + (final - leakage) * (1 - np.exp(-(t - 1e-6) / TAU)), leakage)
-    write_raw(folder / "wake.raw", "tran", {"time": t, "i(ilna)": ilna, "en": en, "pchg": en}, binary)
+    start = 1.25e-6 if glitch else 1e-6
+    if glitch:
+        en = np.interp(t, [0, 1e-6, 1.001e-6, 1.2e-6, 1.201e-6, 1.25e-6, 1.251e-6, stop], [0, 0, 1.2, 1.2, 0, 0, 1.2, 1.2])
+    else:
+        en = np.interp(t, [0, 1e-6, 1.001e-6, stop], [0, 0, 1.2, 1.2])
+    pchg = np.where(t < start + 0.5e-6, en, 0.0)
+    on = t > start
+    ilna = np.where(on, leakage + (final - leakage) * (1 - np.exp(-(t - start) / TAU)), leakage)
+    vbias = np.full(t.shape, 0.469)
+    vgate = np.where(t < start + 0.5e-6, 0.464, 0.464 + 0.005 * (1 - np.exp(-(t - start - 0.5e-6) / TAU)))
+    write_raw(folder / "wake.raw", "tran", {"time": t, "i(ilna)": ilna, "en": en, "pchg": pchg,
+                                            "vgate": vgate, "vbias": vbias}, binary)
     write_raw(folder / "wake_op.raw", "op", {"v(vdd)": 1.2, "i(ilna)": op}, binary)
     return folder
 
@@ -43,6 +54,17 @@ def test_wake_reads_the_2_percent_settling(tmp_path, capsys, binary):
     # From the EN edge at half swing (1.0005 us) to 98 % of 3 mA: tau ln(50) after 1 us.
     assert float(printed["wake_us"]) == pytest.approx((TAU * np.log(50) - 0.0005e-6) * 1e6, abs=0.002)
     assert float(printed["ilna_ma"]) == pytest.approx(3.0, rel=1e-4)
+    # design review F5: |V(gate) - VBIAS| at the release of PCHG, and its sign under another name (F8)
+    assert float(printed["clamp_error_mv"]) == pytest.approx(5.0, abs=0.01)
+    assert float(printed["clamp_offset_mv"]) == pytest.approx(-5.0, abs=0.01)
+
+
+def test_wake_glitch_counts_from_the_last_en_edge(tmp_path, capsys):
+    code, printed, err = run(wake_files(tmp_path, glitch=True), "wake_glitch", capsys)
+    assert code == 0, err
+    assert float(printed["wake_us"]) == pytest.approx((TAU * np.log(50) - 0.0005e-6) * 1e6, abs=0.002)
+    code, printed, err = run(tmp_path, "wake", capsys)  # the plain wake post counts from the first edge
+    assert code == 0 and float(printed["wake_us"]) > 0.25
 
 
 def test_issue4_generator_never_started_reads_as_not_awake(tmp_path, capsys):

@@ -32,7 +32,10 @@ def overshoot(folder):
     x = np.where(on, t - EN_EDGE, 0.0)
     ilna = np.where(on, FINAL * (1 - np.exp(-x / TAU) * np.cos(2 * np.pi * F_RING * x)), 1e-9)
     en = np.interp(t, [0, EN_EDGE, EN_EDGE + 1e-9, 8e-6], [0, 0, 1.2, 1.2])
-    write_raw(folder / "wake.raw", "tran", {"time": t, "ilna": ilna, "v(en)": en, "v(pchg)": en}, False, TITLE)
+    pchg = np.where(t < EN_EDGE + 0.5e-6, en, 0.0)
+    vgate = np.where(t > EN_EDGE, 0.469, 0.0)
+    write_raw(folder / "wake.raw", "tran", {"time": t, "ilna": ilna, "v(en)": en, "v(pchg)": pchg,
+                                            "vgate": vgate, "vbias": vgate}, False, TITLE)
     write_raw(folder / "wake_op.raw", "op", {"ilna": FINAL}, False, TITLE)
 
 

@@ -11,7 +11,7 @@ CELLS       := grenlo_bias grenlo_lna grenlo_mixload
 NETLISTS    := $(CELLS:%=build/netlists/%.spice)
 CONFIG      := signoff/grenlo.toml
 
-.PHONY: all netlists signoff table test pytest plots clean
+.PHONY: all netlists signoff table test pytest plots datasheet clean
 
 all: netlists signoff table
 
@@ -43,3 +43,7 @@ clean:
 # Datasheet plots from the last sign-off run (run `make` first); needs matplotlib.
 plots:
 	$(PYTHON) docs/plots.py
+
+# The datasheet from the last sign-off run (run `make` first).
+datasheet:
+	$(PYTHON) -m grenlo.datasheet build/signoff/grenlo > docs/datasheet.md

@@ -111,19 +111,39 @@ def worst(values, bounds):
     return found.worst, found.worst_at, found.spread
 
 
+def limit_text(low, high):
+    """'>= low <= high', the bounds a row has, or 'none'."""
+    return " ".join(text for text in (f">= {low:g}" if low is not None else "", f"<= {high:g}" if high is not None else "") if text) or "none"
+
+
 def table(values, limits):
-    """The markdown table, one line per row in the order of values.csv."""
+    """The markdown table, one line per row in the order of values.csv, then the rows of the
+    limits that the run did not measure."""
     lines = ["| Row | Limit | tt 27 C 1.2 V | Worst | Where | Spread | Unit |", "|---" * 7 + "|"]
     for name in dict.fromkeys(v.row for v in values):
         if name not in limits:
             raise GrenloError(f"row {name} is in no limits file, so its direction is unknown")
         mine = [v for v in values if v.row == name]
-        low, high = limits[name]
-        limit = " ".join(text for text in (f">= {low:g}" if low is not None else "", f"<= {high:g}" if high is not None else "") if text)
         value, where, spread = worst(mine, limits[name])
         shown = f"{value:.4g}" if value is not None else "—"
-        lines.append(f"| {name} | {limit or 'none'} | {tt_value(mine)} | {shown} | {where or '—'} | {spread:.3g} | {mine[0].unit} |")
+        lines.append(f"| {name} | {limit_text(*limits[name])} | {tt_value(mine)} | {shown} | {where or '—'} | {spread:.3g} | {mine[0].unit} |")
+    measured = {v.row for v in values}
+    for name, (low, high) in limits.items():
+        if name not in measured:
+            lines.append(f"| {name} | {limit_text(low, high)} | not measured | — | — | — | |")
     return "\n".join(lines)
+
+
+def supply_spread(values, row="gain"):
+    """{corner: (spread, temp)}: at each corner the largest gain change over the supplies at one
+    temperature (design review F3 budgets 0.3 dB a corner), and the temperature where it is."""
+    found = {}
+    for v in values:
+        if v.row == row and "vdd" in v.changes:
+            found.setdefault(v.corner, {}).setdefault(v.changes.get("temp", "27"), []).append(v.value)
+    if not found:
+        raise GrenloError(f"row {row} has no points at several supplies")
+    return {corner: max((max(g) - min(g), t) for t, g in temps.items()) for corner, temps in found.items()}
 
 
 def main(argv=None):
@@ -133,7 +153,13 @@ def main(argv=None):
                         + ", ".join(DEFAULT_LIMITS) + ")")
     args = parser.parse_args(argv)
     try:
-        print(table(read_values(args.values), read_limits(args.limits or DEFAULT_LIMITS)))
+        values = read_values(args.values)
+        print(table(values, read_limits(args.limits or DEFAULT_LIMITS)))
+        spread = supply_spread(values)
+        print("\nGain change over 1.08-1.32 V at one temperature, the largest at each corner (F3 budget 0.3 dB):\n")
+        print("| Corner | Spread (dB) | At (C) |\n|---|---|---|")
+        for corner, (db, temp) in spread.items():
+            print(f"| {corner} | {db:.3g} | {temp} |")
     except GrenloError as error:
         print(f"grenlo.table: {error}", file=sys.stderr)
         return 1

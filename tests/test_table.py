@@ -58,3 +58,14 @@ def test_unknown_layouts_fail(tmp_path):
     write_values(tmp_path / "c.csv", [("mystery", "tt", 1.0, "V")])
     with pytest.raises(GrenloError, match="in no limits file"):
         table.table(table.read_values(tmp_path / "c.csv"), {"gain": (10, None)})
+
+
+def test_supply_spread_per_corner(tmp_path):
+    """Design review F3: the gain change over the supplies at one temperature, worst at each corner."""
+    values = table.read_values(write_values(tmp_path / "values.csv", gain_rows()))
+    spread = table.supply_spread(values)
+    assert set(spread) == {"tt", "ss_cold", "ff_hot"}
+    for db, _ in spread.values():
+        assert db == pytest.approx(0.24)  # 1.32 - 1.08 V at 1 dB/V in gain_rows
+    with pytest.raises(GrenloError, match="no points at several supplies"):
+        table.supply_spread(values, row="nf")

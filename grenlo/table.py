@@ -70,8 +70,15 @@ def read_values(path):
     return values
 
 
+@dataclass(frozen=True)
+class Limit:
+    low: float | None
+    high: float | None
+    bench: str  # the bench whose figure the row judges: "rf" of figure "rf.gain_db"
+
+
 def read_limits(paths):
-    """{row: (min, max)} from the [[spec]] rows of these TOML files; a missing file is skipped."""
+    """{row: Limit} from the [[spec]] rows of these TOML files; a missing file is skipped."""
     limits = {}
     for path in map(Path, paths):
         if not path.exists():
@@ -79,8 +86,8 @@ def read_limits(paths):
         with open(path, "rb") as stream:
             rows = tomllib.load(stream).get("spec", [])
         for spec in rows:
-            bounds = (spec.get("min"), spec.get("max"))
-            if limits.setdefault(spec["name"], bounds) != bounds:
+            limit = Limit(spec.get("min"), spec.get("max"), spec["figure"].split(".")[0])
+            if limits.setdefault(spec["name"], limit) != limit:
                 raise GrenloError(f"row {spec['name']} has other limits in {path}")
     return limits
 
@@ -96,8 +103,9 @@ def tt_value(values):
     return f"{chosen[0].value:.4g}" + (f" ({shown})" if chosen is tt and shown else "")
 
 
-def worst(values, bounds):
+def worst(values, limit):
     """(worst value, where, spread) over the row's values, by its min or max limit."""
+    bounds = (limit.low, limit.high)
     results = {v.where: v.value for v in values}
     directions = [name for name, bound in zip(("min", "max"), bounds) if bound is not None]
     if not directions:
@@ -111,26 +119,28 @@ def worst(values, bounds):
     return found.worst, found.worst_at, found.spread
 
 
-def limit_text(low, high):
+def limit_text(limit):
     """'>= low <= high', the bounds a row has, or 'none'."""
+    low, high = limit.low, limit.high
     return " ".join(text for text in (f">= {low:g}" if low is not None else "", f"<= {high:g}" if high is not None else "") if text) or "none"
 
 
 def table(values, limits):
     """The markdown table, one line per row in the order of values.csv, then the rows of the
     limits that the run did not measure."""
-    lines = ["| Row | Limit | tt 27 C 1.2 V | Worst | Where | Spread | Unit |", "|---" * 7 + "|"]
+    lines = ["| Row | Limit | tt 27 C 1.2 V | Worst | Where | Spread | Unit | Bench |", "|---" * 8 + "|"]
     for name in dict.fromkeys(v.row for v in values):
         if name not in limits:
             raise GrenloError(f"row {name} is in no limits file, so its direction is unknown")
         mine = [v for v in values if v.row == name]
         value, where, spread = worst(mine, limits[name])
         shown = f"{value:.4g}" if value is not None else "—"
-        lines.append(f"| {name} | {limit_text(*limits[name])} | {tt_value(mine)} | {shown} | {where or '—'} | {spread:.3g} | {mine[0].unit} |")
+        lines.append(f"| {name} | {limit_text(limits[name])} | {tt_value(mine)} | {shown} | {where or '—'} | {spread:.3g} | "
+                     f"{mine[0].unit} | {limits[name].bench} |")
     measured = {v.row for v in values}
-    for name, (low, high) in limits.items():
+    for name, limit in limits.items():
         if name not in measured:
-            lines.append(f"| {name} | {limit_text(low, high)} | not measured | — | — | — | |")
+            lines.append(f"| {name} | {limit_text(limit)} | not measured | — | — | — | | {limit.bench} |")
     return "\n".join(lines)
 
 

@@ -33,10 +33,10 @@ def test_table_rows(tmp_path, monkeypatch):
                           ("startup_ramp", "tt", 1.5, "us"), ("startup_ramp", "ss_cold", 2.5, "us")]
     text = table.table(table.read_values(write_values(tmp_path / "values.csv", rows)), table.read_limits(ROOT_LIMITS))
     lines = {line.split(" | ")[0].strip("| "): line for line in text.splitlines()[2:]}
-    assert lines["gain"] == "| gain | >= 10 | 17.27 | 14.98 | ss_cold temp=-40 vdd=1.08 | 3.79 | dB |"
-    assert lines["nf"] == "| nf | <= 5 | 3.1 | 3.6 | ss_cold temp=-40 vdd=1.08 | 0.5 | dB |"
-    assert lines["pd_current"] == "| pd_current | <= 1 | 0.2 (temp=85) | 0.7 | ff_hot temp=85 | 0.5 | uA |"
-    assert lines["startup_ramp"] == "| startup_ramp | none | 1.5 | — | — | 1 | us |"
+    assert lines["gain"] == "| gain | >= 10 | 17.27 | 14.98 | ss_cold temp=-40 vdd=1.08 | 3.79 | dB | rf |"
+    assert lines["nf"] == "| nf | <= 5 | 3.1 | 3.6 | ss_cold temp=-40 vdd=1.08 | 0.5 | dB | rf |"
+    assert lines["pd_current"] == "| pd_current | <= 1 | 0.2 (temp=85) | 0.7 | ff_hot temp=85 | 0.5 | uA | pd |"
+    assert lines["startup_ramp"] == "| startup_ramp | none | 1.5 | — | — | 1 | us | ramp |"
 
 
 def test_where_layouts():
@@ -57,7 +57,7 @@ def test_unknown_layouts_fail(tmp_path):
         table.read_values(tmp_path / "b.csv")
     write_values(tmp_path / "c.csv", [("mystery", "tt", 1.0, "V")])
     with pytest.raises(GrenloError, match="in no limits file"):
-        table.table(table.read_values(tmp_path / "c.csv"), {"gain": (10, None)})
+        table.table(table.read_values(tmp_path / "c.csv"), {"gain": table.Limit(10, None, "rf")})
 
 
 def test_supply_spread_per_corner(tmp_path):

@@ -175,3 +175,87 @@ where PM6 keeps 0.11 V).
   (w=8.6u l=0.6u ng=2 at 4 units = 103 uA, 12.0 uA/um), not NM1 (w=30u l=1u ng=3 at
   25.8 uA, VGS 0.267 V). An N x NM5 replica fed by 4N unit PMOS clamps at VBIAS.
 - VCAS is not decoupled inside the cell; the LNA's cmim does it.
+
+## 8. F1, attempt 2: a replica current that grows less than the loop current (PM3 degenerated)
+
+Scratch in `/tmp/bias2` (`lg.py`: many variants in one ngspice run, loop broken at VBP as in
+`benches/bias_loop.sp`, but I_f read by a 0 V meter in NM1's drain; `bd2.py`: this device list
+with the options below). Loop gain of the present cell there: 0.7655 at tt 27 C 1.2 V (bench
+0.764), 0.736-0.781 over the 45 points (worst ff -40 C 1.32 V), as in section 5.
+
+**Where the 0.76 comes from (tt 27 C, 1.2 V).** NM3 replaced by an ideal resistor of the same
+VR/I: G = 0.384 (the 1/g1' term, NM1 at IC 1.1); NM2C's gate at a fixed voltage instead of VG3:
+G = 0.721 (VG3 on the cascode gate adds +0.045: NM2's VDS grows with the current). The rest,
+~0.34, is the beta term: PSP gives VT(NM3) = 0.181 V, VT(NM4) = 0.223 V, VG3 = 0.676 V, so
+dVGS4/dlnI4 / (Vov3 - VR) = 0.24 / 0.40 = 0.6 with a weight VR/(1/g2' + (1+eps)VR) ~ 0.75.
+At IC4 >= 30, dVGS4/dlnI4 >= ~0.2 V, and VG3 is at its limit (PM3C's VSD 0.106 V at ss 85 C
+1.08 V), so the beta term cannot fall below ~0.3 with NM4 as a plain diode: G >= ~0.7.
+
+**Idea.** Make I4 a sublinear function of the loop current, I4 ~ I^p: the beta term scales with p.
+PM3 (gate VBP) gets a source resistor R to VDD: p = v2 / (v3 + I4 R), v = I/gm of the unit PMOS
+(0.10 V) and of PM3 (0.04-0.05 V when PM3 is wide). With R in PM3's source, PM3's own cascode
+can go: the degeneration gives PM3 its output resistance (x (1 + gm R)), and VG3 gets PM3C's
+headroom. NM1/NM2 (IC 1.1), NM3 (triode), NM4 (IC >= 30, L >= 1 um), the unit PMOS, VBP, PM5,
+NM5 and every start-up and power-down device stay.
+
+Runs (tt 27 C 1.2 V unless named; searches with fixed seeds, w3 interpolated to 25.8 uA):
+
+| Run | What | Result |
+|---|---|---|
+| t3, t4 | ideal R 0.5-3 kohm, PM3 x1-x4, cascode kept | G 0.59-0.64 at 12-23 uA: the lever works |
+| rs3 (480 points, seeds 21, 22) | rppd R 0.8-6 kohm, PM3 2-8 x k4 units, PM3C kept or removed, NM4 L 1.5-4 um, fingers 0.5-2 um, NM3 L 4-16 um | with IC4 >= 30 and VR < Vov3/3: G 0.51-0.55 without PM3C, 0.54-0.57 with it (PM3C then leaves PM3 below VDsat) |
+| cand.py c1 | four rs3 points, 5 corners x 3 T x 3 V | one crossing everywhere; **G 0.502-0.535** (R 3.8 k, PM3 480u/1u, NM4 3.57u/2.8u ng 7, NM3 12.7u/8u), 0.534-0.563 (R 1.41 k, PM3 360u/1u, NM4 9.27u/4u, NM3 24u/16u), 0.540-0.570 (R 2.53 k, PM3 160u/1u), 0.542-0.575 (R 1.32 k, PM3 320u/1u); VBIAS(1.32 V) - VBIAS(1.08 V) 0.3-1.7 mV at every corner and T (now 1.3-3.4) |
+| same | VBIAS - target, tt -40/27/85 C, R 3.8 k | -20.9 / -4.7 / +7.7 mV (now -1.8 / +0.5 / +0.7): the loop current now rises with T (23.2 / 24.6 / 25.8 uA) instead of falling (28.5 / 25.8 / 24.5) |
+| t8 | same two points, ideal R with tc1 0-6e-3 /K | tc1 ~2.5e-3 (R 1.41 k) or ~3e-3 (R 3.8 k) restores the tt slope (e.g. -5.0 / +0.7 / +2.8 mV at 2e-3), G unchanged within 0.02: an rsil + rppd series pair (3100 and 170 ppm/K) would give it |
+| t9 | ss and ff at 27 C with res typ / wcs / bcs | **rppd -/+10 % moves VBIAS by -8.0 / +9.1 mV** (R 3.8 k) and -7.0 / +8.0 mV (R 2.53 k); wcs goes with ss_cold and bcs with ff_hot, the directions in which the cell already falls short (ss -4.1, ff +6.1 mV at 27 C) |
+| rs4 (180 points, seeds 31, 32) | rsil + rppd mix, PM3 uncascoded, tracked to 469.4 mV at tt 27 C | best: G <= 0.55 (tt, ss 27 C, ff -40/27 C), tt -6.8 / +0.5 / +3.1 mV, **ss 27 C -15.4 mV, ff -40/27 C +10.3 / +19.8 mV** (rsil is +/-14 %) |
+
+**What it gave.** F1 is met with margin (0.50-0.575 at all 45 points, one crossing, one operating
+point) and the supply row improves, at no headroom cost (PM3's VSD 0.3-0.5 V without its
+cascode). It costs the tracking of VBIAS: the degenerated replica current follows R, and
+d ln I / d ln R ~ -0.6 through the loop, so the resistor corners that go with ss_cold and
+ff_hot move VBIAS by 8-9 mV (rppd) to 12-14 mV (rsil) in the wrong direction, and the
+temperature slope needs a resistor TC of ~2.5-3e-3 /K. The sensitivity is tied to the lever:
+the part of PM3's VSG taken by I4 R, I4 R / (v3 + I4 R) ~ 0.6-0.8, is what lowers p. Not kept.
+PM3 of 160-480 um is also 8-24 unit widths.
+
+## 9. F1, attempt 3: headroom for a higher VG3, without a resistor
+
+**Idea.** Keep the replica a plain mirror, but use PM3C's headroom (PM3 uncascoded) for a higher
+VG3 with NM4's VT raised (L 1-2.8 um, 0.3-0.9 um fingers) at IC4 >= 30, so that Vov3 - VR grows
+faster than dVGS4/dlnI4; move NM2C's gate to VCAS (NM2C 4u/1u: NM2's VDS then stays flat with the
+current, t6: -0.02); raise m to 24-32 (larger VR share, VR < Vov3/3 kept).
+
+| Run | What | Result |
+|---|---|---|
+| t6 | NM2C gate at VCAS, 40u/0.5u to 1u/2u | G 0.745 (4u/1u, NM2 still saturated); smaller devices push NM2 into triode |
+| t11 | PM3 at L 0.3-4 um (a VT step between PM2 and PM3 as the sublinear ratio) | G 0.747-0.787 at comparable current: the PMOS VT moves too little with L |
+| rs5 (336 points, seeds 41, 42) | m 16/24/32, PM3 cascoded or not, k4 2-4, NM4 L 1-2.8 um, fingers 0.3-0.9 um, NM3 L 8/16 um, NM2C gate VCAS or VG3 | best with IC4 >= 30, VR < Vov3/3: G 0.626 at tt 27 C (VG3 0.72-0.75 V) |
+| t12 | the two best, 5 corners x 3 T x 3 V | **G 0.643-0.728** and 0.671-0.740; VBIAS supply 2.7-8.1 mV (uncascoded PM3); VG3 0.78-0.81 V at ss 1.08 V |
+
+**What it gave.** 0.64-0.74: a raised NM4 VT buys less than its slope costs (dVGS4/dlnI4 grows
+with NM4's overdrive), and without the cascode the replica current follows VDD. Not kept.
+
+## 10. State after attempts 2 and 3
+
+The cell is unchanged (sections 4-5): loop gain 0.727-0.781 against 0.6. Within the architecture,
+the loop gain falls below 0.6 only when the replica current is made sublinear (attempt 2), and the
+only sublinear element found that is supply-independent is a resistor, whose corner spread then
+moves VBIAS at ss_cold/ff_hot by 8-14 mV. Ways left to the lead: accept attempt 2 and move the
+process tracking to step 2 (it would have to absorb -15 / +20 mV at ss_cold/ff_hot instead of
+-6 / +9), compensate the resistor in the output path (a resistor of the same kind under NM5,
+which changes the LNA's clamp replica too; not simulated), or judge F1's 0.6 out of reach for this
+topology.
+
+Run log (scratch `/tmp/bias2`, all sg13_lv PSP, one thread, at most two ngspice at once):
+
+| Run | Corner, T, VDD | What it gave |
+|---|---|---|
+| op0, op1 | tt; 5 corners at 1.08 V; 3 T | node voltages, VG3 headroom (PM3C VSD 0.106 V at ss 85 C 1.08 V) |
+| t1, t7 | tt; 5 corners x 3 T x 3 V | scratch method equals the bench (0.7655 vs 0.764; 0.736-0.781) |
+| t2 | tt 27 C 1.2 V | ideal-resistor NM3: 0.384; fixed cascode gate: 0.721; no cascode: 0.708 |
+| t3, t4, rs, rs2, rs3 | tt 27 C 1.2 V (rs2 also -40/85 C) | attempt 2 searches (section 8) |
+| cand.py c1 | 5 corners x 3 T x 3 V | attempt 2 candidates (section 8) |
+| t8, t9 | tt 3 T; ss, ff 27 C with res typ/wcs/bcs | resistor TC and corner sensitivity |
+| rs4 | tt 3 T, ss 27 C, ff -40/27 C, 1.2 V | rsil + rppd mix: tracking at ss/ff -15 / +20 mV |
+| t6, t11, rs5, t12 | tt 27 C; 5 corners x 3 T x 3 V | attempt 3 (section 9) |

@@ -14,3 +14,24 @@ are summarised in `design/bias_notes.md`, the LNA's in `design/lna_notes.md`.
 | B4 | Cold start-up stalled: VBIAS 0.11-0.25 V after 30 us at -40 C | with no current the cascode gate VPC floated high and the PMOS cascodes stayed off, so the injector's current went nowhere | a second injector MSI2 pulls VPC down while the start-up is active |
 | B5 | `bias_loop` read the branch current 5 % low | the first deck subtracted an offset from the supply current | I_f = i(VDD) / 9.667, the sum of the branch ratios; it matches the cell's own 25.77 uA |
 | B6 | Loop gain 0.727-0.781 at the crossing, against 0.6 (design review F1), plain ngspice at 5 corners x 3 T x 3 V; attempt 1 of 3 | with NM3 in triode and its gate on the replica diode NM4, NM3's resistance follows the loop current (an ideal resistor gives 0.26); the kit gives VT(NM4) - VT(NM3) of only 30-45 mV by length plus about 20 mV by narrow fingers, and the NM2 cascode adds 0.06 | not fixed: one crossing and one operating point hold everywhere; the row `bias_loop_gain` stays in `signoff/pending`. Attempt 1 was a 1000-point sizing search plus two local searches (lowest 0.64 before the cascode) |
+| B7 | F1 attempt 2 of 3: a replica current that grows less than the loop current (an rppd in PM3's source, PM3's cascode removed) met the loop gain, 0.502-0.535 at all 45 points, but moved VBIAS against its targets: -20.9/-4.7/+7.7 mV at tt -40/27/85 C, and with an rsil + rppd mix that restores the slope, -15.4 mV at ss 27 C and +19.8 mV at ff 27 C (plain ngspice, `design/bias_notes.md` section 8) | the share of PM3's gate voltage that the resistor takes is both what slows the replica current and what makes VBIAS follow the resistor's corner spread (+/-10 % rppd, +/-14 % rsil), which goes with ss_cold and ff_hot in the directions the cell already falls short | not kept: the gain spread, a limit of the specification, depends on that tracking; the cell stays as it was |
+| B8 | F1 attempt 3 of 3: PM3's cascode headroom spent on a higher VG3 with a raised VT of NM4, NM2C's gate on VCAS, m 24-32: loop gain 0.643-0.728 over the 45 points, and VBIAS moved 2.7-8.1 mV over supply (`design/bias_notes.md` section 9) | NM4's dVGS/dlnI grows with its overdrive and eats what a higher VG3 buys; without its cascode the replica current follows VDD | not kept; the loop gain row stays open with attempts 1-3 recorded |
+
+## grenlo_lna and the top level
+
+| # | What failed | Cause | Fix |
+|---|---|---|---|
+| L1 | The first cut gave 9.8 dB of gain and Rin 28 ohm (stub generator, tt, 27 C, 1.2 V) | M1's Cgd reaches ground through the cascode node, so wT,eff is 22e9 rad/s rather than gm/Cgs,tot; and the drain node alone (0.30 pF) resonated far above 2.45 GHz with the first Ld | Ct (0.26 pF) on the drain node, Ls raised to 1.83 nH, Lg, Ld and Rsh set together for Zin = 50 ohm and a loaded Q of 3 at 2.45 GHz (`design/lna_notes.md` section 3) |
+| L2 | With the real generator the gain fell 1 dB and S11 rose to -22 dB against the stub's figures | M2's Cgd couples the drain swing onto VCAS, which the ideal VCAS of the stub hid | the VCAS decoupling cap raised from 1.95 to 3.76 pF, the stub's VCAS put behind 5 kohm, and the coils retuned |
+| L3 | M1 runs at VDS 0.33 V and 2.56 mA, not the planned 0.4 V and 3.0 mA (tt, 27 C) | M2's body effect at VCAS 0.85 V; a wider M2 buys 17 mV and leaks more when powered down | not changed in this cut: gain, NF and S11 meet their targets at 2.57 mA; a VCAS of 0.9-0.95 V would restore the VDS |
+| L4 | The pre-charge clamp left the gate 199 mV below VBIAS at the release (stub, tt and ss, -40 C, 1.08 V) | its replica was a placeholder of NM1 (20/1 um), while VBIAS is set by the generator's output diode NM5 | the replica is now a copy of NM5 (8.6/0.6 um) fed by a copy of PM5 (four unit PMOS): the gate is within 5.2 mV of VBIAS at the release at every corner (sign-off run, rows `clamp_release`) |
+| L5 | Power-down leakage of the core 0.44 uA at ff, 85 C, 1.32 V with M2 at 400 um | M1 and M2 leak in proportion to width | M2 at 300 um: 0.39 uA for the core, 0.54 uA for the macro (sign-off run, row `pd_current`) |
+
+## Benches and measurement
+
+| # | What failed | Cause | Fix |
+|---|---|---|---|
+| M1 | rf_fixed gave no value at ss_cold, -40 C, 1.08 V, so the fixed-bias spread goal could not be computed (sign-off run) | the rf post's 1-5 mA check (design review F9) also ran on rf_fixed, where the gate bias is held at its typical value and 0.61 mA there is the result the bench exists to show | rf_fixed checks only that the macro is powered (I(LNA) at least 0.1 mA); the rf bench keeps its 1-5 mA check |
+| M2 | The planted no-start-up fault was not caught: signoff counts a post that exits non-zero as a crash, not a failed row | the wake post stopped with an error when I(LNA) never reached the operating point | a wake or ramp run whose last 2 us are not within 2 % of the deck's own operating point now reads as not awake for the whole time observed (7.5 us after the edge), which fails the row by its value |
+| M3 | `bias_op_agreement` failed as "seems not to be printed in mV" | the two closed copies agree to microvolts, a value signoff takes for a missing unit prefix | the bench entry lists the figure under `as_printed` |
+

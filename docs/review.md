@@ -10,7 +10,7 @@ named run or test was run here in full and gave that result; "open" rows stand i
 
 | # | Finding | Test or run that covers it | State |
 |---|---|---|---|
-| F1 | The generator's current is undefined (loop gain near 1) | Bench `bias_loop` (loop broken at VBP, current swept 1 nA-200 uA) at 5 corners x 3 T x 3 V, rows `bias_loop_crossings`, `bias_loop_gain`, `bias_op_agreement`; the `ramp` row `startup_ramp` at every corner | One non-zero crossing at all 45 points (met); `.op` from nodesets at zero and at twice the nominal current agree within 0.0021 mV (met); start-up from the supply ramp at every corner, 8.6-9.7 us from the ramp's start (shown). **Loop gain 0.727-0.781 against 0.6: missed, open** (attempt 1 of 3, `docs/failures.md` B6) |
+| F1 | The generator's current is undefined (loop gain near 1) | Bench `bias_loop` (loop broken at VBP, current swept 1 nA-200 uA) at 5 corners x 3 T x 3 V, rows `bias_loop_crossings`, `bias_loop_gain`, `bias_op_agreement`; the `ramp` row `startup_ramp` at every corner | One non-zero crossing at all 45 points (met); `.op` from nodesets at zero and at twice the nominal current agree within 0.0021 mV (met); start-up from the supply ramp at every corner, 8.6-9.7 us from the ramp's start (shown). **Loop gain 0.727-0.781 against 0.6: missed, open**; three attempts recorded (`docs/failures.md` B6-B8): the one that met it (0.50-0.54) moved VBIAS by up to 20 mV at ss and ff and was not kept |
 | F2 | sigma(VBIAS) needs matching-sized devices | Sizes in `design/bias_design.py`: NM1 30 um2, NM2 480 um2, NM3 96 um2, NM4 17.6 um2, unit PMOS 20 um2 at L 1 um, separate instances for matched devices; bench `bias_mc` (30 fixed seeds) | Sizes applied; **`bias_mc` not built: open** (pending `bias_mc`) |
 | F3 | Supply neither compensated nor budgeted | VCAS from the generator's diode stack; cascodes on the generator's mirrors and on NM2; RF rows at 1.08/1.2/1.32 V at every corner; `make table` prints the gain change over supply at each corner | VBIAS moves 1.7 mV over 1.08-1.32 V at tt, 27 C (`design/bias_notes.md`, section 5). Gain spread 1.38 dB over everything (met, also the 1.5 dB stretch). **Gain change over supply at one temperature: tt 0.31, ss_cold 0.42, ff_hot 0.21, sf 0.31, fs 0.31 dB against the 0.3 dB budget line: missed at four corners, open** (pending `supply_spread`) |
 | F4 | The input network and gain formula did not close | `cells/grenlo_lna.sch` (Cgs,tot, Cin), `spice/grenlo.spice` (Lg, Ls), bench `rf` at tt, bench `input_match` with row `input_resonance` | Cin 7.57 pF; Cgg(M1) 0.49 pF + Cex 0.30 pF = 0.79 pF (gate to source alone 0.55 pF: M1's Cgd lands gate to ground through the cascode node, `design/lna_notes.md` section 1); Lg 4.43 nH and Ls 1.83 nH, since that Miller share lowers wT,eff to 22e9 rad/s. rf at tt, 27 C, 1.2 V: gain 18.04 dB, NF 1.95 dB, S11 -23.2 dB; input network resonates at 2.479 GHz (met) |

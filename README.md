@@ -42,7 +42,55 @@ yet; `signoff/pending` lists them.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from one sign-off run, `make` (`signoff run signoff/grenlo.toml`,
+verdict SIGNOFF OPEN) of this commit's sources on 2026-12-21, simulated on the schematic
+netlists at the five corners of the limits file (RF rows at -40/27/85 C x 1.08/1.2/1.32 V
+at each). The tt column is at 27 C and 1.2 V (pd_current at 85 C); "Worst" is over every
+corner and point. Each row's bench runs alone with
+`signoff sim signoff/grenlo.toml BENCH --corner tt`. The first table holds the
+specification's rows, the second the project's (design review F1, F4, F5).
+
+| Row | Limit | tt 27 C 1.2 V | Worst | Where | Spread | Unit | Bench |
+|---|---|---|---|---|---|---|---|
+| gain | >= 10 | 18.04 | 17.23 | ff_hot temp=-40 vdd=1.08 | 1.38 | dB | rf |
+| gain_highest | <= 100 | 18.04 | 18.61 | ss_cold temp=-40 vdd=1.32 | 1.38 | dB | rf |
+| nf | <= 5 | 1.954 | 2.309 | ss_cold temp=85 vdd=1.08 | 0.702 | dB | rf |
+| s11 | <= -7 | -23.19 | -20.6 | ss_cold temp=-40 vdd=1.32 | 5.47 | dB | rf |
+| s11_stretch | <= -10 | -23.19 | -20.6 | ss_cold temp=-40 vdd=1.32 | 5.47 | dB | rf |
+| wake | <= 2 | 0.7841 | 0.7891 | ss_cold | 0.0132 | us | wake |
+| startup_ramp | none | 8.899 | — | — | 1.06 | us | ramp |
+| pd_current | <= 1 | 0.1384 (temp=85) | 0.5447 | ff_hot temp=85 | 0.518 | uA | pd |
+| power | <= 6 | 3.378 | 3.378 | tt | 0 | mW | power |
+| gain_fixed_bias_lowest | >= -100 | 18.03 | 14.33 | ss_cold temp=-40 vdd=1.08 | 4.38 | dB | rf_fixed |
+| gain_fixed_bias_highest | <= 100 | 18.03 | 18.71 | fs temp=27 vdd=1.32 | 4.38 | dB | rf_fixed |
+| model_gain | <= 0.5 | not measured | — | — | — | | model |
+
+| Row | Limit | tt 27 C 1.2 V | Worst | Where | Spread | Unit | Bench |
+|---|---|---|---|---|---|---|---|
+| bias_loop_crossings | >= 1 <= 1 | 1 | 1 | ff_hot temp=-40 vdd=1.08 | 0 | count | bias_loop |
+| bias_loop_gain | <= 0.6 | 0.7638 | 0.7806 | ff_hot temp=-40 vdd=1.32 | 0.0538 | A/A | bias_loop |
+| bias_op_agreement | <= 1 | 2.456e-08 | 0.002107 | fs temp=85 vdd=1.08 | 0.00211 | mV | bias_loop |
+| clamp_release | <= 20 | 4.364 | 5.121 | fs | 2.79 | mV | wake |
+| wake_budget | <= 1 | 0.7841 | 0.7891 | ss_cold | 0.0132 | us | wake |
+| wake_en_glitch | <= 1 | 0.7841 | 0.7891 | ss_cold | 0.0133 | us | wake_glitch |
+| clamp_release_en_glitch | <= 20 | 4.366 | 5.118 | fs | 2.78 | mV | wake_glitch |
+| input_resonance | >= 2.4 <= 2.5 | 2.479 | 2.479 | tt | 0 | GHz | input_match |
+
+Gain spread over all 45 points (goal `gain_spread_db`, limit 3 dB): **1.38 dB** with the
+generator's bias, against 4.38 dB with the gate bias held at its typical value
+(`gain_spread_fixed_bias_db`); the 1.5 dB stretch is met with 0.12 dB to spare. The
+gain's change over supply at one temperature is 0.21-0.42 dB a corner (`make table`),
+over the 0.3 dB budget line of design review F3 at four corners (pending). What is not
+met or not built stands in `signoff/pending`: the Verilog-A model (`model_gain`), the
+generator's loop gain (0.73-0.78 against the review's 0.6), the layouts, the sequencer,
+the recorded sweep and the mismatch run.
+
+The plots are drawn by `docs/plots.py` (`make plots`) from that run, and the gain, S11
+and NF against frequency from `signoff sim signoff/grenlo.toml rf_sweep --corner tt`.
+
+![Gain, S11 and NF at tt](docs/rf_tt.png)
+![Gain over corners, generator and constant bias](docs/gain_corners.png)
+![Wake-up at tt](docs/wake_tt.png)
 
 ## Commands
 

@@ -38,7 +38,7 @@ def op_value(path, name):
     return float(data[0])
 
 
-def settled_ilna(folder, raw, op_raw, stop, start):
+def settled_ilna(tran, op_path, stop, start):
     """(settling time from start, final I(LNA)) of a transient that must reach the operating
     point that the same deck solves with EN held high, as the RF benches bias the macro.
 
@@ -49,12 +49,11 @@ def settled_ilna(folder, raw, op_raw, stop, start):
     short time in which a flat, dead waveform enters its own band. Otherwise the final value (mean
     of the last 2 us, drift-checked, within 1-5 mA) is used, and the settling time is the later of
     the last exits from the 2 % bands around the final value and around the operating point."""
-    tran = read_plot(folder / raw, "tran")
     t, ilna = tran["time"], tran["ilna"]
     settle.check_run(t, stop)
     t0 = start(tran)
-    ilna_op = op_value(folder / op_raw, "ilna")
-    check_ilna(ilna_op, op_raw)
+    ilna_op = op_value(op_path, "ilna")
+    check_ilna(ilna_op, op_path.name)
     end = float(t[-1])
     last = settle.mean_between(t, ilna, end - settle.WINDOW, end)
     if not abs(last - ilna_op) <= OP_AGREEMENT * abs(ilna_op):
@@ -63,7 +62,7 @@ def settled_ilna(folder, raw, op_raw, stop, start):
               f"{(end - t0) * 1e6:.4g} us observed", file=sys.stderr)
         return end - t0, last
     final = settle.final_value(t, ilna, stop, name="I(LNA)")
-    check_ilna(final, f"{raw}, final")
+    check_ilna(final, "final")
     return max(settle.settling_time(t, ilna, t0, final), settle.settling_time(t, ilna, t0, ilna_op)), final
 
 
@@ -99,8 +98,8 @@ def bench_wake(folder, env, last_edge=False):
         t, en, half = edges(tran, "en")
         return (settle.last_crossing if last_edge else settle.rising_edge)(t, en, half)
 
-    wake, final = settled_ilna(folder, "wake.raw", "wake_op.raw", settle.STOP, en_edge)
     tran = read_plot(folder / "wake.raw", "tran")
+    wake, final = settled_ilna(tran, folder / "wake_op.raw", settle.STOP, en_edge)
     t, pchg, half = edges(tran, "pchg")
     release = settle.last_crossing(t, pchg, half, rising=False)
     offset = float(np.interp(release, t, tran["vgate"] - tran["vbias"]))
@@ -111,7 +110,7 @@ def bench_wake(folder, env, last_edge=False):
 def bench_ramp(folder, env):
     """startup_us from t = 0 (the start of the supply ramp) to the last exit of I(LNA) from the
     2 % bands (settled_ilna) of a 20 us run; ilna_ma, the final I(LNA)."""
-    startup, final = settled_ilna(folder, "ramp.raw", "ramp_op.raw", 20e-6, lambda tran: 0.0)
+    startup, final = settled_ilna(read_plot(folder / "ramp.raw", "tran"), folder / "ramp_op.raw", 20e-6, lambda tran: 0.0)
     return {"startup_us": startup * 1e6, "ilna_ma": final * 1e3}
 
 

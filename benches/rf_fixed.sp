@@ -14,8 +14,9 @@ RSRC emf rfin 50
 * generator for VCAS and VBP; its VBIAS output is left unused (vbias_gen)
 XB vdd 0 en vbias_gen vcas vbp grenlo_bias
 * VBIAS at the generator's tt, 27 C, 1.2 V value, the same at every corner
-* (0.469 V until the lead sets the final number)
-VFIX vbias 0 {0.469 + 0}
+* (469.4 mV: the closed cell's .op at tt, 27 C, 1.2 V in
+* signoff sim signoff/grenlo.toml bias_loop --corner tt)
+VFIX vbias 0 {0.4694 + 0}
 XC vdd 0 en pchg rfin mixg vbias vcas vbp grenlo_core
 XLOAD mixg vcm vddm 0 grenlo_mixload
 VCM vcm 0 {0.6 + 0}

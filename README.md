@@ -61,8 +61,8 @@ specification's rows, the second the project's (design review F1, F4, F5).
 | startup_ramp | none | 8.899 | — | — | 1.06 | us | ramp |
 | pd_current | <= 1 | 0.1384 (temp=85) | 0.5447 | ff_hot temp=85 | 0.518 | uA | pd |
 | power | <= 6 | 3.378 | 3.378 | tt | 0 | mW | power |
-| gain_fixed_bias_lowest | >= -100 | 18.03 | 14.33 | ss_cold temp=-40 vdd=1.08 | 4.38 | dB | rf_fixed |
-| gain_fixed_bias_highest | <= 100 | 18.03 | 18.71 | fs temp=27 vdd=1.32 | 4.38 | dB | rf_fixed |
+| gain_fixed_bias_lowest | >= -100 | 18.04 | 14.36 | ss_cold temp=-40 vdd=1.08 | 4.35 | dB | rf_fixed |
+| gain_fixed_bias_highest | <= 100 | 18.04 | 18.71 | fs temp=27 vdd=1.32 | 4.35 | dB | rf_fixed |
 | model_gain | <= 0.5 | not measured | — | — | — | | model |
 
 | Row | Limit | tt 27 C 1.2 V | Worst | Where | Spread | Unit | Bench |
@@ -77,7 +77,7 @@ specification's rows, the second the project's (design review F1, F4, F5).
 | input_resonance | >= 2.4 <= 2.5 | 2.479 | 2.479 | tt | 0 | GHz | input_match |
 
 Gain spread over all 45 points (goal `gain_spread_db`, limit 3 dB): **1.38 dB** with the
-generator's bias, against 4.38 dB with the gate bias held at its typical value
+generator's bias, against 4.35 dB with the gate bias held at its typical value
 (`gain_spread_fixed_bias_db`); the 1.5 dB stretch is met with 0.12 dB to spare. The
 gain's change over supply at one temperature is 0.21-0.42 dB a corner (`make table`),
 over the 0.3 dB budget line of design review F3 at four corners (pending). What is not

@@ -16,8 +16,8 @@ Every figure below comes from one sign-off run, `signoff run signoff/grenlo.toml
 | startup_ramp | none | 8.899 | — | — | 1.06 | us | ramp |
 | pd_current | <= 1 | 0.1384 (temp=85) | 0.5447 | ff_hot temp=85 | 0.518 | uA | pd |
 | power | <= 6 | 3.378 | 3.378 | tt | 0 | mW | power |
-| gain_fixed_bias_lowest | >= -100 | 18.03 | 14.33 | ss_cold temp=-40 vdd=1.08 | 4.38 | dB | rf_fixed |
-| gain_fixed_bias_highest | <= 100 | 18.03 | 18.71 | fs temp=27 vdd=1.32 | 4.38 | dB | rf_fixed |
+| gain_fixed_bias_lowest | >= -100 | 18.04 | 14.36 | ss_cold temp=-40 vdd=1.08 | 4.35 | dB | rf_fixed |
+| gain_fixed_bias_highest | <= 100 | 18.04 | 18.71 | fs temp=27 vdd=1.32 | 4.35 | dB | rf_fixed |
 | bias_loop_crossings | >= 1 <= 1 | 1 | 1 | ff_hot temp=-40 vdd=1.08 | 0 | count | bias_loop |
 | bias_loop_gain | <= 0.6 | 0.7638 | 0.7806 | ff_hot temp=-40 vdd=1.32 | 0.0538 | A/A | bias_loop |
 | bias_op_agreement | <= 1 | 2.456e-08 | 0.002107 | fs temp=85 vdd=1.08 | 0.00211 | mV | bias_loop |
@@ -34,7 +34,7 @@ Every figure below comes from one sign-off run, `signoff run signoff/grenlo.toml
 |---|---|
 | Gain spread over 5 corners x 3 T x 3 V, generator bias (limit 3 dB) | 1.38 |
 | Margin left to the 1.5 dB stretch spread (positive: met) | 0.121 |
-| Gain spread with the gate bias held at its typical value (printed) | 4.38 |
+| Gain spread with the gate bias held at its typical value (printed) | 4.35 |
 
 ## Gain change over 1.08-1.32 V at one temperature (design review F3 budget: 0.3 dB)
 

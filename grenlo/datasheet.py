@@ -12,7 +12,7 @@ import sys
 from pathlib import Path
 
 from . import GrenloError
-from .table import DEFAULT_LIMITS, read_limits, read_values, supply_spread, table
+from .table import DEFAULT_LIMITS, read_limits, read_values, supply_table, table
 
 GOALS = [("gain_spread_db", "Gain spread over 5 corners x 3 T x 3 V, generator bias (limit 3 dB)"),
          ("gain_spread_stretch_margin_db", "Margin left to the 1.5 dB stretch spread (positive: met)"),
@@ -26,7 +26,7 @@ def datasheet(run):
     except (OSError, ValueError) as error:
         raise GrenloError(f"{run / 'report.json'}: cannot read: {error}") from None
     values = read_values(run / "spec" / "values.csv")
-    sources = sorted({line.split(",")[-1] for line in (run / "spec" / "values.csv").read_text().splitlines()[1:]})
+    sources = sorted({v.netlist for v in values})
     figures = report.get("figures", {})
     missing = [name for name, _ in GOALS if name not in figures]
     if missing:
@@ -39,9 +39,8 @@ def datasheet(run):
              "`signoff/pending`.", "", "## Rows", "", table(values, read_limits(DEFAULT_LIMITS)), "", "## Gain spread", "",
              "| Figure | Value (dB) |", "|---|---|"]
     lines += [f"| {about} | {figures[name]:.3g} |" for name, about in GOALS]
-    lines += ["", "## Gain change over 1.08-1.32 V at one temperature (design review F3 budget: 0.3 dB)", "",
-              "| Corner | Spread (dB) | At (C) |", "|---|---|---|"]
-    lines += [f"| {corner} | {db:.3g} | {temp} |" for corner, (db, temp) in supply_spread(values).items()]
+    lines += ["", "## Gain change over 1.08-1.32 V at one temperature (design review F3 budget: 0.3 dB)", ""]
+    lines += supply_table(values)
     return "\n".join(lines) + "\n"
 
 

@@ -69,16 +69,16 @@ def settling_time(t, y, start, final, band=BAND):
 
 def rising_edge(t, y, level):
     """Time of the first rising crossing of level by y (linear between samples)."""
-    t, y = np.asarray(t, float), np.asarray(y, float)
-    up = np.flatnonzero((y[:-1] < level) & (y[1:] >= level))
-    if len(up) == 0:
-        raise CheckError("edge", f"the signal never rises through {level:.6g}")
-    i = up[0]
-    return float(t[i] + (level - y[i]) / (y[i + 1] - y[i]) * (t[i + 1] - t[i]))
+    return crossing(t, y, level)
 
 
 def last_crossing(t, y, level, rising=True):
     """Time of the last rising (or, with rising=False, falling) crossing of level by y."""
+    return crossing(t, y, level, rising, last=True)
+
+
+def crossing(t, y, level, rising=True, last=False):
+    """Time of the first (or last) rising (or falling) crossing of level by y, linear between samples."""
     t, y = np.asarray(t, float), np.asarray(y, float)
     if rising:
         found = np.flatnonzero((y[:-1] < level) & (y[1:] >= level))
@@ -86,5 +86,5 @@ def last_crossing(t, y, level, rising=True):
         found = np.flatnonzero((y[:-1] > level) & (y[1:] <= level))
     if len(found) == 0:
         raise CheckError("edge", f"the signal never {'rises' if rising else 'falls'} through {level:.6g}")
-    i = found[-1]
+    i = found[-1] if last else found[0]
     return float(t[i] + (level - y[i]) / (y[i + 1] - y[i]) * (t[i + 1] - t[i]))

@@ -34,6 +34,7 @@ class Value:
     changes: dict
     value: float
     unit: str
+    netlist: str
 
 
 def parse_where(where):
@@ -58,7 +59,7 @@ def read_values(path):
     for number, line in enumerate(lines[1:], 2):
         if len(line) != len(COLUMNS) or line[4] not in NETLISTS:
             raise GrenloError(f"{path}:{number}: unknown layout: {line}")
-        row, where, value, unit, _ = line
+        row, where, value, unit, netlist = line
         try:
             value = float(value)
         except ValueError:
@@ -66,7 +67,7 @@ def read_values(path):
         if not math.isfinite(value):
             raise GrenloError(f"{path}:{number}: value {value!r} is not finite")
         corner, changes = parse_where(where)
-        values.append(Value(row, where, corner, changes, value, unit))
+        values.append(Value(row, where, corner, changes, value, unit, netlist))
     return values
 
 
@@ -156,6 +157,12 @@ def supply_spread(values, row="gain"):
     return {corner: max((max(g) - min(g), t) for t, g in temps.items()) for corner, temps in found.items()}
 
 
+def supply_table(values):
+    """The markdown lines of supply_spread: corner, spread, temperature."""
+    return (["| Corner | Spread (dB) | At (C) |", "|---|---|---|"]
+            + [f"| {corner} | {db:.3g} | {temp} |" for corner, (db, temp) in supply_spread(values).items()])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m grenlo.table", description=__doc__.splitlines()[0])
     parser.add_argument("values", help="signoff's spec/values.csv")
@@ -165,11 +172,8 @@ def main(argv=None):
     try:
         values = read_values(args.values)
         print(table(values, read_limits(args.limits or DEFAULT_LIMITS)))
-        spread = supply_spread(values)
         print("\nGain change over 1.08-1.32 V at one temperature, the largest at each corner (F3 budget 0.3 dB):\n")
-        print("| Corner | Spread (dB) | At (C) |\n|---|---|---|")
-        for corner, (db, temp) in spread.items():
-            print(f"| {corner} | {db:.3g} | {temp} |")
+        print("\n".join(supply_table(values)))
     except GrenloError as error:
         print(f"grenlo.table: {error}", file=sys.stderr)
         return 1

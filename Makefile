@@ -42,8 +42,8 @@ clean:
 
 # Datasheet plots from the last sign-off run (run `make` first); needs matplotlib.
 plots:
-	$(PYTHON) docs/plots.py
+	$(PYTHON) doc/plots.py
 
 # The datasheet from the last sign-off run (run `make` first).
 datasheet:
-	$(PYTHON) -m grenlo.datasheet build/signoff/grenlo > docs/datasheet.md
+	$(PYTHON) -m grenlo.datasheet build/signoff/grenlo > doc/datasheet.md

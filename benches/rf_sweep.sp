@@ -1,7 +1,7 @@
 * Grenlo rf bench: gain, S11 and NF from 1.5 to 3.5 GHz for the datasheet plots (no sign-off row)
 * Sign-off supplies the models, .param vdd, .temp and the cell netlists
 * (grenlo_bias, grenlo_lna, grenlo_mixload). The measurement package reads the
-* raw files: docs/plots.py draws them.
+* raw files: doc/plots.py draws them.
 .include spice/grenlo.spice
 
 * the macro's own supply, and the mixer load's (same rail, not the macro's current)

@@ -1,7 +1,7 @@
 * Grenlo wake-up with EN dropped for one clock during PCHG (design review F5)
 * rx_on falls for one 62.5 ns clock 250 ns into the pre-charge: EN and PCHG, both gated
 * by rx_on, fall with it (en = en_q & rx_on, pchg = pchg_q & rx_on), and rx_on low clears
-* the sequencer (docs/grenlo_seq.md, rule 1). Its rise at 0.8125 us is a new wake: EN and
+* the sequencer (doc/grenlo_seq.md, rule 1). Its rise at 0.8125 us is a new wake: EN and
 * PCHG rise on one 1 ns edge, PCHG for 8 clocks (500 ns). wake_us counts from that last
 * EN edge; the clamp's error is read at the last release of PCHG.
 * Until the sequencer is co-simulated these are PWL sources (design review F9).

@@ -1,4 +1,4 @@
-"""Datasheet: python3 -m grenlo.datasheet RUN_FOLDER > docs/datasheet.md
+"""Datasheet: python3 -m grenlo.datasheet RUN_FOLDER > doc/datasheet.md
 
 Reads a sign-off run's folder (build/signoff/grenlo: report.json and spec/values.csv) and
 prints the datasheet in markdown: every row of the specification and of the project with its

@@ -85,19 +85,19 @@ met or not built stands in `signoff/pending`: the Verilog-A model (`model_gain`)
 generator's loop gain (0.73-0.78 against the review's 0.6), the layouts, the sequencer,
 the recorded sweep and the mismatch run.
 
-The plots are drawn by `docs/plots.py` (`make plots`) from that run, and the gain, S11
+The plots are drawn by `doc/plots.py` (`make plots`) from that run, and the gain, S11
 and NF against frequency from `signoff sim signoff/grenlo.toml rf_sweep --corner tt`.
 
-![Gain, S11 and NF at tt](docs/rf_tt.png)
-![Gain over corners, generator and constant bias](docs/gain_corners.png)
-![Wake-up at tt](docs/wake_tt.png)
+![Gain, S11 and NF at tt](doc/rf_tt.png)
+![Gain over corners, generator and constant bias](doc/gain_corners.png)
+![Wake-up at tt](doc/wake_tt.png)
 
 ## Commands
 
     make          # netlists, the sign-off run (signoff run signoff/grenlo.toml), the results table
     make test     # pytest, then the sign-off run; fails on SIGNOFF FAIL or ERROR; prints signoff/pending
 
-`make plots` redraws the datasheet's plots (`docs/*.png`) from the last sign-off run.
+`make plots` redraws the datasheet's plots (`doc/*.png`) from the last sign-off run.
 `make netlists` writes the xschem netlists of the leaf cells into `build/netlists/`.
 CI runs `.ci/run`, which installs the Python packages the project imports and calls
 `make test`.
@@ -124,8 +124,8 @@ the pending list `signoff/pending`; it is not a sign-off.
 
 ## Documents
 
-- `docs/datasheet.md`: every figure with its source.
-- `docs/review.md`: each design-review finding, the test or run that covers it, its state.
-- `docs/failures.md`: each design failure met, its cause and its fix.
-- `docs/grenlo_seq.md`: the wake sequencer's description and rules (not built yet).
+- `doc/datasheet.md`: every figure with its source.
+- `doc/review.md`: each design-review finding, the test or run that covers it, its state.
+- `doc/failures.md`: each design failure met, its cause and its fix.
+- `doc/grenlo_seq.md`: the wake sequencer's description and rules (not built yet).
 - `design/bias_notes.md`, `design/lna_notes.md`: the sizing records.

@@ -1,19 +1,31 @@
-# Grenlo: netlists, sign-off run and tests.
-#   make            netlists, the sign-off run, the results table
+# Grenlo: netlists, layouts, sign-off runs and tests.
+#   make            netlists, layouts, every sign-off run, the results table
+#   make test       pytest, then every sign-off run (fails on SIGNOFF FAIL or ERROR), then signoff/pending
 #   make netlists   xschem netlists of the leaf cells into build/netlists/
-#   make test       pytest, then the sign-off run (fails on SIGNOFF FAIL or ERROR), then signoff/pending
+#   make layout     the drawn leaves' GDS into build/gds/ (one Magic script a leaf, layout/CELL.tcl)
+#   make sweep      the recorded restoring-voltage sweep, design/vrestore.csv
+#   make crossings  rf, wake, pd and bias_loop at the passive crossings, design/crossings.csv
+#   make table | datasheet | plots | layout-png   from the last sign-off run (made first if missing)
 
 SHELL       := bash
 PDK_ROOT    ?= /opt/pdk
 XSCHEMRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON      ?= python3
+PYTHON_EXE  ?= python3
 CELLS       := grenlo_bias grenlo_lna grenlo_mixload
 NETLISTS    := $(CELLS:%=build/netlists/%.spice)
-CONFIG      := signoff/grenlo.toml
+DRAWN       := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+GDS         := $(DRAWN:%=build/gds/%.gds)
+# every sign-off configuration of the project (the locked limits files are included by them)
+CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RUN         := build/signoff/grenlo
+VALUES      := $(RUN)/spec/values.csv
+SWEEP_RUN   := build/signoff/grenlo.sim.rf_sweep/spec/rf_sweep/tt/rf_sweep_ac.raw
 
-.PHONY: all netlists signoff table test pytest plots datasheet clean
+.PHONY: all netlists layout signoff table test pytest plots datasheet layout-png sweep crossings clean
 
-all: netlists signoff table
+all: netlists layout signoff table
 
 netlists: $(NETLISTS)
 
@@ -24,12 +36,32 @@ build/netlists/%.spice: cells/%.sch cells/%.sym
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o ../$(@D) -N $*.spice $*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
 
-signoff: netlists
-	signoff run $(CONFIG) | tee build/signoff.log; \
-	  tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+layout: $(GDS)
 
-table:
-	$(PYTHON) -m grenlo.table build/signoff/grenlo/spec/values.csv
+# Each drawn leaf is one Magic script that writes build/gds/CELL.gds; a script that writes
+# nothing fails here.
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null > build/gds/$*.log 2>&1 \
+	  || { tail -n 30 build/gds/$*.log; exit 1; }
+	@test -s $@ || { echo "layout/$*.tcl wrote no $@"; tail -n 30 build/gds/$*.log; exit 1; }
+
+# Every configuration in signoff/, one after another; each must end SIGNOFF PASS or OPEN.
+signoff: netlists layout
+	@mkdir -p build
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config | tee build/signoff-$$name.log; \
+	  tail -n 1 build/signoff-$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+	done; exit $$status
+
+$(VALUES):
+	$(MAKE) signoff
+
+# Tables and the datasheet are written to a temporary file first, so a failure leaves no empty file.
+table: $(VALUES)
+	$(PYTHON) -m grenlo.table $(VALUES)
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -40,10 +72,24 @@ test: pytest signoff
 clean:
 	rm -rf build
 
-# Datasheet plots from the last sign-off run (run `make` first); needs matplotlib.
-plots:
+$(SWEEP_RUN):
+	signoff sim signoff/grenlo.toml rf_sweep --corner tt > /dev/null
+
+# Datasheet plots from the last sign-off run and the rf_sweep run; needs matplotlib.
+plots: $(VALUES) $(SWEEP_RUN)
 	$(PYTHON) doc/plots.py
 
-# The datasheet from the last sign-off run (run `make` first).
-datasheet:
-	$(PYTHON) -m grenlo.datasheet build/signoff/grenlo > doc/datasheet.md
+datasheet: $(VALUES)
+	$(PYTHON) -m grenlo.datasheet $(RUN) > build/datasheet.md.new
+	mv build/datasheet.md.new doc/datasheet.md
+
+# Small PNGs of the drawn leaves, from their GDS, with KLayout's Python module.
+layout-png: $(GDS)
+	for cell in $(DRAWN); do $(PYTHON_EXE) doc/layout_png.py build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; done
+
+# Step 2 of the generator's sizing: the gate voltage that restores the typical gain.
+sweep: netlists
+	$(PYTHON) design/sweep_vrestore.py
+
+crossings: netlists layout
+	$(PYTHON) design/crossings.py

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import CheckError, GrenloError, rf, settle
+from . import CheckError, GrenloError, rf, settle, twoport
 from .rawfile import read_plot
 
 ILNA_MIN, ILNA_MAX = 1e-3, 5e-3  # A: an LNA current outside this is not a biased macro (F9)
@@ -81,37 +81,116 @@ def bench_rf(folder, env, fixed_bias=False):
     return found | {"ilna_ma": ilna * 1e3}
 
 
-def bench_wake(folder, env, last_edge=False):
+RELEASE_WINDOW = 300e-9  # s: the gate's error is judged over this time after PCHG falls (design review R1)
+
+
+def pchg_figures(tran):
+    """The pre-charge clamp's release (design review F5, R1): clamp_error_mv, |V(gate) - VBIAS| at
+    the last fall of PCHG through half its high level, and clamp_offset_mv, the same signed (F8);
+    release_error_mv, the largest |V(gate) - VBIAS| over the RELEASE_WINDOW after that fall."""
+    t, pchg = tran["time"], tran["pchg"]
+    high = float(np.max(pchg))
+    if not high > 0:
+        raise CheckError("edge", "PCHG never goes high")
+    release = settle.last_crossing(t, pchg, high / 2, rising=False)
+    error = tran["vgate"] - tran["vbias"]
+    offset = float(np.interp(release, t, error))
+    end = release + RELEASE_WINDOW
+    if t[-1] < end:
+        raise CheckError("stop_time", f"the run ends {(end - t[-1]) * 1e9:.4g} ns before the release window does")
+    inside = (t > release) & (t < end)
+    largest = max(abs(offset), abs(float(np.interp(end, t, error))), float(np.max(np.abs(error[inside]), initial=0.0)))
+    return {"clamp_error_mv": abs(offset) * 1e3, "clamp_offset_mv": offset * 1e3, "release_error_mv": largest * 1e3}
+
+
+def overshoot_pct(t, ilna, start, final):
+    """How far I(LNA) rises above its final value after start, in % of the final value; zero
+    when it never rises above it (design review R1)."""
+    after = np.asarray(ilna)[np.asarray(t) >= start]
+    if len(after) == 0:
+        raise CheckError("edge", "no sample after the EN edge")
+    return max(0.0, (float(np.max(after)) - final) / final * 100)
+
+
+def wake_figures(tran, op_path, last_edge=False):
     """wake_us from the EN edge (its rise through half its final value: the first such rise, or
     with last_edge the last) to the last exit of I(LNA) from the 2 % bands (settled_ilna);
-    ilna_ma, the final I(LNA); clamp_error_mv, |V(gate) - VBIAS| at the last fall of PCHG through
-    half its high level (design review F5), and clamp_offset_mv, the same signed (F8)."""
-
-    def edges(tran, name):
-        t, y = tran["time"], tran[name]
-        high = float(np.max(y))
-        if not high > 0:
-            raise CheckError("edge", f"{name.upper()} never goes high")
-        return t, y, high / 2
+    ilna_ma, the final I(LNA); overshoot_pct, I(LNA)'s peak above its final value after the edge."""
 
     def en_edge(tran):
-        t, en, half = edges(tran, "en")
-        return (settle.last_crossing if last_edge else settle.rising_edge)(t, en, half)
+        t, en = tran["time"], tran["en"]
+        high = float(np.max(en))
+        if not high > 0:
+            raise CheckError("edge", "EN never goes high")
+        return (settle.last_crossing if last_edge else settle.rising_edge)(t, en, high / 2)
 
+    wake, final = settled_ilna(tran, op_path, settle.STOP, en_edge)
+    return {"wake_us": wake * 1e6, "ilna_ma": final * 1e3,
+            "overshoot_pct": overshoot_pct(tran["time"], tran["ilna"], en_edge(tran), final)}
+
+
+def bench_wake(folder, env, last_edge=False):
+    """The wake figures (wake_figures) and the clamp's release (pchg_figures) of wake.raw."""
     tran = read_plot(folder / "wake.raw", "tran")
-    wake, final = settled_ilna(tran, folder / "wake_op.raw", settle.STOP, en_edge)
-    t, pchg, half = edges(tran, "pchg")
-    release = settle.last_crossing(t, pchg, half, rising=False)
-    offset = float(np.interp(release, t, tran["vgate"] - tran["vbias"]))
-    return {"wake_us": wake * 1e6, "ilna_ma": final * 1e3, "clamp_error_mv": abs(offset) * 1e3,
-            "clamp_offset_mv": offset * 1e3}
+    return wake_figures(tran, folder / "wake_op.raw", last_edge) | pchg_figures(tran)
+
+
+PCHG_SPEEDUP = 0.7  # design review P3: wake with PCHG at most this share of wake without it
+
+
+def bench_wake_nopchg(folder, env):
+    """Design review P3, from one deck's two transients: wake_us with PCHG held low
+    (wake_nopchg.raw), wake_pchg_us with the pre-charge pulse (wake.raw), and ratio, their
+    quotient, which the project row bounds by PCHG_SPEEDUP."""
+    op = folder / "wake_op.raw"
+    without = read_plot(folder / "wake_nopchg.raw", "tran")
+    if float(np.max(np.abs(without["pchg"]))) > 0.1:
+        raise CheckError("pchg_low", "wake_nopchg.raw: PCHG is not held low")
+    slow = wake_figures(without, op)["wake_us"]
+    fast = wake_figures(read_plot(folder / "wake.raw", "tran"), op)["wake_us"]
+    if not slow > 0:
+        raise CheckError("wake", "the wake without pre-charge reads zero: no ratio")
+    return {"wake_us": slow, "wake_pchg_us": fast, "ratio": fast / slow}
+
+
+RAMP_SETTLE = 10e-6  # s: each ramp run goes on this long after the supply reaches its final value
 
 
 def bench_ramp(folder, env):
     """startup_us from t = 0 (the start of the supply ramp) to the last exit of I(LNA) from the
-    2 % bands (settled_ilna) of a 20 us run; ilna_ma, the final I(LNA)."""
-    startup, final = settled_ilna(read_plot(folder / "ramp.raw", "tran"), folder / "ramp_op.raw", 20e-6, lambda tran: 0.0)
-    return {"startup_us": startup * 1e6, "ilna_ma": final * 1e3}
+    2 % bands (settled_ilna); startup_after_ramp_us, the same from the moment V(VDD) reaches its
+    final value (design review R11: at most 2 us); ramp_us, that moment; ilna_ma, the final I(LNA).
+    The run must last RAMP_SETTLE beyond the ramp's end."""
+    tran = read_plot(folder / "ramp.raw", "tran")
+    vdd = env_number(env, "SIGNOFF_VDD")
+    t = tran["time"]
+    try:
+        ramp_end = settle.rising_edge(t, tran["v(vdd)"], vdd - 1e-3)
+    except CheckError:
+        raise CheckError("ramp", f"V(VDD) never reaches {vdd:g} V - 1 mV (short file, or a wrong supply)") from None
+    startup, final = settled_ilna(tran, folder / "ramp_op.raw", ramp_end + RAMP_SETTLE, lambda tran: 0.0)
+    return {"startup_us": startup * 1e6, "startup_after_ramp_us": (startup - ramp_end) * 1e6,
+            "ramp_us": ramp_end * 1e6, "ilna_ma": final * 1e3}
+
+
+def bench_stab(folder, env):
+    """mu_min, the smallest mu-factor of the macro as a two-port over the ac runs' range (0.1 to
+    20 GHz), and mu_min_ghz, where; mu_2g45, the mu-factor at F0. The operating point's I(LNA)
+    must lie within 1-5 mA (a macro biased powered down is no test of stability, F9)."""
+    check_ilna(op_value(folder / "stab_op.raw", "ilna"), "stab_op.raw")
+    one, two = read_plot(folder / "stab1.raw", "ac"), read_plot(folder / "stab2.raw", "ac")
+    f = np.real(one["frequency"])
+    if len(f) != len(two["frequency"]) or np.any(np.real(two["frequency"]) != f):
+        raise GrenloError("stab1.raw and stab2.raw are not on the same frequencies")
+    if not (f[0] <= 0.1e9 * 1.001 and f[-1] >= 20e9 * 0.999):
+        raise CheckError("range", f"the ac runs span {f[0] / 1e9:g}-{f[-1] / 1e9:g} GHz, not 0.1-20 GHz")
+    # ngspice's source current flows into the source's + node: the current into the two-port is -i(v)
+    y = twoport.y_from_runs(one["v(rfin)"], -one["i(v1)"], -one["i(v2)"], two["v(out)"], -two["i(v1)"], -two["i(v2)"])
+    mu = twoport.mu(twoport.s_from_y(y))
+    if not np.all(np.isfinite(mu)):
+        raise GrenloError("the mu-factor is not finite at some frequency")
+    i = int(np.argmin(mu))
+    return {"mu_min": float(mu[i]), "mu_min_ghz": f[i] / 1e9, "mu_2g45": rf.at_f0(f, mu)}
 
 
 def bench_pd(folder, env):
@@ -136,8 +215,9 @@ def bench_power(folder, env):
 
 
 BENCHES = {"rf": bench_rf, "rf_fixed": lambda folder, env: bench_rf(folder, env, fixed_bias=True), "wake": bench_wake,
-           "wake_glitch": lambda folder, env: bench_wake(folder, env, last_edge=True), "ramp": bench_ramp,
-           "pd": bench_pd, "power": bench_power}
+           "wake_glitch": lambda folder, env: bench_wake(folder, env, last_edge=True),
+           "wake_nopchg": bench_wake_nopchg, "ramp": bench_ramp,
+           "pd": bench_pd, "power": bench_power, "stab": bench_stab}
 
 
 def env_number(env, name):

@@ -14,6 +14,7 @@ F0 = 2.45e9  # Hz, the channel centre
 RS = 50.0  # ohm, source resistance
 K_BOLTZMANN = 1.380649e-23  # J/K
 T0 = 290.0  # K, the reference temperature of the noise figure
+S11_FLOOR_DB = -100.0  # dB: an exact match (Zin = Rs) reads as this floor, not as log(0)
 
 
 def at_f0(frequency, values, f0=F0):
@@ -47,23 +48,27 @@ def z_in(v_emf, v_rfin):
 
 
 def s11_db(v_emf, v_rfin):
-    """Input reflection in dB, Gamma = (Zin - Rs) / (Zin + Rs)."""
+    """Input reflection in dB, Gamma = (Zin - Rs) / (Zin + Rs), floored at S11_FLOOR_DB (an exact
+    match reads as the floor)."""
     if v_emf == v_rfin:
         raise GrenloError("V(emf) = V(rfin) at F0: no current enters RFIN, S11 is undefined")
     zin = z_in(v_emf, v_rfin)
-    return 20 * math.log10(abs((zin - RS) / (zin + RS)))
+    gamma = abs((zin - RS) / (zin + RS))
+    return max(S11_FLOOR_DB, 20 * math.log10(gamma)) if gamma > 0 else S11_FLOOR_DB
 
 
 def nf_db(onoise, h, temp_c):
-    """Noise figure with the source counted at 290 K, whatever the circuit temperature T:
+    """Noise figure with the source counted at 290 K, whatever the circuit temperature T (temp_c in
+    deg C; a noise factor below 1, which no network has, fails):
     F = (Sout - 4kT Rs |H|^2 + 4k 290 Rs |H|^2) / (4k 290 Rs |H|^2), Sout = onoise^2 in V^2/Hz."""
     t = temp_c + 273.15
     sout = onoise**2
     source_t = 4 * K_BOLTZMANN * t * RS * abs(h) ** 2
     source_t0 = 4 * K_BOLTZMANN * T0 * RS * abs(h) ** 2
     f = (sout - source_t + source_t0) / source_t0
-    if not f > 0:
-        raise GrenloError(f"noise factor {f:g} is not positive: the output noise is below the source's own")
+    if not f >= 1:
+        raise GrenloError(f"noise factor {f:.6g} is below 1: the output noise is below the source's own "
+                          f"(a temperature in the wrong unit, or a noise plot that is not this circuit's)")
     return 10 * math.log10(f)
 
 

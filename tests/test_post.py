@@ -67,7 +67,7 @@ def test_wake_glitch_counts_from_the_last_en_edge(tmp_path, capsys):
     assert code == 0 and float(printed["wake_us"]) > 0.25
 
 
-def test_issue4_generator_never_started_reads_as_not_awake(tmp_path, capsys):
+def test_generator_never_started_reads_as_not_awake(tmp_path, capsys):
     """ilna stays at leakage: a flat run is 'settled' at once in its own band, and must not read as
     a fast wake. It never reaches the operating point's band, so it reads as the whole 7 us observed
     after the EN edge, which fails the 2 us row by its value."""
@@ -78,7 +78,7 @@ def test_issue4_generator_never_started_reads_as_not_awake(tmp_path, capsys):
     assert "not awake" in err
 
 
-def test_issue4_final_disagreeing_with_op_reads_as_not_awake(tmp_path, capsys):
+def test_final_disagreeing_with_op_reads_as_not_awake(tmp_path, capsys):
     code, printed, err = run(wake_files(tmp_path, final=3e-3, op=3.1e-3), "wake", capsys)
     assert code == 0 and float(printed["wake_us"]) == pytest.approx(8 - 1.0005, abs=1e-6)
     code, printed, err = run(wake_files(tmp_path, final=3e-3, op=3.05e-3), "wake", capsys)
@@ -120,6 +120,30 @@ def test_ramp(tmp_path, capsys):
     code, printed, err = run(tmp_path, "ramp", capsys)
     assert code == 0, err
     assert float(printed["startup_us"]) == pytest.approx(11 + 3 * (0.3 - 0.06) / 0.3, rel=1e-6)
+    # V(VDD) reaches 1.2 V - 1 mV at 10 us * (1 - 1 mV / 1.2 V); the start-up counts again from there
+    assert float(printed["ramp_us"]) == pytest.approx(10 * (1 - 0.001 / 1.2), rel=1e-6)
+    assert float(printed["startup_after_ramp_us"]) == pytest.approx(13.4 - 10 * (1 - 0.001 / 1.2), rel=1e-6)
+
+
+def test_ramp_that_stops_short_of_10_us_after_the_supply_fails(tmp_path, capsys):
+    """A 1 us ramp run for 12 us is fine; the same ramp with the supply arriving at 10 us and the run
+    ending at 15 us is a short file (the run must last 10 us past the ramp's end)."""
+    t = np.linspace(0, 15e-6, 3001)
+    write_raw(tmp_path / "ramp.raw", "tran", {"time": t, "ilna": np.full(t.shape, 3e-3),
+                                              "v(vdd)": np.interp(t, [0, 10e-6, 15e-6], [0, 1.2, 1.2])})
+    write_raw(tmp_path / "ramp_op.raw", "op", {"v(vdd)": 1.2, "ilna": 3e-3})
+    code, printed, err = run(tmp_path, "ramp", capsys)
+    assert code == 1 and "check stop_time failed" in err
+
+
+def test_ramp_whose_supply_never_arrives_fails(tmp_path, capsys):
+    """A supply that stops at 1.1 V when the corner's is 1.2 V gives no ramp end: the post fails."""
+    t = np.linspace(0, 20e-6, 2001)
+    write_raw(tmp_path / "ramp.raw", "tran", {"time": t, "ilna": np.full(t.shape, 3e-3),
+                                              "v(vdd)": np.interp(t, [0, 10e-6, 20e-6], [0, 1.1, 1.1])})
+    write_raw(tmp_path / "ramp_op.raw", "op", {"v(vdd)": 1.2, "ilna": 3e-3})
+    code, printed, err = run(tmp_path, "ramp", capsys)
+    assert code == 1 and "check ramp failed" in err
 
 
 def supply_files(folder, name, i_vdd, t=None, ilna=3e-3):
@@ -169,3 +193,84 @@ def test_command_line(tmp_path):
     assert done.returncode == 1 and done.stdout == "" and "power.raw: cannot read" in done.stderr
     done = subprocess.run([sys.executable, "-m", "grenlo.post", "nonsense"], cwd=ROOT, env=env, capture_output=True, text=True)
     assert done.returncode == 2 and done.stdout == ""
+
+
+def clamp_files(folder, at_rise, at_fall, kick=0.0, kick_at=100e-9):
+    """A wake run whose gate error V(gate) - VBIAS is at_rise while PCHG rises (1 us) and at_fall
+    when it falls (through half its level at 1.5005 us), then decays with TAU; kick adds a step of
+    that size kick_at after the fall, which decays with TAU too."""
+    t = times()
+    en = np.interp(t, [0, 1e-6, 1.001e-6, 8e-6], [0, 0, 1.2, 1.2])
+    pchg = np.interp(t, [0, 1e-6, 1.001e-6, 1.5e-6, 1.501e-6, 8e-6], [0, 0, 1.2, 1.2, 0, 0])
+    fall = 1.5005e-6
+    during = np.interp(t, [0, 1e-6, fall], [at_rise, at_rise, at_fall])
+    after = at_fall * np.exp(-np.clip(t - fall, 0, None) / TAU)
+    late = np.where(t > fall + kick_at, kick * np.exp(-np.clip(t - fall - kick_at, 0, None) / TAU), 0.0)
+    error = np.where(t < fall, during, after) + late
+    ilna = np.where(t > 1e-6, 3e-3 * (1 - np.exp(-(t - 1e-6) / TAU)), 1e-9)
+    write_raw(folder / "wake.raw", "tran", {"time": t, "i(ilna)": ilna, "en": en, "pchg": pchg,
+                                            "vgate": 0.469 + error, "vbias": np.full(t.shape, 0.469)})
+    write_raw(folder / "wake_op.raw", "op", {"v(vdd)": 1.2, "i(ilna)": 3e-3})
+    return folder
+
+
+def test_clamp_is_read_at_the_fall_of_pchg_not_its_rise(tmp_path, capsys):
+    """Design review R5: the gate is 50 mV off when PCHG rises and 4 mV off when it falls: the
+    clamp's error reads 4 mV (a post that read the rising edge would print 50)."""
+    code, printed, err = run(clamp_files(tmp_path, at_rise=-0.05, at_fall=-0.004), "wake", capsys)
+    assert code == 0, err
+    assert float(printed["clamp_error_mv"]) == pytest.approx(4.0, abs=0.01)
+    assert float(printed["clamp_offset_mv"]) == pytest.approx(-4.0, abs=0.01)
+    assert float(printed["release_error_mv"]) == pytest.approx(4.0, abs=0.01)
+
+
+def test_release_error_finds_a_kick_after_the_edge(tmp_path, capsys):
+    """Design review R1: 4 mV at the edge, then a +19 mV kick 100 ns later (the generator kicked
+    by the clamp's release): the largest error in the 300 ns after the fall reads about 19 mV,
+    while the error at the edge still reads 4 mV. The same kick 400 ns after the fall lies outside
+    the window."""
+    code, printed, err = run(clamp_files(tmp_path, at_rise=0.0, at_fall=-0.004, kick=0.019), "wake", capsys)
+    assert code == 0, err
+    assert float(printed["clamp_error_mv"]) == pytest.approx(4.0, abs=0.01)
+    expected = abs(-0.004 * np.exp(-1) + 0.019) * 1e3  # the sum just after the kick
+    # the first sample after the kick comes up to 0.5 ns late: the kick has decayed by up to 0.5 %
+    assert float(printed["release_error_mv"]) == pytest.approx(expected, abs=0.15)
+    code, printed, err = run(clamp_files(tmp_path, at_rise=0.0, at_fall=-0.004, kick=0.019, kick_at=400e-9), "wake", capsys)
+    assert code == 0, err
+    assert float(printed["release_error_mv"]) == pytest.approx(4.0, abs=0.01)
+
+
+def test_overshoot_reads_the_peak_above_final(tmp_path, capsys):
+    """Design review R1: a 0.39 mA bump on I(LNA) 0.3 us after the edge, on its way to 3 mA, reads
+    as its peak above the final value; the plain first-order wake has none (0 %)."""
+    code, printed, err = run(wake_files(tmp_path), "wake", capsys)
+    assert code == 0 and float(printed["overshoot_pct"]) == pytest.approx(0.0, abs=1e-9)
+    t = times()
+    en = np.interp(t, [0, 1e-6, 1.001e-6, 8e-6], [0, 0, 1.2, 1.2])
+    bump = 0.39e-3 * np.exp(-np.clip(t - 1.3e-6, 0, None) / 0.05e-6) * (t > 1.3e-6)
+    ilna = np.where(t > 1e-6, 3e-3 * (1 - np.exp(-(t - 1e-6) / TAU)), 1e-9) + bump
+    tran = {"time": t, "ilna": ilna, "en": en}
+    # at 1.3 us the rise has reached 3 mA (1 - e^-3) and the bump adds 0.39 mA (13 %): the peak is
+    # 8.0 % above 3 mA; samples 0.5 ns apart see the bump up to 1 % decayed (0.13 % of 3 mA)
+    assert post.overshoot_pct(t, ilna, 1e-6, 3e-3) == pytest.approx(13.0 - 100 * np.exp(-3), abs=0.15)
+    figures = post.wake_figures(tran, write_raw(tmp_path / "op.raw", "op", {"ilna": 3e-3}))
+    assert figures["overshoot_pct"] == pytest.approx(13.0 - 100 * np.exp(-3), abs=0.15)
+
+
+def test_wake_nopchg_ratio(tmp_path, capsys):
+    """Design review P3: the wake with PCHG (tau 0.1 us) over the wake with PCHG held low (tau
+    0.2 us, written to wake_nopchg.raw) is 0.5; a nopchg run whose PCHG rises fails."""
+    wake_files(tmp_path)
+    t = times()
+    en = np.interp(t, [0, 1e-6, 1.001e-6, 8e-6], [0, 0, 1.2, 1.2])
+    ilna = np.where(t > 1e-6, 3e-3 * (1 - np.exp(-(t - 1e-6) / (2 * TAU))), 1e-9)
+    write_raw(tmp_path / "wake_nopchg.raw", "tran", {"time": t, "ilna": ilna, "en": en, "pchg": np.zeros(t.shape)})
+    code, printed, err = run(tmp_path, "wake_nopchg", capsys)
+    assert code == 0, err
+    fast, slow = TAU * np.log(50) - 0.0005e-6, 2 * TAU * np.log(50) - 0.0005e-6
+    assert float(printed["wake_us"]) == pytest.approx(slow * 1e6, abs=0.002)
+    assert float(printed["wake_pchg_us"]) == pytest.approx(fast * 1e6, abs=0.002)
+    assert float(printed["ratio"]) == pytest.approx(fast / slow, abs=0.01)
+    write_raw(tmp_path / "wake_nopchg.raw", "tran", {"time": t, "ilna": ilna, "en": en, "pchg": en})
+    code, printed, err = run(tmp_path, "wake_nopchg", capsys)
+    assert code == 1 and "check pchg_low failed" in err

@@ -27,16 +27,16 @@ def test_rlc_gain_s11_nf(ngspice, capsys):
     """Series R-L-C behind 50 ohm: gain, S11 and NF at 2.45 GHz equal the analytic values within 0.01 dB."""
     folder = ngspice("rlc.sp")
     p = rlc_params()
-    w = 2 * math.pi * rf.F0
+    w = 2 * math.pi * 2.45e9  # the analytic answer at 2.45 GHz behind 50 ohm, typed, not taken from grenlo.rf
     z = p["rser"] + 1j * w * p["lser"] + 1 / (1j * w * p["cser"])  # RFIN to ground
-    loop = z + rf.RS
+    loop = z + 50.0
     gain = 20 * math.log10(abs(p["rser"] / loop))
-    s11 = 20 * math.log10(abs((z - rf.RS) / (z + rf.RS)))
+    s11 = 20 * math.log10(abs((z - 50.0) / (z + 50.0)))
     # Output noise of Rs and R at 300.15 K; F counts Rs at 290 K.
     t = 300.15
     h2 = abs(p["rser"] / loop) ** 2
-    sout = 4 * K * t * rf.RS * h2 + 4 * K * t * p["rser"] * abs((loop - p["rser"]) / loop) ** 2
-    nf = 10 * math.log10((sout - 4 * K * t * rf.RS * h2 + 4 * K * 290 * rf.RS * h2) / (4 * K * 290 * rf.RS * h2))
+    sout = 4 * K * t * 50.0 * h2 + 4 * K * t * p["rser"] * abs((loop - p["rser"]) / loop) ** 2
+    nf = 10 * math.log10((sout - 4 * K * t * 50.0 * h2 + 4 * K * 290 * 50.0 * h2) / (4 * K * 290 * 50.0 * h2))
     found = rf.figures(read_plot(folder / "rf_ac.raw", "ac"), read_plot(folder / "rf_noise.raw", "noise"), 27)
     assert found["gain_db"] == pytest.approx(gain, abs=0.01)
     assert found["s11_db"] == pytest.approx(s11, abs=0.01)
@@ -95,3 +95,31 @@ def test_f0_outside_sweep_fails():
 def test_linear_interpolation_between_points():
     assert rf.at_f0([2.4e9, 2.5e9], np.array([1.0, 3.0])) == pytest.approx(2.0)
     assert rf.at_f0([2.4e9, 2.5e9], np.array([1 + 1j, 3 - 1j])) == pytest.approx(2 + 0j)
+
+
+def test_temperature_in_kelvin_fails(ngspice):
+    """Design review R5: a matched 1.5 dB pad at 290 K (16.85 C) reads NF 1.5 dB; the same run with
+    the temperature given as 290 (kelvin read as deg C) would read NF -3.3 dB: a noise factor below 1
+    fails instead."""
+    folder = ngspice((CASES / "pad.sp").read_text().replace("k=1.4125375446227544", "k=1.1885022274370185"))
+    ac, noise = read_plot(folder / "rf_ac.raw", "ac"), read_plot(folder / "rf_noise.raw", "noise")
+    assert rf.figures(ac, noise, 16.85)["nf_db"] == pytest.approx(1.5, abs=0.05)
+    with pytest.raises(GrenloError, match="below 1"):
+        rf.figures(ac, noise, 290.0)
+
+
+def test_lna_current_upper_bound(ngspice, capsys):
+    """Design review R5: I(LNA) = 6 mA (1.2 V over 200 ohm) is outside 1-5 mA and fails; 4.8 mA passes."""
+    high = ngspice((CASES / "rlc.sp").read_text().replace("rbias=400", "rbias=200"))
+    assert run_post(high, "rf", 27) == 1
+    assert "ilna_range" in capsys.readouterr().err
+    inside = ngspice((CASES / "rlc.sp").read_text().replace("rbias=400", "rbias=250"), folder=high.parent / "inside")
+    assert run_post(inside, "rf", 27) == 0
+
+
+def test_exact_match_reads_the_floor():
+    """Design review R6: Zin = 50 ohm exactly (V(rfin) = EMF / 2) reads as the -100 dB floor, not a crash;
+    a 1 % mismatch reads its own value, -46.0 dB."""
+    assert rf.s11_db(1.0, 0.5) == rf.S11_FLOOR_DB == -100.0
+    zin = 50.5  # ohm
+    assert rf.s11_db(1.0, zin / (zin + 50)) == pytest.approx(20 * math.log10(0.5 / 100.5), abs=1e-9)

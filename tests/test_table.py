@@ -69,3 +69,13 @@ def test_supply_spread_per_corner(tmp_path):
         assert db == pytest.approx(0.24)  # 1.32 - 1.08 V at 1 dB/V in gain_rows
     with pytest.raises(GrenloError, match="no points at several supplies"):
         table.supply_spread(values, row="nf")
+
+
+def test_supply_spread_is_the_largest_over_temperature(tmp_path):
+    """Design review R5: the supply slope differs with temperature (1 dB/V at -40 and 27 C, 2 dB/V
+    at 85 C): the spread is that of 85 C, 0.48 dB, not the smallest or the first."""
+    rows = [("gain", f"tt temp={temp} vdd={vdd}", 17.0 + (2.0 if temp == 85 else 1.0) * (vdd - 1.2), "dB")
+            for temp in (-40, 27, 85) for vdd in (1.08, 1.2, 1.32)]
+    spread = table.supply_spread(table.read_values(write_values(tmp_path / "values.csv", rows)))
+    assert spread["tt"][0] == pytest.approx(0.48)
+    assert spread["tt"][1] == "85"

@@ -9,7 +9,7 @@ SG13G2 models (`mos_*`, `res_*`, `cap_*` as named), one thread a run. Gain is
 from a 10/1 um diode PMOS at 20 uA, all to their off rails with EN low); "generator" runs
 use the generator's draft schematic through `signoff sim`.
 
-## 1. M1 as fixed by the lead (tt, 27 C, VGS 0.469 V, VDS 0.4 V)
+## 1. M1 as fixed by the architecture (tt, 27 C, VGS 0.469 V, VDS 0.4 V)
 
 | Quantity | Value | How |
 |---|---|---|
@@ -46,7 +46,7 @@ resistor lowers NF from 2.05 to 2.01 dB at tt.
 
 Each line: what changed, then Lg/Ls/Ld (nH), Rsh, gain, S11, NF, I(LNA). Lg, Ls set
 Zin = 50 ohm, Ld sets Im(Z(DRN)) = 0 and Rsh sets Re(Z(DRN)) = 3 w0 Ld (loaded Q 3), found by a
-4 x 4 Newton loop on those four conditions (`/tmp/lna/tune.py`, scratch).
+4 x 4 Newton loop on those four conditions (a sizing script, not kept: sizing estimates).
 
 | Run | Change | Lg/Ls/Ld | Rsh | Gain dB | S11 dB | NF dB | I(LNA) mA | Remark |
 |---|---|---|---|---|---|---|---|---|
@@ -139,8 +139,8 @@ gate then settles through Rb (84 ns time constant) to 20 mV 192 ns after release
 replica has to copy the device whose gate is VBIAS. With the generator draft, where VBIAS is
 NM5 (8.6/0.6 um, 2 fingers) fed by PM5 (4 unit PMOS), the placeholder left -188 mV at release
 (ss_cold); a trial with MNR = NM5's copy and MPM = PM5's copy (80/1 um, 8 fingers) left
--7.4 mV, with the gate within 20 mV 0.11 us after the edge (ss_cold). The schematic keeps the
-placeholder until the lead aligns it.
+-7.4 mV, with the gate within 20 mV 0.11 us after the edge (ss_cold). The schematic then took
+the aligned replica (MNR = NM5's copy, MPM = PM5's copy); section 10 redesigns the clamp.
 
 ## 8. Input network alone (`benches/input_match.sp`, generator draft)
 
@@ -155,3 +155,92 @@ placeholder until the lead aligns it.
 I(LNA) in the rf deck: `i(v.xdut.xc.vlna)` (XDUT = grenlo, XC = grenlo_core, VLNA);
 in rf_fixed, where grenlo_core is instantiated at the top as XC: `i(v.xc.vlna)`.
 ngspice writes the `let` vector `ilna` (type current) into rf_op.raw as `i(ilna)`.
+
+## 10. Redraw (design review R8)
+
+`cells/grenlo_lna.sch` is drawn by hand by function: the signal path RFG - CIN - G - M1 - M2 -
+DRN - COUT - OUT in wires across the middle, RB from VBIAS down to G, the pre-charge clamp
+beside G (lower left), the gate pull-down and the three inverters apart, RSH, CT and COUT on the
+DRN wire; labels only for far nets, a reason beside every device. Before any change of size or
+topology the redrawn file netlisted equal to the first cut device for device:
+
+    git show 21a5ca4:cells/grenlo_lna.sch > old/grenlo_lna.sch   # and the redraw in new/
+    xschem -n -s -q -x --rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc \
+      --tcl 'set undo_type memory; set top_is_subckt 1' -o DIR -N grenlo_lna.spice grenlo_lna.sch
+    diff <(grep -v '^\*\*' old/grenlo_lna.spice | sort) <(grep -v '^\*\*' new/grenlo_lna.spice | sort)
+
+(no difference: same 18 device lines, same `.subckt` and `.PININFO` lines).
+
+## 11. Pre-charge clamp repaired (design review R1, P3)
+
+Failing case (first cut, `signoff sim signoff/grenlo.toml wake --corner tt`): MPM's gate was
+the generator's VBP; when PCHG fell, MPS opened and MPM's turn-off charge pulled VBP down,
+VBIAS rose 24 mV, I(LNA) overshot 12.8 % and the gate's error reached 18.7 mV in the 300 ns
+after release; wake 0.78 us at every corner, slower than with PCHG held low (0.47-0.69 us).
+
+The clamp now (section "Pre-charge clamp" of the schematic):
+
+| Device | Size | Reason |
+|---|---|---|
+| MSHP, MSHN | 2/0.13 um each | VBPC tracks VBP while PCHG is high; open, they keep MPM's turn-off charge off VBP. A PMOS alone left VBPC 34 mV off at ss_cold (VBP 0.48 V at 1.08 V) |
+| MRS | 8/0.13 um PMOS | VBPC to VDD while PCHG is low: MPM turns off at its gate, so no switch sits in its source and its VSG equals PM5's |
+| MPM | 74.4/1 um, 8 x 9.3 um | PM5's copy less 7 %: its VSD (0.5-0.8 V) exceeds cascoded PM5's (0.2 V); channel-length modulation gave 5-8 % more current (5.0 % ff_hot, 6.0 % tt, 8.1 % ss_cold, .op with PCHG high) |
+| MNR | 8.6/0.6 um, 2 fingers | NM5's twin, unchanged |
+| MNS, MNSD | 40/0.13 um, 4 fingers each | 80 um drops 0.8 mV at 100 uA (20 um dropped 3 mV); MNSD opens one inverter (MDP/MDN) later, so MNR stops as MPM does at every corner |
+| RC, CGC | rppd 1 x 38.5 um (10 kohm), cmim 26 x 26 um (1.0 pF) | the clamp drives GC; the switches' leftover charge lands on CGC and reaches G through RC in about 10 ns, not as a 1 ns spike that Lg keeps off CIN (G alone is about 1 pF at that speed) |
+| CG | cmim 6.3 x 6.3 um (60 fF), G to VSS | the drain capacitance the clamp put on G before it moved behind RC; without it S11 fell from -22.5 to -18.6 dB at tt |
+
+Attempts, in order (scratch copies of the netlist under `signoff sim` with a scratch copy of
+`signoff/grenlo.toml`; figures at tt unless named):
+
+| Attempt | Release error mV (max of 5 corners) | Overshoot % | Note |
+|---|---|---|---|
+| first cut | 19.1 | 14.6 | VBP kicked (R1) |
+| MPM gate held by a PMOS switch | 34.5 (ss_cold) | 6.8 | VBPC does not track at ss_cold |
+| TG hold, MPM gate to VDD, no MPS | 22.4 | 35.8 | static offset +9 to +13 mV (MPM's VSD) |
+| + MNS 80 um, MPM 75.2 um | 12.1 | 18.8 | 1 ns spike at release |
+| + RC 5 kohm, CGC 1 pF | 4.8 (ss_cold) | 7.3 | |
+| + RC 10 kohm, CG 60 fF, MNS split | 1.4 | 1.2 | kept |
+
+Kept design, `signoff sim signoff/grenlo.toml wake wake_glitch --corner tt,ss_cold,ff_hot,sf,fs`
+(generator of the same tree):
+
+| Corner | wake us | release error mV | overshoot % | clamp error at release mV | wake_glitch us |
+|---|---|---|---|---|---|
+| tt | 0.366 | 0.53 | 0.0 | 0.14 | 0.375 |
+| ss_cold | 0.372 | 1.23 | 1.77 | 1.23 | 0.373 |
+| ff_hot | 0.361 | 1.36 | 0.06 | 0.49 | 0.370 |
+| sf | 0.375 | 0.65 | 0.0 | 0.13 | 0.383 |
+| fs | 0.357 | 0.42 | 0.05 | 0.16 | 0.368 |
+
+The same run with its 30 mismatch seeds at each corner: release error 0.32-3.46 mV (worst
+ss_cold), overshoot up to 5.27 % (ss_cold; 3.1 % elsewhere), wake 0.32-0.59 us: MNR and NM5
+mismatch as strangers (σ of the clamp offset 1.2-1.3 mV).
+
+Wake with PCHG held low (the wake deck with `VPCHG pchg_in 0 0`, same netlists): tt 0.628,
+ss_cold 0.780, ff_hot 0.515, sf 0.635, fs 0.622 us; ratios 0.583, 0.477, 0.701, 0.591, 0.575.
+ff_hot misses the 0.7 line by 0.001: there the clamp holds G within 0.4 mV of VBIAS from 0.3 us on, and
+what is left is VCAS, which the generator charges into CDEC (28 mV short 0.35 us after EN,
+-2.5 % of I(LNA)).
+
+RF cost, `signoff sim signoff/grenlo.toml rf --corner tt` at 27 C, 1.2 V against the first-cut
+clamp with the same generator: gain 17.63 dB (17.69), NF 2.04 dB (1.99), S11 -24.2 dB (-23.1).
+
+## 12. Power-down (design review R4)
+
+`signoff sim signoff/grenlo.toml pd --corner ff_hot`: 0.462 uA for the macro (0.450 uA with the
+first-cut clamp and the same generator); the 12 nA added is MPM's off current (74 um, VSG 0,
+no stacked switch now). The M1/M2 stack's leak (section 6: 0.383 uA) is not cut: M1's gate is
+already at VSS and M2's at VCAS = VSS, the two devices already stack (M2 at VGS -36 mV), and
+sg13_lv_nmos leaks more per um at longer L (reverse short-channel effect), so a longer M1 or
+M2, a stacked foot device or a header in the drain each cost gain, NF or the drain tank's Q;
+a negative gate drive does not exist in this cell.
+
+## 13. The core alone (`core_rf`, signoff/grenlo_lna.toml)
+
+`benches/core_rf.sp`: grenlo_core (the cell with Lg, Ls, Ld and VLNA), the mixer load on its
+own supply, VBIAS 469.4 mV, VCAS 849.8 mV, VBP 674.0 mV by sources (the tt wake run's final
+values), EN high and PCHG low; the rf post with the fixed-bias current check
+(`python3 -m grenlo.post rf_fixed`), since the gate voltage is held at its typical value.
+`signoff sim signoff/grenlo_lna.toml core_rf --corner tt,ss_cold,ff_hot --schematic`:
+gain 18.18, 13.70, 19.02 dB (I(LNA) 2.56, 0.54, 5.64 mA).

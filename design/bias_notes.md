@@ -1,12 +1,194 @@
-# grenlo_bias sizing record (step 1)
+# grenlo_bias sizing record
 
-The cell is `cells/grenlo_bias.sch` (ports VDD VSS EN VBIAS VCAS VBP). All figures
-below are schematic simulations with the kit's sg13_lv models (ngspice 45, PSP 103,
-one thread), the generator alone with EN = VDD and no load on its outputs. Targets
-are the LNA's restoring voltages (gate voltage of M1, `sg13_lv_nmos w=300u l=0.2u
-ng=60`, VDS 0.4 V, for gm = 38 mS).
+The cell is `cells/grenlo_bias.sch` (ports VDD VSS EN VBIAS VCAS VBP), drawn by hand; this file
+keeps its sizing arithmetic and runs. Figures of the present cell name the command that made
+them (run from the project's root after `make netlists`); figures from scratch decks that are not
+kept are marked as sizing estimates. All are schematic simulations with the kit's sg13_lv models
+(ngspice 45, PSP 103, one thread).
 
-## 1. What the kit allowed, and the topology it led to
+## Sizes for layout
+
+Changed from the step-1 cell (the layout reads this list):
+
+| Device | Step 1 | Now | Why |
+|---|---|---|---|
+| NM3 | w=12u l=8u ng=2 | **w=8.58u l=5.5u ng=2** (two fingers of 4.29u x 5.5u) | step 2 of the sizing (section E) |
+| MFS (new) | - | **sg13_lv_nmos w=1u l=0.13u ng=1**: drain NF, gate EN, source and body VSS | power-down foot (section D) |
+| NMB, MSI, MSI2 | source VSS | **source NF** (body VSS) | on the foot MFS (section D) |
+
+Unchanged: the NMOS unit finger 10u/1u (NM1 3 fingers, NM2 48, m = 16), the PMOS unit finger
+10u/1u (PM1 2, PM2 2, PM3 6, PM5 8, PM6 1) and their 10u/0.5u cascodes (PM1C 2, PM2C 2, PM3C 6,
+PM5C 8), NM2C 40u/0.5u ng=4, NM4 6.3u/2.8u ng=7, NM5 8.6u/0.6u ng=2 (the LNA's clamp replica MNR
+stays its twin), PMB, NM6, NM7 and every switch. Instance names are unchanged.
+
+## A. The present cell
+
+| Device | W / L / ng | Region, tt 27 C | Why |
+|---|---|---|---|
+| PM1, PM2 | 20u / 1u / 2 each, separate | IC ~6, 25.8 uA | unit mirror pair, W*L = 20 um2 |
+| PM1C, PM2C | 20u / 0.5u / 2 | saturated, gate VPC | every mirror VSD fixed over VDD (F3) |
+| NM1 | 30u / 1u / 3 | IC 1.1 (gm/Id 18.9), VGS 0.267 V | weak-moderate (F1), W*L = 30 um2 |
+| NM2 | 480u / 1u / 48 (m = 16) | IC 0.07 | m*W; common centroid with NM1 |
+| NM2C | 40u / 0.5u / 4, gate VG3 | saturated | VBIAS nearly independent of VDD (F3) |
+| NM3 | 8.58u / 5.5u / 2 | triode, VDS 99 mV, VG3 676 mV | the source resistor; L and W from step 2 |
+| NM4 | 6.3u / 2.8u / 7 (0.9u fingers) | IC 46, 3 units | strong inversion (F1); narrow fingers raise VT4 |
+| PM3, PM3C | 60u / 1u, 60u / 0.5u | 3 units | replica current |
+| NM5 | 8.6u / 0.6u / 2 | IC ~9, 4 units | output diode: L sets the slope, W the level |
+| PM5, PM5C | 80u / 1u, 80u / 0.5u | 4 units | output current |
+| PMB / NMB | 2u/4u / 5u/1u | 3.6 uA | cascode gate VPC = VDD - VSG(PMB) |
+| PM6 | 10u / 1u | half a unit, no cascode | VCAS current (section C) |
+| NM6, NM7 | 3u / 1u each, stacked diodes | 13 uA | VCAS ~0.85 V at tt |
+| MSP | 0.3u / 30u, gate ENB | 0.36 uA | start-up pull-up, off when EN low |
+| MSN | 2u / 1u, gate VGN | NM1 mirror, 1/15 | X low above ~30-50 % of nominal |
+| MSI, MSI2 | 0.5u / 1u, gate X, source NF | off when running | pull VBP and VPC down while X high |
+| MFS | 1u / 0.13u, gate EN | on when running | foot of NMB, MSI, MSI2 (section D) |
+| MSX, MND1-4, MPD1-2, MEP/MEN | minimum | switches | EN low: PMOS gates to VDD, NMOS gates, VBIAS, VCAS to VSS |
+
+Device W*L: NM1 30, NM2 480, NM3 47, NM4 17.6, PMOS pairs 20 um2.
+
+Operating point, `signoff sim signoff/grenlo.toml bias_op --corner tt,ss_cold,ff_hot,sf,fs --at
+temp=-40,27,85 --at vdd=1.08,1.2,1.32` (bench bias_op, deck benches/bias_op.sp): at tt, 27 C,
+1.2 V VBIAS 469.2 mV, VCAS 850 mV, VBP 674 mV, generator 248.6 uA (at most 267.9 uA over the 45
+points, limit 400), start-up node X 22 mV; NM3's VDS at most 121 mV, VG3 at least 594 mV (a long
+sg13_lv NMOS has VT ~0.2 V: VDS below a third of the overdrive, sizing estimate).
+
+VBIAS(1.32 V) - VBIAS(1.08 V) in mV, same command (budget 2 mV; step 1 in brackets):
+
+| | -40 C | 27 C | 85 C |
+|---|---|---|---|
+| tt | 1.73 (1.6) | 1.88 (1.7) | 2.49 (2.2) |
+| ss_cold | 2.29 (2.2) | 2.43 (2.3) | 3.69 (3.3) |
+| ff_hot | 1.35 (1.3) | 1.53 (1.4) | 1.97 (1.8) |
+| sf | 1.81 (1.7) | 1.98 (1.9) | 2.80 (2.5) |
+| fs | 1.65 (1.5) | 1.80 (1.6) | 2.29 (2.0) |
+
+Not met at 85 C and at ss (as in step 1): most of it is at 1.08 V, where PM3's cascode runs out
+of room under VG3. The shorter NM3 adds 0.1-0.4 mV.
+
+Loop, `signoff sim signoff/grenlo.toml bias_loop --corner ss_cold` and `--corner ff_hot`: one
+crossing at every point; op agreement <= 6.5e-7 mV; loop gain 0.745-0.790 (ss_cold) and
+0.773-0.796 (ff_hot), step 1 0.729-0.771 and 0.762-0.781: the shorter NM3 adds ~0.015 against
+F1's 0.6 (still pending; section S7).
+
+Start-up and wake, `signoff sim signoff/grenlo.toml bias_loop wake ramp --corner ss_cold` and
+`--corner ff_hot`: wake 0.377 / 0.324 us, ramp start-up 9.68 / 8.67 us from the ramp's start
+(the ramp is 10 us), overshoot 1.9 / 0.14 %.
+
+## B. The redraw (design review R8)
+
+The schematic was written by a script from a Python device list (a grid of devices with a net
+label on every pin). It is now the source, drawn by function: the cascode-gate bias PMB/NMB at the
+left; the PMOS mirror row (PM1, PM2, PM3, PM5, PM6) on the VDD rail with its gate bus VBP above it
+and the cascode row with its gate bus VPC below it; NM1 (drawn mirrored, facing NM2) and the
+NM2C/NM2/NM3 stack under PM1 and PM2, with the replica NM4 beside NM3 and VG3 wired to NM3's and
+NM2C's gates; NM5 and the VCAS stack to the right; the enable inverter, the power-down switches and
+the start-up circuit apart, below, joined by labels. Wires carry the loop path (VBP bus - PM1/PM2 -
+NM1/NM2 - NM3 - NM2C - VBP) and the replica path (VBP - PM3 - NM4 - VG3 - NM3); bodies tied to
+their source are drawn so, the others labelled VDD or VSS. Each device has its reason beside it.
+
+Check before any change: the old file (`git show 21a5ca4:cells/grenlo_bias.sch`) and the redrawn
+one were netlisted with the Makefile's xschem command (`make netlists`, and the same command on the
+old file in a scratch folder); their device lines, sorted, were identical (32 devices, `diff`
+empty). The writer and its device list were then deleted; their sizes are in section A.
+
+## C. The VCAS source (design review R3): not fixed
+
+PM6 (half a unit, gate VBP) feeds the VCAS stack NM6/NM7 without a cascode. At ss_cold, 1.08 V,
+VDD - VCAS is 112 mV (`signoff sim signoff/grenlo.toml bias_op --corner ss_cold`, vsd6_mv),
+against a VDSAT of ~166 mV: PM6 is in triode and VCAS moves 25 mV over supply there (tt 8-9 mV,
+ff_hot 6 mV; same bias_op run). A cascode needs two VDSAT (~0.27 V) above VCAS and so can only
+work with VCAS ~0.16 V lower at ss_cold. Runs (sizing estimates, scratch variants of the netlist,
+with the LNA before the route loads and the clamp repair; gain from the rf bench at its 9 points):
+
+| Variant | VCAS over supply, ss_cold -40 C | Gain spread over supply, ss_cold | Other corners |
+|---|---|---|---|
+| step 1 (PM6 plain) | 29 mV | 0.43 / 0.44 / 0.48 dB at -40/27/85 C | tt 0.33-0.39 dB |
+| PM6 cascoded (PM6C 10u/0.5u, gate VPC) | 35 mV: both in triode | - | tt 7 mV instead of 8 |
+| stack lowered 86 mV (NM6, NM7 10u/1u) | PM6 saturated | 0.41-0.68 dB | gain -0.4 dB at ss -40 C, -4.3 dB at ff 85 C: M1 leaves saturation |
+| narrow NM7 (higher density, smaller TC) | worse at ss (VCAS higher) | - | process spread larger |
+| PM6 from its own weak-inversion diode (PMW 40u/1u, NMW 10u/1u with a cascode) | 17 mV | - | tt 11 mV (PM6 uncascoded) |
+| ideal 13 uA source in place of PM6 (bound) | 0 | 0.40 / 0.42 / 0.47 dB | tt 0.31-0.37 dB |
+
+With an ideal source the spread falls by 0.02-0.03 dB only: the VCAS share of the supply line is
+small, and the rest (0.31-0.47 dB) is the LNA's own (M2's drain at VDD and the mixer load). The
+generator's VBIAS adds ~0.05 dB at tt (rf against rf_fixed, `signoff sim signoff/grenlo.toml rf
+rf_fixed --corner tt`: 0.33 against 0.28 dB at 27 C). No variant was kept; the present cell gives
+`signoff sim signoff/grenlo.toml rf --corner ss_cold`: 0.425 / 0.431 / 0.472 dB at -40/27/85 C
+(step 1: 0.410 / 0.422 / 0.466 dB, same LNA).
+
+## D. Power-down legs (design review R4)
+
+In power-down MPD1 and MPD2 hold VBP and VPC at VDD; the NMOS legs under them leak. Long sg13_lv
+NMOS have a low VT (~0.2 V at L >= 1 um), so at ff, 85 C a 5u/1u device with VGS = 0 leaks tens
+of nA. Currents of the generator alone with EN low (sizing estimate, scratch deck, .op, ff 85 C
+1.32 V): 148 nA in all, 89 nA through MPD2 (NMB and MSI2 under VPC), 41 nA through MPD1
+(NM2C/NM2/NM3 and MSI under VBP).
+
+| Variant | Generator, EN low | Effect when running |
+|---|---|---|
+| step 1 | 148 nA | - |
+| foot MFS (1u/0.13u, gate EN) under NMB, MSI, MSI2 | 54 nA (VPC leg 1.5 nA) | VBIAS within 0.1 mV at 27 points |
+| + foot under NM3 (20u/0.13u; 10u/0.13u) | 32 nA (20u) | VBIAS -6 to -9 mV (10u): the foot adds to NM3's resistance and lowers its VGS; not kept |
+| + NM2C at L 0.13 | 49 nA | VBIAS -9 to -13 mV; not kept |
+
+Kept: MFS. The short, high-VT foot cuts the VPC leg; the VBP leg (NM2C/NM2/NM3 stack) stays, since a
+switch in the loop moves VBIAS. `signoff sim signoff/grenlo.toml pd --corner ff_hot`: 0.455 uA for
+the macro (step-1 generator with the same LNA: 0.556 uA); the rest is the LNA's M1/M2 stack.
+The generator alone with EN low: 47 nA (sizing estimate, the same scratch deck).
+
+## E. Step 2: the restoring voltage and the resize (P1, F8)
+
+`make sweep` (`python3 design/sweep_vrestore.py`) bisects, at each MOS corner x -40/27/85 C x
+1.08/1.2/1.32 V with typical passives, the forced gate voltage that restores the gain at tt, 27 C,
+1.2 V (with the generator's own VBIAS there), and reads the generator's VBIAS at the same point;
+it writes design/vrestore.csv. The `track` command bench (`python3 -m grenlo.track`) redoes it at
+its corner; both use grenlo/vrestore.py (one ngspice session per set of model sections, the gain
+from grenlo.rf, a bracket of VBIAS +/- 50 mV, 11 halvings: 0.05 mV).
+
+**The supply sets a floor.** The restoring voltage falls with VDD, because the LNA's gain rises
+with it (the 0.3-0.47 dB supply line of section C): from 1.08 to 1.32 V it moves 9-11 mV at 27 C
+and 13-19 mV at 85 C (design/vrestore.csv). VBIAS is held within ~2 mV over supply (F3), so
+|VBIAS - Vrestore| at one corner and temperature is at least half that range: 10.6 mV at ff,
+85 C, 9.9 (fs 85 C), 9.5 (tt 85 C), 8.7 (sf 85 C), 8.6 (ss 85 C), 5.8-6.3 at 27 C. **The 8 mV
+budget cannot be met at 85 C with a supply-independent VBIAS**, whatever the sizes; a VBIAS that
+falls by ~45 (27 C) to ~85 mV/V (85 C) with VDD would meet it, against F3's 2 mV.
+
+Attempts (VBIAS from the bias_op deck on scratch netlists against the restoring voltages of
+design/vrestore.csv, with VBIAS at tt, 27 C, 1.2 V held at its restoring voltage, since the target
+gain is taken there: sizing estimates; the kept cell from `make sweep` and `track`):
+
+| # | Sizes changed | max \|VBIAS - Vrestore\| | where |
+|---|---|---|---|
+| 0 | step 1 (NM3 12u/8u, m = 16) | 14.8 mV | ff 85 C 1.08 V (-) |
+| 1 | m = 14 / 18 (NM2 42 / 54 fingers), NM3 as step 1 | level -12 / +11 mV at tt 27 C; at the same level, m = 18 lifts 85 C by 1 mV | - |
+| 1b | NM5 L 0.65 / 0.7 um (W scaled) | slope change < 0.5 mV at 85 C; NM5 is MNR's twin | - |
+| 2 | NM3 L 6u / 12u at W/L 1.5 | L shorter raises 85 C and lowers ss against tt (the directions needed); level -12 / +16 mV | - |
+| 3 | NM3 9.27u/6u | 11.2 mV | ff 85 C 1.08 V (-) |
+| 4 | NM3 10.65u/7u | 13.2 mV | ff 85 C 1.08 V (-) |
+| 5 | NM3 7.88u/5u | 12.5 mV | ff 85 C 1.32 V (+) |
+| 6 | **NM3 8.58u/5.5u (kept)** | **11.0 mV** | tt -40 C 1.08 V (-) |
+
+A linear fit over these variants (scratch) puts the floor of this topology, with NM3's L, m and
+NM5's L as knobs and the tt point held, at 10.7 mV, set by the supply ranges above. The level is
+steep: 1 % of NM3's W/L moves VBIAS by ~4 mV (the loop gain ~0.78 multiplies the resistor's
+share by 1/(1 - G) ~ 4.5).
+
+Kept cell, `make sweep` (design/vrestore.csv, with the LNA as netlisted then): max |VBIAS -
+Vrestore| 10.96 mV at ff 85 C 1.08 V; at 1.2 V every point within -6.2 / +2.6 mV.
+`signoff sim <configuration with the track bench> track --corner tt,ss_cold,ff_hot,sf,fs`
+(track_mv, track_offset_mv, passive_gain_db): tt 10.91 / -10.91 / 0; ss_cold 9.01 / -9.01 /
++0.145 dB; ff_hot 10.96 / -10.96 / -0.525 dB; sf 9.01 / +9.01 / 0; fs 10.67 / -10.67 / 0 (equal to
+the sweep within 0.01 mV). The passives' own spread (wcs +0.15 dB, bcs -0.52 dB at the restoring
+voltage) is not the generator's to follow (P1).
+
+## F. Step 1 record (sizing estimates)
+
+Step 1's runs (sections S1-S7) were made with scratch decks that are not kept; their figures are
+sizing estimates. They set every size but NM3's; targets there are the LNA's restoring voltages of
+the time (M1 `sg13_lv_nmos w=300u l=0.2u ng=60`, VDS 0.4 V, gm = 38 mS), before the wire loads and
+the clamp repair.
+
+### S1. What the kit allowed, and the topology it led to
 
 | Check (tt, 27 C unless named) | Result | Consequence |
 |---|---|---|
@@ -17,9 +199,10 @@ ng=60`, VDS 0.4 V, for gm = 38 mS).
 
 So VBIAS is taken from an added output diode NM5 fed by k5 = 4 unit currents, and
 NM1 is free to sit at IC ~1 with a long L. This is the architecture's NM5 option,
-with one change argued in section 3: NM5's L is 0.6 um, not M1's 0.2 um.
+with one change argued in S3: NM5's L is 0.6 um, not M1's 0.2 um.
 
-## 2. The loop, and why its gain stays near 0.76
+
+### S2. The loop, and why its gain stays near 0.76
 
 With NM1/NM2 in weak inversion and NM4 in strong inversion, the loop gain at the
 crossing is approximately
@@ -30,13 +213,13 @@ crossing is approximately
 An ideal resistor in place of NM3 gave G = 0.26 (beta = 0): the triode device's
 gate, moving with the replica current, is what raises G. Measured beta was ~0.6.
 Search over the sizes (1000 random points and two local searches, loop broken at
-VBP, tt 27 C, `/tmp/bias/x`): with NM1 IC >= 1, NM4 IC >= 30, L3, L4 >= 1 um,
+VBP, tt 27 C): with NM1 IC >= 1, NM4 IC >= 30, L3, L4 >= 1 um,
 VDS3 < Vov3/3, W*L >= 10 um2 and NM4's gate below 0.72 V (room for its PMOS at
 1.08 V, ss, -40 C), the lowest loop gain found was **0.64**; G <= 0.6 appeared only
 with VG3 >= 0.8 V at tt (>= 0.9 V at ss cold: no headroom at 1.08 V) or NM1 at IC
 0.3. Lowering beta needs VT(NM4) - VT(NM3) ~ 0.1 V; the kit gives 30-45 mV by
 length (NM3 L = 8 um, NM4 L = 2.8 um) plus ~20 mV by narrow fingers (NM4 0.9 um
-fingers), which is used. The NMOS cascode on NM2 (needed for supply, section 5)
+fingers), which is used. The NMOS cascode on NM2 (needed for supply, section A)
 adds ~0.06 (it removes NM2's channel-length modulation from the loop). **Result:
 G = 0.727-0.781 over 5 corners x 3 T x 3 V, against the 0.6 of F1: not met.**
 One crossing and one operating point hold everywhere.
@@ -47,7 +230,8 @@ R ~ 1/(mu*Vov3) rises with T, and the TC knob that would fix it (VT(NM3) above
 VT(NM4)) raises the loop gain. Temperature compensation and F1 pull in opposite
 directions in this cell.
 
-## 3. NM5 length: the temperature slope outside the loop
+
+### S3. NM5 length: the temperature slope outside the loop
 
 VBIAS = VGS(NM5) at the cell's current. The slope of VGS at a fixed current
 depends strongly on L in this kit (-0.52 mV/K at L = 0.2 um, -0.15 mV/K at 0.5 um,
@@ -70,103 +254,8 @@ NM3). The 0.2 um variant also falls short of W*L >= 2.5 um2 at this current
 (2 fingers of 5 um = 2 um2). A loop that itself produced T^0.73 (G ~ 0.85-0.9
 region) would allow M1's L again; it fails F1 further.
 
-## 4. Final sizes
 
-Unit branch: PMOS 20u/1u (ng=2) at gate VBP, 25.8 uA at tt 27 C 1.2 V (22.8-28.4 uA
-over PVT), source-drain 0.24 V inside the cell (cascoded).
-
-| Device | W / L / ng | Region, tt 27 C | Why |
-|---|---|---|---|
-| PM1, PM2 | 20u / 1u / 2 each, separate | IC ~6, 25.8 uA | unit mirror pair, W*L = 20 um2 |
-| PM1C, PM2C | 20u / 0.5u / 2 | saturated, gate VPC | every mirror VSD fixed over VDD (F3) |
-| NM1 | 30u / 1u / 3 | IC 1.1 (gm/Id 18.9), VGS 0.267 V | weak-moderate (F1), W*L = 30 um2 |
-| NM2 | 480u / 1u / 48 (m = 16) | IC 0.07 | m*W; common centroid with NM1 in layout |
-| NM2C | 40u / 0.5u / 4, gate VG3 | saturated, NM2 VDS 0.28 V | VBIAS moves <= 2.3 mV over 1.08-1.32 V at tt |
-| NM3 | 12u / 8u / 2 | triode, VDS 99 mV, Vov 0.50 V (VDS/Vov 0.20) | long L: low VT, the source resistor (~3.9 kohm) |
-| NM4 | 6.3u / 2.8u / 7 (0.9u fingers) | IC 46, 77 uA (k4 = 3) | strong inversion (F1); narrow fingers raise VT4 |
-| PM3, PM3C | 60u / 1u, 60u / 0.5u | 3 units | replica current |
-| NM5 | 8.6u / 0.6u / 2 | IC ~9, 103 uA | output diode: L sets slope, W sets 0.469 V |
-| PM5, PM5C | 80u / 1u, 80u / 0.5u | 4 units | output current |
-| PMB / NMB | 2u/4u / 5u/1u | 3.6 uA | cascode gate VPC = VDD - VSG(PMB) |
-| PM6 | 10u / 1u | half a unit, no cascode (headroom) | VCAS current |
-| NM6, NM7 | 3u / 1u each, stacked diodes | 13.2 uA | VCAS ~0.85 V at tt |
-| MSP | 0.3u / 30u, gate ENB | 0.36 uA | start-up pull-up, off when EN low |
-| MSN | 2u / 1u, gate VGN | NM1 mirror, 1/15 | X low above ~30-50 % of nominal |
-| MSI, MSI2 | 0.5u / 1u, gate X | off when running | pull VBP and VPC down while X high |
-| MSX, MND1-4, MPD1-2, MEP/MEN | minimum | switches | EN low: PMOS gates to VDD, NMOS gates, VBIAS, VCAS to VSS |
-
-Device W*L: NM1 30, NM2 480, NM3 96, NM4 17.6, PMOS pairs 20 um2. Finger widths
-<= 10 um everywhere (see failure 1).
-
-## 5. Results (schematic, runs in /tmp/bias/b, decks benches/bias_op.sp, benches/bias_loop.sp)
-
-tt, 27 C, 1.2 V: VBIAS 469.4 mV (target 468.9), VCAS 850 mV, VBP 674 mV,
-I(NM1) 25.8 uA, I(NM5) 103 uA, generator 249 uA (limit 400).
-
-Temperature at tt (VBIAS mV / VCAS mV / VBP mV / supply uA):
-
-| T | 1.08 V | 1.2 V | 1.32 V | target |
-|---|---|---|---|---|
-| -40 C | 488.5 / 894 / 530 / 272 | 489.4 / 900 / 650 / 275 | 490.1 / 904 / 770 / 278 | 491.2 |
-| 27 C | 468.4 / 845 / 554 / 246 | 469.4 / 850 / 674 / 249 | 470.1 / 853 / 794 / 251 | 468.9 |
-| 85 C | 453.2 / 801 / 583 / 233 | 454.5 / 807 / 702 / 236 | 455.4 / 810 / 821 / 238 | 453.8 |
-
-Spread at tt, 1.2 V: VBIAS - target = -1.8 / +0.5 / +0.7 mV at -40 / 27 / 85 C
-(slope -0.279 mV/K against the table's -0.299).
-
-Corners, VBIAS - target at 1.2 V: see the chosen column of section 3. Own points:
-ss -40 C 1.08 V: -4.8 mV; ff 85 C 1.32 V: +8.7 mV. Max over all 45 points: 8.7 mV
-(ff 85 C 1.32 V); budget 8 mV: step 2.
-
-Supply, VBIAS(1.32 V) - VBIAS(1.08 V), mV (limit 2):
-
-| | -40 C | 27 C | 85 C |
-|---|---|---|---|
-| tt | 1.61 | 1.74 | 2.24 |
-| ss | 2.09 | 2.26 | 3.38 |
-| ff | 1.26 | 1.41 | 1.81 |
-| sf | 1.69 | 1.84 | 2.55 |
-| fs | 1.52 | 1.65 | 2.06 |
-
-Most of it is at 1.08 V, where PM3's cascode runs out of room under VG3.
-
-bias_loop (loop broken at VBP, 5 corners x 3 T x 3 V): crossings = 1 everywhere;
-loop_gain 0.727-0.781 (tt 27 C 1.2 V: 0.764); ibranch_ua 24.0-27.6 (tt: 25.77,
-equal to I(NM1) of the closed cell); vbias_op_diff_mv <= 2e-6.
-`signoff sim signoff/grenlo.toml bias_loop --corner tt`: vbias_op_diff_mv = 2.5e-8,
-crossings = 1, loop_gain = 0.764, ibranch_ua = 25.77.
-
-Start-up, VDD 0 -> vdd in 10 us, EN tied to VDD, 5 corners x 3 T x 3 V: starts
-everywhere; VBIAS is within 2 % of final 6.0-8.9 us after the ramp's start (it
-follows the ramp). EN edge at fixed VDD (tt 27 C, ss -40 C 1.08 V, ff 85 C 1.32 V,
-sf/fs -40 C 1.08 V): VBIAS inside +/-2 % 0.08-0.12 us after the edge (no load).
-Start-up branch when running: 0.31-0.45 uA (MSP), X at 13-47 mV.
-
-Power-down (EN = 0, mean of 20-30 us): 148 nA at ff 85 C 1.32 V, 80 nA fs 85 C,
-50 nA tt 85 C, <= 18 nA at 27 C.
-
-VCAS over PVT: 708-1002 mV (1002 mV at ss -40 C 1.32 V; 972 mV at ss -40 C 1.08 V,
-where PM6 keeps 0.11 V).
-
-## 6. Run log (scratch, /tmp/bias)
-
-| Run | Corner, T, VDD | What it gave |
-|---|---|---|
-| char1-3: M1 and diode current density by L | tt; -40/27/85 C | table of section 1; M1 Id 3.03 mA at 0.4689 V |
-| need.py: NM5 diode current at the table's voltages | 5 corners x 3 T | 136.8-193.3 uA, corner spread +/-4 % |
-| char4: PMOS by L | tt; 3 T | VT ~0.39 V, Ispec 215 nA per square |
-| first core (m 8, NM4 at IC 22) | tt; 3 T; 1.2 V | NM5 current 2.4 uA: 160 um single-finger PMOS mis-modelled (failure 1) |
-| random search rs1-rs3 (1000 points), local searches | tt; 3 T; 1.2 V | loop gain >= 0.64 within the rules; TC vs G trade (section 2) |
-| ideal resistor in place of NM3 | tt 27 C | G = 0.26: NM3's moving gate sets the loop gain |
-| narrow-width check, W 0.15-10 um at L 1-2 um | tt 27 C | VT +15 to +34 mV at 1 um fingers |
-| NM5 L scan 0.2-0.7 um | 5 corners x 3 T, 1.2 V | section 3; L = 0.6 um chosen |
-| no NMOS cascode on NM2 | tt 27 C; 1.08/1.2/1.32 V | VBIAS 462.5/470.3/477.0 mV: 14.5 mV (failure 3) |
-| NM2C, gate VG3 | tt 27 C; 3 V | 1.6 mV |
-| ramp start-up, first start-up | 5 corners x 3 T x 3 V | stalls at -40 C (failure 4) |
-| MSI2 added | same | starts everywhere |
-| bias_op, bias_loop, ramp, EN edge, power-down on the final netlist | 5 corners x 3 T x 3 V | section 5 |
-
-## 7. For the LNA and the mixer
+### S4. For the LNA and the mixer
 
 - VBP: unit PMOS 20u/1u (ng=2), 25.8 uA at tt 27 C 1.2 V; inside the cell its VSD
   is 0.24 V (cascoded). An uncascoded copy at another VSD carries a few % more or
@@ -176,12 +265,12 @@ where PM6 keeps 0.11 V).
   25.8 uA, VGS 0.267 V). An N x NM5 replica fed by 4N unit PMOS clamps at VBIAS.
 - VCAS is not decoupled inside the cell; the LNA's cmim does it.
 
-## 8. F1, attempt 2: a replica current that grows less than the loop current (PM3 degenerated)
 
-Scratch in `/tmp/bias2` (`lg.py`: many variants in one ngspice run, loop broken at VBP as in
-`benches/bias_loop.sp`, but I_f read by a 0 V meter in NM1's drain; `bd2.py`: this device list
-with the options below). Loop gain of the present cell there: 0.7655 at tt 27 C 1.2 V (bench
-0.764), 0.736-0.781 over the 45 points (worst ff -40 C 1.32 V), as in section 5.
+### S5. F1, attempt 2: a replica current that grows less than the loop current (PM3 degenerated)
+
+Scratch decks, not kept (many variants in one ngspice run, loop broken at VBP as in
+`benches/bias_loop.sp`, but I_f read by a 0 V meter in NM1's drain). Loop gain of the present cell there: 0.7655 at tt 27 C 1.2 V (bench
+0.764), 0.736-0.781 over the 45 points (worst ff -40 C 1.32 V), as in section A.
 
 **Where the 0.76 comes from (tt 27 C, 1.2 V).** NM3 replaced by an ideal resistor of the same
 VR/I: G = 0.384 (the 1/g1' term, NM1 at IC 1.1); NM2C's gate at a fixed voltage instead of VG3:
@@ -219,7 +308,8 @@ temperature slope needs a resistor TC of ~2.5-3e-3 /K. The sensitivity is tied t
 the part of PM3's VSG taken by I4 R, I4 R / (v3 + I4 R) ~ 0.6-0.8, is what lowers p. Not kept.
 PM3 of 160-480 um is also 8-24 unit widths.
 
-## 9. F1, attempt 3: headroom for a higher VG3, without a resistor
+
+### S6. F1, attempt 3: headroom for a higher VG3, without a resistor
 
 **Idea.** Keep the replica a plain mirror, but use PM3C's headroom (PM3 uncascoded) for a higher
 VG3 with NM4's VT raised (L 1-2.8 um, 0.3-0.9 um fingers) at IC4 >= 30, so that Vov3 - VR grows
@@ -236,26 +326,27 @@ current, t6: -0.02); raise m to 24-32 (larger VR share, VR < Vov3/3 kept).
 **What it gave.** 0.64-0.74: a raised NM4 VT buys less than its slope costs (dVGS4/dlnI4 grows
 with NM4's overdrive), and without the cascode the replica current follows VDD. Not kept.
 
-## 10. State after attempts 2 and 3
 
-The cell is unchanged (sections 4-5): loop gain 0.727-0.781 against 0.6. Within the architecture,
+### S7. State after attempts 2 and 3
+
+The cell is unchanged (section A): loop gain 0.727-0.781 against 0.6. Within the architecture,
 the loop gain falls below 0.6 only when the replica current is made sublinear (attempt 2), and the
 only sublinear element found that is supply-independent is a resistor, whose corner spread then
-moves VBIAS at ss_cold/ff_hot by 8-14 mV. Ways left to the lead: accept attempt 2 and move the
+moves VBIAS at ss_cold/ff_hot by 8-14 mV. Ways left: accept attempt 2 and move the
 process tracking to step 2 (it would have to absorb -15 / +20 mV at ss_cold/ff_hot instead of
 -6 / +9), compensate the resistor in the output path (a resistor of the same kind under NM5,
 which changes the LNA's clamp replica too; not simulated), or judge F1's 0.6 out of reach for this
 topology.
 
-Run log (scratch `/tmp/bias2`, all sg13_lv PSP, one thread, at most two ngspice at once):
+## Run log (this stage)
 
-| Run | Corner, T, VDD | What it gave |
+| Run | Command | Result |
 |---|---|---|
-| op0, op1 | tt; 5 corners at 1.08 V; 3 T | node voltages, VG3 headroom (PM3C VSD 0.106 V at ss 85 C 1.08 V) |
-| t1, t7 | tt; 5 corners x 3 T x 3 V | scratch method equals the bench (0.7655 vs 0.764; 0.736-0.781) |
-| t2 | tt 27 C 1.2 V | ideal-resistor NM3: 0.384; fixed cascode gate: 0.721; no cascode: 0.708 |
-| t3, t4, rs, rs2, rs3 | tt 27 C 1.2 V (rs2 also -40/85 C) | attempt 2 searches (section 8) |
-| cand.py c1 | 5 corners x 3 T x 3 V | attempt 2 candidates (section 8) |
-| t8, t9 | tt 3 T; ss, ff 27 C with res typ/wcs/bcs | resistor TC and corner sensitivity |
-| rs4 | tt 3 T, ss 27 C, ff -40/27 C, 1.2 V | rsil + rppd mix: tracking at ss/ff -15 / +20 mV |
-| t6, t11, rs5, t12 | tt 27 C; 5 corners x 3 T x 3 V | attempt 3 (section 9) |
+| redraw check | `make netlists`; the same xschem command on `git show 21a5ca4:cells/grenlo_bias.sch`; sorted device lines, `diff` | identical (32 devices) |
+| R3 variants | scratch netlists, `signoff sim` of the bias_op deck and of rf at 5 corners | section C |
+| R4 variants | scratch deck (generator alone, EN low, .op), `signoff sim signoff/grenlo.toml pd --corner ff_hot` | section D |
+| step 2 sweep | `make sweep` | design/vrestore.csv, 10.96 mV at ff 85 C 1.08 V |
+| resize attempts | scratch netlists, bias_op deck at 5 corners x 3 T x 3 V | section E |
+| track | `signoff sim` of a copy of signoff/grenlo.toml with the track bench, 5 corners | section E |
+| loop, wake, ramp | `signoff sim signoff/grenlo.toml bias_loop wake ramp --corner ss_cold` and `ff_hot` | section A |
+| supply line | `signoff sim signoff/grenlo.toml rf --corner ss_cold` | section C |

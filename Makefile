@@ -21,6 +21,7 @@ GDS         := $(DRAWN:%=build/gds/%.gds)
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUN         := build/signoff/grenlo
 VALUES      := $(RUN)/spec/values.csv
+LEAF_RUNS   := $(DRAWN:%=build/signoff/%)
 SWEEP_RUN   := build/signoff/grenlo.sim.rf_sweep/spec/rf_sweep/tt/rf_sweep_ac.raw
 
 .PHONY: all netlists layout signoff table test pytest plots datasheet layout-png sweep crossings clean
@@ -80,7 +81,7 @@ plots: $(VALUES) $(SWEEP_RUN)
 	$(PYTHON) doc/plots.py
 
 datasheet: $(VALUES)
-	$(PYTHON) -m grenlo.datasheet $(RUN) > build/datasheet.md.new
+	$(PYTHON) -m grenlo.datasheet $(RUN) $(LEAF_RUNS) > build/datasheet.md.new
 	mv build/datasheet.md.new doc/datasheet.md
 
 # Small PNGs of the drawn leaves, from their GDS, with KLayout's Python module.

@@ -23,6 +23,8 @@ NETLISTS = ("schematic", "configured", "layout")
 WHERE = re.compile(r"(?P<corner>[A-Za-z0-9_+-]+)(?P<changes>(?: [A-Za-z_]\w*=[^\s,]+)*)"
                    r"(?: sample (?P<seed>\d+))?(?:, (?P<statistic>[\w/]+) of (?P<count>\d+) samples)?")
 NOMINAL = {"temp": 27.0, "vdd": 1.2}
+# what each netlist word of values.csv means, for the tables' Source column
+SOURCES = {"schematic": "schematic", "configured": "extracted leaves", "layout": "extracted"}
 DEFAULT_LIMITS = ["signoff/grenlo.limits.toml", "signoff/grenlo.toml"]
 
 
@@ -129,19 +131,20 @@ def limit_text(limit):
 def table(values, limits):
     """The markdown table, one line per row in the order of values.csv, then the rows of the
     limits that the run did not measure."""
-    lines = ["| Row | Limit | tt 27 C 1.2 V | Worst | Where | Spread | Unit | Bench |", "|---" * 8 + "|"]
+    lines = ["| Row | Limit | tt 27 C 1.2 V | Worst | Where | Spread | Unit | Bench | Source |", "|---" * 9 + "|"]
     for name in dict.fromkeys(v.row for v in values):
         if name not in limits:
             raise GrenloError(f"row {name} is in no limits file, so its direction is unknown")
         mine = [v for v in values if v.row == name]
         value, where, spread = worst(mine, limits[name])
         shown = f"{value:.4g}" if value is not None else "—"
+        source = " and ".join(SOURCES[netlist] for netlist in dict.fromkeys(v.netlist for v in mine))
         lines.append(f"| {name} | {limit_text(limits[name])} | {tt_value(mine)} | {shown} | {where or '—'} | {spread:.3g} | "
-                     f"{mine[0].unit} | {limits[name].bench} |")
+                     f"{mine[0].unit} | {limits[name].bench} | {source} |")
     measured = {v.row for v in values}
     for name, limit in limits.items():
         if name not in measured:
-            lines.append(f"| {name} | {limit_text(limit)} | not measured | — | — | — | | {limit.bench} |")
+            lines.append(f"| {name} | {limit_text(limit)} | not measured | — | — | — | | {limit.bench} | — |")
     return "\n".join(lines)
 
 

@@ -33,10 +33,10 @@ def test_table_rows(tmp_path, monkeypatch):
                           ("startup_ramp", "tt", 1.5, "us"), ("startup_ramp", "ss_cold", 2.5, "us")]
     text = table.table(table.read_values(write_values(tmp_path / "values.csv", rows)), table.read_limits(ROOT_LIMITS))
     lines = {line.split(" | ")[0].strip("| "): line for line in text.splitlines()[2:]}
-    assert lines["gain"] == "| gain | >= 10 | 17.27 | 14.98 | ss_cold temp=-40 vdd=1.08 | 3.79 | dB | rf |"
-    assert lines["nf"] == "| nf | <= 5 | 3.1 | 3.6 | ss_cold temp=-40 vdd=1.08 | 0.5 | dB | rf |"
-    assert lines["pd_current"] == "| pd_current | <= 1 | 0.2 (temp=85) | 0.7 | ff_hot temp=85 | 0.5 | uA | pd |"
-    assert lines["startup_ramp"] == "| startup_ramp | none | 1.5 | — | — | 1 | us | ramp |"
+    assert lines["gain"] == "| gain | >= 10 | 17.27 | 14.98 | ss_cold temp=-40 vdd=1.08 | 3.79 | dB | rf | schematic |"
+    assert lines["nf"] == "| nf | <= 5 | 3.1 | 3.6 | ss_cold temp=-40 vdd=1.08 | 0.5 | dB | rf | schematic |"
+    assert lines["pd_current"] == "| pd_current | <= 1 | 0.2 (temp=85) | 0.7 | ff_hot temp=85 | 0.5 | uA | pd | schematic |"
+    assert lines["startup_ramp"] == "| startup_ramp | none | 1.5 | — | — | 1 | us | ramp | schematic |"
 
 
 def test_where_layouts():

@@ -27,11 +27,22 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from grenlo import rf  # noqa: E402
 from grenlo.rawfile import read_plot  # noqa: E402
+from grenlo.table import SOURCES  # noqa: E402
 
 RUN = ROOT / "build/signoff/grenlo/spec"
 SWEEP = ROOT / "build/signoff/grenlo.sim.rf_sweep/spec/rf_sweep/tt"
 DOCS = ROOT / "doc"
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf", "fs"]
+
+
+def netlist_source():
+    """'schematic', 'extracted leaves' or 'extracted': the netlists of the last sign-off run's gain
+    row; the rf_sweep run uses the same configuration, so the same netlists."""
+    with open(RUN / "values.csv", newline="") as stream:
+        found = {line["netlist"] for line in csv.DictReader(stream) if line["row"] == "gain"}
+    if len(found) != 1:
+        raise SystemExit(f"values.csv: the gain row's netlists are {sorted(found)}, not one: run the sign-off first")
+    return SOURCES[found.pop()]
 
 
 def save(fig, name, source):
@@ -51,7 +62,7 @@ def rf_tt():
     ax.plot(f / 1e9, [x["nf_db"] for x in fig], label="NF, source at 290 K (dB)")
     ax.axvline(2.45, color="grey", lw=0.8, ls=":")
     ax.set_xlabel("frequency (GHz)")
-    ax.set_title("Grenlo at tt, 27 C, 1.2 V (schematic)")
+    ax.set_title(f"Grenlo at tt, 27 C, 1.2 V ({netlist_source()})")
     ax.grid(True, lw=0.3)
     ax.legend(fontsize=8)
     save(plot, "rf_tt.png", "signoff sim signoff/grenlo.toml rf_sweep --corner tt")
@@ -99,7 +110,7 @@ def wake_tt():
     ax.plot(t, tran["pchg"], label="PCHG (V)", lw=0.8)
     ax.set_xlim(0, 3)
     ax.set_xlabel("time (us)")
-    ax.set_title("Wake-up at tt, 27 C, 1.2 V (schematic)")
+    ax.set_title(f"Wake-up at tt, 27 C, 1.2 V ({netlist_source()})")
     ax.grid(True, lw=0.3)
     ax.legend(fontsize=8)
     save(plot, "wake_tt.png", "signoff run signoff/grenlo.toml, bench wake at tt")

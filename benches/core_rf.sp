@@ -1,8 +1,9 @@
 * Grenlo core_rf bench: the LNA core alone (grenlo_core: grenlo_lna with its coils Lg, Ls, Ld
 * and the 0 V probe VLNA), its bias pins held by sources at the generator's typical values,
 * gain at 2.45 GHz from the 50 ohm source's EMF to the mixer gate.
-* Sign-off supplies the models, .param vdd, .temp and the cell netlists (grenlo_lna, extracted
-* when drawn, and grenlo_mixload); python3 -m grenlo.post rf_fixed reads the raw files: the
+* Sign-off supplies the models, .param vdd, .temp and the netlists (grenlo_lna, extracted
+* when drawn; grenlo_mixload through [spice] include of signoff/grenlo_lna.toml, since the mixer
+* load is the bench's and never drawn); python3 -m grenlo.post rf_fixed reads the raw files: the
 * rf post with its I(LNA) check for a fixed gate bias (powered, >= 0.1 mA), since the gate
 * voltage is held at its typical value at every corner by design.
 .include spice/grenlo.spice
@@ -31,7 +32,9 @@ VCM vcm 0 {0.6 + 0}
 set num_threads=1
 op
 let ilna = i(v.xc.vlna)
-write rf_op.raw ilna
+* the mixer gate's DC against its common mode (the rf post's check of the operating point)
+let vmixg_dc = v(mixg) - v(vcm)
+write rf_op.raw ilna vmixg_dc
 ac lin 1 2.45g 2.45g
 write rf_ac.raw v(emf) v(rfin) v(mixg)
 noise v(mixg) vsrc lin 3 2.44g 2.46g

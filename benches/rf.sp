@@ -22,7 +22,10 @@ VCM vcm 0 {0.6 + 0}
 set num_threads=1
 op
 let ilna = i(v.xdut.xc.vlna)
-write rf_op.raw ilna
+* the mixer gate's DC against the common mode its bias resistors give it: a garbage
+* operating point (a node at -1e14 V) shows here first
+let vmixg_dc = v(mixg) - v(vcm)
+write rf_op.raw ilna vmixg_dc
 ac lin 1 2.45g 2.45g
 write rf_ac.raw v(emf) v(rfin) v(mixg)
 noise v(mixg) vsrc lin 3 2.44g 2.46g

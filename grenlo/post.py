@@ -21,6 +21,9 @@ OP_AGREEMENT = 0.02  # the transient's final I(LNA) against the operating point'
 # and temperature by design (0.6 mA at ss, -40 C, 1.08 V), which is what that bench shows. Its
 # check is only that the macro is powered up: a macro biased powered down reads nanoamperes.
 ILNA_POWERED = 0.1e-3  # A
+# The mixer gate sits at the common mode its bias resistors give it: an operating point that puts
+# it elsewhere is not the circuit's (ngspice can converge to nodes at -1e14 V), whatever the gain.
+VMIXG_DC_TOL = 0.02  # V
 
 
 def check_ilna(ilna, where):
@@ -69,13 +72,18 @@ def settled_ilna(tran, op_path, stop, start):
 def bench_rf(folder, env, fixed_bias=False):
     """gain_db, s11_db, nf_db at 2.45 GHz and the operating point's ilna_ma. The rf bench fails
     unless I(LNA) is 1-5 mA (F9); rf_fixed, whose gate bias is held constant, unless it is at
-    least 0.1 mA (powered up)."""
+    least 0.1 mA (powered up). Both fail when the operating point puts the mixer gate more than
+    VMIXG_DC_TOL from its common mode (vmixg_dc)."""
     ilna = op_value(folder / "rf_op.raw", "ilna")
     if not fixed_bias:
         check_ilna(ilna, "rf_op.raw")
     elif not ilna >= ILNA_POWERED:
         raise CheckError("ilna_powered", f"rf_op.raw: I(LNA) = {ilna * 1e3:.4g} mA is below "
                                          f"{ILNA_POWERED * 1e3:g} mA: the macro is powered down (F9)")
+    offset = op_value(folder / "rf_op.raw", "vmixg_dc")
+    if not abs(offset) <= VMIXG_DC_TOL:
+        raise CheckError("op", f"rf_op.raw: the mixer gate sits {offset:.4g} V from its common mode (more than "
+                               f"{VMIXG_DC_TOL * 1e3:g} mV): the operating point is not the circuit's")
     temp_c = env_number(env, "SIGNOFF_TEMP")
     found = rf.figures(read_plot(folder / "rf_ac.raw", "ac"), read_plot(folder / "rf_noise.raw", "noise"), temp_c)
     return found | {"ilna_ma": ilna * 1e3}

@@ -123,3 +123,13 @@ def test_exact_match_reads_the_floor():
     assert rf.s11_db(1.0, 0.5) == rf.S11_FLOOR_DB == -100.0
     zin = 50.5  # ohm
     assert rf.s11_db(1.0, zin / (zin + 50)) == pytest.approx(20 * math.log10(0.5 / 100.5), abs=1e-9)
+
+
+def test_garbage_operating_point_fails(ngspice, capsys):
+    """An operating point with the mixer gate 0.5 V off its common mode (here a 0.5 V source put in
+    series with R1's ground) fails the rf post, whatever the gain: ngspice can converge to a
+    solution with a node at -1e14 V, and the small-signal figures around it are not the circuit's."""
+    folder = ngspice((CASES / "rlc.sp").read_text().replace("R1 mixg 0 {rser}", "R1 mixg off {rser}\nVoff off 0 0.5"))
+    assert run_post(folder, "rf", 27) == 1
+    out = capsys.readouterr()
+    assert out.out == "" and "check op failed" in out.err

@@ -16,7 +16,9 @@ Rbias b 0 {rbias}
 set num_threads=1
 op
 let ilna = i(vlna)
-write rf_op.raw ilna
+* mixg reaches ground through R1: its DC offset from the load's common mode (0 V here) is zero
+let vmixg_dc = v(mixg)
+write rf_op.raw ilna vmixg_dc
 ac lin 5 2.35e9 2.55e9
 write rf_ac.raw frequency v(emf) v(rfin) v(mixg)
 noise v(mixg) vemf lin 5 2.35e9 2.55e9

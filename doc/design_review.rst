@@ -1,0 +1,313 @@
+Grenlo design review table
+==========================
+
+Each finding of the design reviews of Grenlo, with its failing case, its severity, the fix or
+the reason for none, the test or run that covers it, and its state. The findings are those of
+the review of the architecture (F1-F10), the second review of the plan (cases 1 and 2), the
+review of the first cut (R1-R12) and the review of the stage 2 and 3 plan (P1-P3).
+
+Figures are from the sign-off run ``signoff run signoff/grenlo.toml`` (``make``) of this
+commit's sources, on the extracted netlists of the drawn leaves with the coils and route loads
+and the mixer load's schematic, unless a row names another run; ``make table`` prints the
+per-corner supply figures from that run. "Met" means that the named run or test was run in full
+and gave that result; "open" rows stand in ``signoff/pending`` with their best figure.
+
+Severity: **high**, a limit of the specification can be missed or read wrongly; **medium**, a
+design budget, a project row or a check that guards one is missing or wrong; **low**, the record
+or the documents.
+
+.. list-table:: Review of the architecture
+   :header-rows: 1
+   :widths: 4 16 20 6 22 18 14
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - State
+   * - F1
+     - The generator's current is undefined
+     - With NM4 at NM1's current density the balance holds at any current (loop gain near 1)
+     - high
+     - NM1/NM2 at IC 1-3, NM4 at IC >= 30, NM3 and NM4 L >= 1 um; start-up released on sensed
+       current. The loop gain stays above 0.6: three attempts recorded (``doc/failures.md``
+       B6-B8); the one that met it moved VBIAS by up to 20 mV and was not kept
+     - bench ``bias_loop`` (loop broken at VBP, 1 nA-200 uA) at 5 corners x 3 T x 3 V, rows
+       ``bias_loop_crossings``, ``bias_loop_gain``, ``bias_op_agreement``; ``ramp`` and the
+       ``startup`` row at every corner
+     - one crossing and one operating point at all 45 points (met); **loop gain 0.745-0.796
+       against 0.6: open**
+   * - F2
+     - sigma(VBIAS) needs matching-sized devices
+     - NM1 as a 1:100 copy of M1 gives sigma 12-30 mV
+     - high
+     - NM1-NM4 and PMOS pairs W*L >= 10 um2, separate instances; common-centroid NM1:NM2 with end
+       dummies and interdigitated PMOS units in ``layout/grenlo_bias.tcl``
+     - bench ``bias_mc``, 30 fixed seeds at tt, row ``bias_mc_sigma`` (0.5-5 mV)
+     - see ``bias_mc_sigma`` in the datasheet (met on the first extracted run: 3.48 mV,
+       ``signoff sim signoff/grenlo_bias.toml`` scratch run with 30 samples)
+   * - F3
+     - Supply neither compensated nor budgeted
+     - M2's gate at VDD moves M1's VDS; VBIAS moves with supply
+     - high
+     - VCAS from the generator; cascodes on the generator's mirrors and on NM2 (VBIAS moves
+       1.9 mV over 1.08-1.32 V at tt, extracted). The 0.3 dB supply line is not met: the change
+       is the LNA's own (I(LNA) rises about 4 % over the supply through M2's drain), see R3
+     - ``rf`` at 1.08/1.2/1.32 V at every corner; ``make table`` prints the change per corner
+     - whole spread met (row ``gain_spread_db``); **supply line 0.26-0.47 dB against 0.3: open**
+       (pending ``supply_spread``)
+   * - F4
+     - The input network and gain formula did not close
+     - Cin at 6 Cgs,tot needs Lg about 7.4 nH; the gain target is not reached
+     - high
+     - Cin 7.57 pF, Cgs,tot with Cex; Lg 4.43 nH and Ls 1.83 nH (M1's Cgd lowers wT,eff,
+       ``design/lna_notes.md`` section 1)
+     - ``rf`` at tt; bench ``input_match``, row ``input_resonance``
+     - met (figures in the datasheet)
+   * - F5
+     - The pre-charge switch cannot pass VBIAS at 1.08 V
+     - a mid-rail NMOS switch stops 0.15-0.25 V short at ss_cold
+     - high
+     - rail-switched clamp: a PMOS mirror copy of PM5 into MNR, a copy of NM5, with the NMOS
+       switches MNS/MNSD at VSS; repaired again by R1
+     - ``wake`` and ``wake_glitch`` at every corner, rows ``wake_budget``, ``clamp_release``,
+       ``wake_en_glitch``, ``clamp_release_en_glitch``
+     - met
+   * - F6
+     - The macro cannot power down without a clock edge
+     - registered EN stays high when the clock stops on rx_on's fall
+     - high
+     - ``en = en_q & rx_on``, ``pchg = pchg_q & rx_on``, asynchronous clear
+       (``doc/grenlo_seq.md``)
+     - RTL bench cases "clock stops on rx_on fall", "clock stops inside pchg"
+     - **sequencer not built: open** (pending ``grenlo_seq``)
+   * - F7
+     - pd, power and wake could read wrong numbers
+     - a failed operating point, a short mean, a reversed sign, a shared supply, no I(M1) in an
+       extracted netlist, an unsettled final value
+     - high
+     - own VDD source for the macro; 0 V probe VLNA in series with Ls; last exit from the 2 %
+       band; final value the mean of the last 2 us; drift and short files fail
+     - ``tests/cases/f7/`` read by ``tests/test_f7_cases.py``; ``tests/test_settle.py``,
+       ``tests/test_post.py``, ``tests/test_rawfile.py``
+     - met (``make test``)
+   * - F8
+     - Signed figures against a lone max
+     - a -40 mV or -0.7 dB error reads as met
+     - medium
+     - judge max \|x\|, print the signed value under another name (``clamp_offset_mv``,
+       ``track_offset_mv``)
+     - unit cases in ``tests/test_corners.py`` and ``tests/test_track.py`` (-15/-5/+5/+15 mV);
+       ``track`` at every corner x 3 T x 3 V
+     - cases met; ``track`` runs (see P1)
+   * - F9
+     - RF benches would bias the macro powered down
+     - ``.op`` takes PWL sources at t = 0, where EN = 0
+     - high
+     - EN and PCHG as DC sources in every bench but the wake benches; the rf post fails unless
+       I(LNA) is 1-5 mA
+     - ``tests/test_rf.py`` (0 mA and 6 mA fail)
+     - met
+   * - F10
+     - The model is fitted at 1.2 V but judged at 1.08 and 1.32 V
+     - error 0.8-1.4 dB at ss_cold and ff_hot
+     - high
+     - supply term in the model; held-out T and V
+     - ``model`` bench
+     - **model not built: open** (pending ``model``)
+
+.. list-table:: Second review of the plan
+   :header-rows: 1
+   :widths: 4 16 20 6 22 18 14
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - State
+   * - 1
+     - The sequencer keeps stale state when the clock stops
+     - after a stopped-clock sleep and a wake before the clock restarts, EN rises at once and
+       RDY reads ready
+     - high
+     - rx_on low clears all state asynchronously, the release synchronised to clk
+       (``doc/grenlo_seq.md``)
+     - the sequencer bench's stopped-clock sleep-and-wake case
+     - **not built yet: open** (pending ``grenlo_seq``)
+   * - 2
+     - The wake row passes when the generator never starts
+     - a flat, dead I(LNA) is "settled" at once while ``.op`` finds the live solution
+     - high
+     - the wake and ramp decks solve their own operating point with EN high; a run that never
+       reaches it reads as not awake for the whole time observed
+     - planted fault ``tests/faults/no_startup.patch`` on rows ``wake`` and ``startup``
+     - fixed; both faults caught
+
+.. list-table:: Review of the first cut
+   :header-rows: 1
+   :widths: 4 16 20 6 22 18 14
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - State
+   * - R1
+     - Releasing the pre-charge clamp kicks the generator
+     - VBP drops 674 to 650 mV at PCHG's fall, VBIAS jumps 19 mV, I(LNA) overshoots 13 %
+     - high
+     - the clamp's mirror MPM takes its gate from its own node VBPC, joined to VBP by a
+       transmission gate only while PCHG is high and pulled to VDD by MRS otherwise, so its
+       turn-off charge never reaches VBP; the clamp drives GC (CGC 1 pF) joined to the gate by
+       RC (10 kohm), and half of MNS (MNSD) opens one inverter later, which keeps the switches'
+       charge off the gate (``design/lna_notes.md`` sections 10-13)
+     - rows ``release_error`` (largest gate error in the 300 ns after release, <= 20 mV),
+       ``wake_overshoot`` (<= 5 %), ``release_error_en_glitch``, ``release_error_mc`` (30
+       seeds); post tests ``test_release_error_finds_a_kick_after_the_edge``,
+       ``test_overshoot_reads_the_peak_above_final``
+     - met at every corner (figures in the datasheet)
+   * - R2
+     - The drain swings above the supply at -20 dBm
+     - DRN peaks at 1.72 V; M2's VDS reaches 1.33 V
+     - medium
+     - beyond the specification: a low-gain mode; until then a large-signal bench
+     - ``large_signal`` bench, stretch rows
+     - **not built yet: open** (pending ``large_signal``; the model-logic-datasheet stage)
+   * - R3
+     - The VCAS source leaves saturation at ss_cold, 1.08 V
+     - PM6 at VSD 108 mV; VCAS moves 29 mV over supply at ss_cold
+     - medium
+     - not fixed: a cascode needs about 0.27 V above VCAS and there are 0.11 V at ss_cold,
+       1.08 V; a lower VCAS stack takes M1 out of saturation at ff, 85 C (-4.3 dB); with an ideal
+       source in PM6's place the supply line falls by 0.02-0.03 dB only, so VCAS is not what
+       sets it (``design/bias_notes.md`` section C)
+     - supply line per corner (``make table``); ``signoff sim signoff/grenlo.toml bias_op
+       --corner ss_cold`` (vsd6_mv)
+     - **open** (pending ``supply_spread``)
+   * - R4
+     - Power-down holds the full supply across leaky NMOS legs
+     - 130 nA of 545 nA at ff_hot, 85 C through the generator's legs; the M1/M2 stack 383 nA
+     - low
+     - foot switch MFS (gate EN) under NMB, MSI and MSI2; a switch inside the loop (under NM3)
+       moved VBIAS 6-9 mV and was not kept; the M1/M2 stack is not cut, since every series
+       device costs gain, noise or the tank's Q (``design/lna_notes.md``)
+     - row ``pd_current`` at every corner, 85 C; budget 0.3 uA at ff_hot
+     - limit met; **budget 0.46 uA against 0.3: open** (pending ``pd_budget``)
+   * - R5
+     - Measurement slips that no test catches
+     - NF with the temperature in kelvin reads -2 dB and passes; the clamp read at the wrong
+       edge; an I(LNA) bound of 10 mA; a supply spread taken as the smallest; RLC expectations
+       taken from the code under test
+     - medium
+     - a noise factor below 1 fails; a test for each slip; expected values typed from the
+       analytic answer
+     - ``tests/test_rf.py`` (``test_temperature_in_kelvin_fails``,
+       ``test_lna_current_upper_bound``, ``test_rlc_gain_s11_nf``), ``tests/test_post.py``
+       (``test_clamp_is_read_at_the_fall_of_pchg_not_its_rise``), ``tests/test_table.py``
+       (``test_supply_spread_is_the_largest_over_temperature``)
+     - met (``make test``)
+   * - R6
+     - An exact 50 ohm match crashes S11
+     - ``s11_db`` takes the log of zero
+     - low
+     - an exact match reads as the -100 dB floor
+     - ``tests/test_rf.py`` (``test_exact_match_reads_the_floor``)
+     - met
+   * - R7
+     - A fresh machine trips
+     - the system Python refuses installs; ``make datasheet`` empties the datasheet without a
+       run; ``make plots`` needs matplotlib and starts a simulation
+     - medium
+     - ``.ci/run`` checks Python 3.11 and installs numpy, pytest and matplotlib into
+       ``build/venv``; ``make table``, ``datasheet`` and ``plots`` depend on the run they read
+       and write through a temporary file
+     - ``.ci/run`` on a clean clone with an empty HOME
+     - met
+   * - R8
+     - The schematics do not read as circuits
+     - grids of devices with labels; ``grenlo_bias.sch`` written by a script
+     - medium
+     - both leaf schematics redrawn by hand by function, wires on the signal and loop paths, a
+       reason beside every device; the writer and its device list are deleted
+     - netlist of the redraw against the first cut's, device lines sorted and compared: identical
+       for both cells before any change (``design/bias_notes.md`` section B,
+       ``design/lna_notes.md`` section 10)
+     - met
+   * - R9
+     - No estimated wire loads
+     - the routes from RFG, SRC, DRN and OUT to the coils and the load are never extracted
+     - medium
+     - ``grenlo_route`` in ``spice/grenlo.spice``: series R and the capacitance to substrate of
+       each TopMetal2 route from the kit's extraction rules, length and width beside each (RFG
+       150 um, SRC 100 um, DRN 100 um, OUT 100 um x 2 um); the OUT route costs 0.3 dB at tt
+       (a 200 um x 5 um route cost 0.6 dB, ``doc/failures.md`` M5)
+     - ``rf`` at every corner
+     - met (the routes are in every run)
+   * - R10
+     - Figures with no reproducible run
+     - notes cite scratch folders; files mention who did the work
+     - low
+     - every figure names its command or is marked a sizing estimate; no machine path; no file
+       names a person, an issue or a brief
+     - reading of ``design/*.md``, ``doc/*``, ``README.md``
+     - met for the files this stage wrote or rewrote
+   * - R11
+     - Start-up gates nothing
+     - the ramp row was a stretch row; a dead macro read 20 us and passed
+     - high
+     - the locked row ``startup`` (I(LNA) within 2 % of its operating point by 12 us from the
+       start of a 10 us ramp) at every corner; the no-start-up fault fails it
+     - ``ramp`` at every corner; ``[[fault]] no_startup_ramp``; recorded 100 ns and 1 ms ramps
+       at ss_cold and ff_hot (``signoff sim signoff/grenlo.toml ramp --corner ss_cold,ff_hot
+       --at tramp=100n,1m``)
+     - met; the recorded ramps are in the datasheet
+   * - R12
+     - The review table is not where the specification puts it
+     - ``docs/review.md``
+     - low
+     - the documents moved to ``doc/``; this table is ``doc/design_review.rst``
+     - reading
+     - met
+
+.. list-table:: Review of the stage 2 and 3 plan
+   :header-rows: 1
+   :widths: 4 16 20 6 22 18 14
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - State
+   * - P1
+     - Step 2 would chase the passives
+     - resizing toward ss_cold and ff_hot would push sf and fs off by 0.5-0.7 dB
+     - high
+     - the restoring voltage is bisected at each MOS corner with typical passives; the passives
+       are their own line (``passive_gain_db`` of ``track``; ``make crossings``)
+     - ``make sweep`` (``design/vrestore.csv``), bench ``track`` and row ``track_mv`` at every
+       corner x 3 T x 3 V; ``make crossings`` (``design/crossings.csv``)
+     - process tracked within 2.6 mV at 1.2 V; **track_mv 9.0-10.96 mV against 8: open**, set
+       by the supply (pending ``track_mv``)
+   * - P2
+     - Mismatch could be silently off
+     - a kit update could turn ``mm_ok`` off unseen
+     - medium
+     - ``bias_mc`` gives sigma(VBIAS) a lower bound of 0.5 mV as well
+     - row ``bias_mc_sigma`` (0.5-5 mV, 30 seeds)
+     - met
+   * - P3
+     - No row tells a working pre-charge from none
+     - with PCHG stuck low, wake reads the same as with it
+     - medium
+     - the R1 repair makes the pre-charge buy a real speed-up
+     - bench ``wake_nopchg`` (one deck runs the wake with and without PCHG), row
+       ``wake_pchg_ratio`` (<= 0.7 at every corner)
+     - met (figures in the datasheet)

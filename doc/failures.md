@@ -17,6 +17,15 @@ are summarised in `design/bias_notes.md`, the LNA's in `design/lna_notes.md`.
 | B7 | F1 attempt 2 of 3: a replica current that grows less than the loop current (an rppd in PM3's source, PM3's cascode removed) met the loop gain, 0.502-0.535 at all 45 points, but moved VBIAS against its targets: -20.9/-4.7/+7.7 mV at tt -40/27/85 C, and with an rsil + rppd mix that restores the slope, -15.4 mV at ss 27 C and +19.8 mV at ff 27 C (plain ngspice, `design/bias_notes.md` section 8) | the share of PM3's gate voltage that the resistor takes is both what slows the replica current and what makes VBIAS follow the resistor's corner spread (+/-10 % rppd, +/-14 % rsil), which goes with ss_cold and ff_hot in the directions the cell already falls short | not kept: the gain spread, a limit of the specification, depends on that tracking; the cell stays as it was |
 | B8 | F1 attempt 3 of 3: PM3's cascode headroom spent on a higher VG3 with a raised VT of NM4, NM2C's gate on VCAS, m 24-32: loop gain 0.643-0.728 over the 45 points, and VBIAS moved 2.7-8.1 mV over supply (`design/bias_notes.md` section 9) | NM4's dVGS/dlnI grows with its overdrive and eats what a higher VG3 buys; without its cascode the replica current follows VDD | not kept; the loop gain row stays open with attempts 1-3 recorded |
 
+| B9 | Design review R3: a cascode on PM6, the VCAS source, left both devices in triode at ss_cold, 1.08 V (VCAS moved 35 mV over supply there, 29 mV without it) | VDD - VCAS is 0.11 V at ss_cold, 1.08 V, and a cascoded source needs about 0.27 V; lowering the VCAS stack by 86 mV takes M1 out of saturation at ff, 85 C (-4.3 dB) | not fixed: with an ideal source in PM6's place the supply line falls by 0.02-0.03 dB only, so VCAS is not what sets it (`design/bias_notes.md` section C); the supply line stays on the pending list |
+| B10 | Design review R4: a power-down foot switch under NM3 moved VBIAS by -6 to -9 mV (10u/0.13u) | the switch sits inside the loop, in series with the triode resistor NM3, and adds to its resistance | only the legs outside the loop get a foot switch (MFS, gate EN, under NMB, MSI and MSI2): the generator alone draws 47 nA powered down instead of 148 nA (sizing estimate), the macro 0.46 uA at ff_hot, 85 C |
+| B11 | The restoring-voltage bisection found no bracket at tt, 85 C, 1.08 V | a fixed 0.35-0.65 V bracket crossed the gain's peak: near 0.55 V M1 leaves saturation and the gain falls again | the bracket is the generator's VBIAS +/- 50 mV, 11 halvings (`grenlo/vrestore.py`) |
+| B12 | Step 2 could not bring \|VBIAS - restoring voltage\| under 8 mV: best 10.96 mV (ff, 85 C, 1.08 V; `make sweep`, bench `track`), after attempts on m, NM5's L and NM3's L (`design/bias_notes.md` section E) | the restoring voltage falls 13-19 mV from 1.08 to 1.32 V at 85 C, because the LNA's gain rises with its supply, while VBIAS is held within 2 mV over supply (F3): the error at one corner and temperature cannot fall below half that range, 10.6 mV | kept NM3 8.58u/5.5u (11.0 mV before, 14.8 mV with the step-1 NM3); the row `track_mv` stays on the pending list. Meeting it needs the LNA's own supply sensitivity cut (M2's drain) or a VBIAS that falls with VDD |
+| B13 | Drawn generator: LVS found 19 NMOS in the layout against 18 | the kit's `sg13_lv_nmos_defaults` sets `conn_gates 0`, so NM5's second gate was open | `conn_gates 1` for multi-finger cells |
+| B14 | Drawn generator: DRC M1.b/M2.b on short, narrow and two-finger devices | the generator's gate-contact via sat 0.12 um corner to corner from its drain and source vias | those cells are drawn without the generator's vias and wired in Metal1 to vias beyond the device |
+| B15 | Drawn generator: DRC LU.a/LU.b | stacked 10 um rows put devices more than 20 um from a tap | a tap strip in every routing channel |
+| B16 | Drawn generator: the start-up was slower extracted (0.29 against 0.19 us at tt, bench bias_wake) | the start-up node X carried 36 fF of strap to the east edge, charged by MSP's 0.36 uA | inner straps run over their own devices: X 25 fF, settle 0.25 us at tt (`signoff run signoff/grenlo_bias.toml`) |
+
 ## grenlo_lna and the top level
 
 | # | What failed | Cause | Fix |
@@ -26,6 +35,12 @@ are summarised in `design/bias_notes.md`, the LNA's in `design/lna_notes.md`.
 | L3 | M1 runs at VDS 0.33 V and 2.56 mA, not the planned 0.4 V and 3.0 mA (tt, 27 C) | M2's body effect at VCAS 0.85 V; a wider M2 buys 17 mV and leaks more when powered down | not changed in this cut: gain, NF and S11 meet their targets at 2.57 mA; a VCAS of 0.9-0.95 V would restore the VDS |
 | L4 | The pre-charge clamp left the gate 199 mV below VBIAS at the release (stub, tt and ss, -40 C, 1.08 V) | its replica was a placeholder of NM1 (20/1 um), while VBIAS is set by the generator's output diode NM5 | the replica is now a copy of NM5 (8.6/0.6 um) fed by a copy of PM5 (four unit PMOS): the gate is within 5.2 mV of VBIAS at the release at every corner (sign-off run, rows `clamp_release`) |
 | L5 | Power-down leakage of the core 0.44 uA at ff, 85 C, 1.32 V with M2 at 400 um | M1 and M2 leak in proportion to width | M2 at 300 um: 0.39 uA for the core, 0.54 uA for the macro (sign-off run, row `pd_current`) |
+| L6 | The first redraw of `grenlo_lna.sch` opened every net (it netlisted as net1, net2, ...) | the devices were moved by scaling their coordinates, and a symbol's pin offsets do not scale with them | each device drawn at pin coordinates and each wire ending on a pin; the redraw's netlist compared with the first cut's, device lines sorted: identical |
+| L7 | Design review R1, first repair: a PMOS-only switch between VBP and the clamp mirror's own gate node left it 34 mV off VBP at ss_cold | VBP is 0.48 V at 1.08 V there, and a PMOS switch passes a low level poorly | a transmission gate (MSHP/MSHN) |
+| L8 | The clamp held the gate 6-10 mV high | the charge of the source switch's node NPS drained through MPM into the gate | the source switch MPS removed; MPM is turned off at its gate (MRS pulls VBPC to VDD) |
+| L9 | The clamp's replica sat 8-13 mV above VBIAS | MPM's VSD (0.5-0.8 V) is far above the cascoded PM5's (0.2 V), so it carried 5-8 % more current, and the drop on MNS added to it | MPM 7 % narrower (74.4 um), MNS 2 x 40 um |
+| L10 | I(LNA) overshot 8-18 % at the release of PCHG | 10-20 fC within 1 ns on the gate node, where Lg hides Cin from the source | the clamp drives GC (1 pF to VSS) joined to the gate through RC (10 kohm), and half of MNS (MNSD) opens one inverter later: overshoot 0-2 % at the five corners (`signoff sim signoff/grenlo.toml wake`) |
+| L11 | With the clamp's drains moved off the gate, S11 rose from -22.5 to -18.6 dB at tt | the gate lost the clamp devices' drain capacitance, which the match had counted | CG, 60 fF from the gate to VSS |
 
 ## Benches and measurement
 
@@ -34,4 +49,7 @@ are summarised in `design/bias_notes.md`, the LNA's in `design/lna_notes.md`.
 | M1 | rf_fixed gave no value at ss_cold, -40 C, 1.08 V, so the fixed-bias spread goal could not be computed (sign-off run) | the rf post's 1-5 mA check (design review F9) also ran on rf_fixed, where the gate bias is held at its typical value and 0.61 mA there is the result the bench exists to show | rf_fixed checks only that the macro is powered (I(LNA) at least 0.1 mA); the rf bench keeps its 1-5 mA check |
 | M2 | The planted no-start-up fault was not caught: signoff counts a post that exits non-zero as a crash, not a failed row | the wake post stopped with an error when I(LNA) never reached the operating point | a wake or ramp run whose last 2 us are not within 2 % of the deck's own operating point now reads as not awake for the whole time observed (7.5 us after the edge), which fails the row by its value |
 | M3 | `bias_op_agreement` failed as "seems not to be printed in mV" | the two closed copies agree to microvolts, a value signoff takes for a missing unit prefix | the bench entry lists the figure under `as_printed` |
+| M4 | 4 of 30 mismatch samples read NF 5.4-5.6 dB instead of 2.3 dB at tt, 85 C (`signoff sim signoff/grenlo.toml rf --corner tt --at temp=85 --samples 30`) | ngspice converged to a false operating point with the mixer load's gates at -1e14 V (the rppd bias resistors past their model's vmax), and the small-signal figures around it looked plausible | `rshunt=1e12` in the sign-off options (1 Tohm to ground from every node: 1.2 pA, no figure moves) keeps the solver off it; the rf posts now fail any operating point that puts the mixer gate more than 20 mV off its common mode (`tests/test_rf.py`, `test_garbage_operating_point_fails`) |
+| M5 | The estimated route from OUT to the mixer's gate cost 0.6 dB of gain at tt (200 um x 5 um of TopMetal2, 16 fF) | every fF at the mixer gate divides the gain with Cout | the mixer's input pair abuts the core's OUT edge: 100 um x 2 um, 6.9 fF, 0.3 dB (`spice/grenlo.spice`) |
+| M6 | Design review P3: the first cut's wake with PCHG (0.78 us) was slower than without it (0.55 us) at tt | the clamp's release kicked the generator (R1), and the gate then settled through Rb | the R1 repair: 0.36 against 0.62 us at tt (bench `wake_nopchg`, row `wake_pchg_ratio`) |
 

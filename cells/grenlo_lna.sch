@@ -20,8 +20,9 @@ C {iopin.sym} 20 -280 3 0 {name=p10 lab=DRN}
 C {opin.sym} 1120 -120 0 0 {name=p11 lab=OUT}
 T {Signal path: RFG - Cin - G - M1 - M2 - DRN - Cout - OUT} -1400 -160 0 0 0.4 0.4 {}
 N -1720 400 -1430 400 {lab=RFG}
-C {sg13g2_pr/cap_cmim.sym} -1400 400 3 0 {name=CIN model=cap_cmim w=71e-6 l=71e-6 m=1 spiceprefix=X}
-T {CIN 71 x 71 um cmim = 7.57 pF, RFG to G (F4):
+C {sg13g2_pr/cap_cmim.sym} -1400 400 3 0 {name=CIN model=cap_cmim w=23.67e-6 l=23.67e-6 m=9 spiceprefix=X}
+T {CIN 9 x (23.67 x 23.67 um) cmim = 7.57 pF, RFG to G (F4):
+the area of 71 x 71 um, in units of <= 30 um a side (layout);
 >= 10 x Cgs,tot; <= 8 pF for wake-up;
 Rb (Cin + Cgs,tot) = 84 ns <= 85 ns} -1720 440 0 0 0.25 0.25 {}
 N -1370 400 -1200 400 {lab=G}
@@ -55,10 +56,10 @@ minimum L keeps its drain C low (tank) and the pole at D1 high;
 400 um would buy 17 mV of VDS for 13 % more power-down leakage} 160 100 0 0 0.25 0.25 {}
 N -600 160 -200 160 {lab=VCAS}
 N -200 160 -20 160 {lab=VCAS}
-C {sg13g2_pr/cap_cmim.sym} -200 260 0 0 {name=CDEC model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -200 260 0 0 {name=CDEC model=cap_cmim w=25e-6 l=25e-6 m=4 spiceprefix=X}
 N -200 160 -200 230 {lab=VCAS}
 C {lab_pin.sym} -200 290 0 0 {name=l5 sig_type=std_logic lab=VSS}
-T {CDEC 50 x 50 um cmim = 3.76 pF: AC ground of M2's gate;
+T {CDEC 4 x (25 x 25 um) cmim = 3.76 pF, the area of 50 x 50 um: AC ground of M2's gate;
 M2's Cgd couples 8 V/V of drain swing into VCAS:
 1.95 pF left 0.5 V/V there (-1 dB), 3.76 pF halves it;
 more costs wake-up (the generator charges 3.2 pC)} -720 0 0 0 0.25 0.25 {}
@@ -91,10 +92,11 @@ T {CT 13 x 13 um cmim = 0.26 pF, DRN to VSS:
 tank 0.47 pF in all, so Ld is 9.0 nH; a cmim,
 not M2's junctions, sets much of it: supply
 moves the gain 0.2 dB (stub bias, tt 27 C)} 640 -20 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 870 -120 3 0 {name=COUT model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 870 -120 1 0 {name=COUT model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 N 900 -120 1120 -120 {lab=OUT}
-T {COUT 12 x 12 um cmim = 0.22 pF, DRN to OUT:
-11.6 x the mixer load's 19 fF (>= 5 x): -0.7 dB} 760 -250 0 0 0.25 0.25 {}
+T {COUT 12 x 12 um cmim = 0.22 pF, top plate OUT, bottom plate DRN:
+11.6 x the mixer load's 19 fF (>= 5 x): -0.7 dB; the bottom
+plate's pull to the substrate lands on the tank, not on OUT} 760 -250 0 0 0.25 0.25 {}
 T {Gate pull-down} -640 880 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -500 1000 0 0 {name=MPD l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -480 400 -480 970 {lab=G}

@@ -244,3 +244,98 @@ values), EN high and PCHG low; the rf post with the fixed-bias current check
 (`python3 -m grenlo.post rf_fixed`), since the gate voltage is held at its typical value.
 `signoff sim signoff/grenlo_lna.toml core_rf --corner tt,ss_cold,ff_hot --schematic`:
 gain 18.18, 13.70, 19.02 dB (I(LNA) 2.56, 0.54, 5.64 mA).
+
+## 14. Layout (`layout/grenlo_lna.tcl`)
+
+One Magic script (`make layout`) places the kit's generators and wires them by explicit
+rectangles; `doc/grenlo_lna_layout.png` shows it (Metal5 and below).
+
+Floorplan (x east, y north). West: CIN, 3 x 3 units, top plates (TopMetal1) joined along the
+north to the RFG pad (TopMetal2, west edge), bottom plates joined between the columns and up a
+1.3 um Metal5 bar on the east side, which is G. Beside the bar: CEX (top plate G, bottom plate SRC)
+at M1's gate feed, CG, then RB and RC upright with their G ends on one Metal5 strip. Core, in a
+ptap ring: M1 below M2, each two mirrored halves of 30 fingers side by side; D1 (Metal3) between
+the rows, SRC (Metal3, strapped through every level to TopMetal2) under M1 and on to the SRC pad
+at the south edge, DRN (Metal3, strapped to TopMetal1) over M2. North of the core: CDEC, fed from
+M2's west gate bar in TopMetal1. East: CT and COUT on the DRN line, the OUT and DRN pads
+(TopMetal2) at the east edge, RSH north of the DRN line. North-west: the clamp and the three
+inverters in one NMOS and one PMOS row with Metal3 channels and Metal4 straps (the method of
+`layout/grenlo_bias.tcl`), CGC beside them.
+
+Matching and wiring choices:
+- M1's halves are the same 30-finger cell with drains at both ends, so the east half is the west
+  one mirrored about the core's centre line. Every M1 finger's gate is contacted at both ends (a
+  Metal1 strip along each side of the row, the strips joined by Metal2 bars at the west end, the
+  middle and the east end); G enters at the west bar. M2's gate is contacted at its D1 end only:
+  CDEC holds it, and no DRN stub then crosses a VCAS strip.
+- Each diffusion column leaves by Metal2 from its end nearest its bus only (0.6 um of Via1), so
+  drain and source stubs never run side by side. With full-length straps the first cut had DRN-D1
+  85 fF and SRC-D1 66 fF; now 45 and 35 fF, most of it the generator's Metal1 columns.
+- MNR is drawn by the same generator call as the generator's NM5 (w 4.3, l 0.6, nf 2, unrotated,
+  gates joined at the bottom). The delay inverter (MDN, MDP) sits beside MNSD and under MSHP.
+  In the clamp's channels GC runs lowest, beside nets that are still at the release; its strap is
+  the easternmost, beside VDD's, and G's sits between VBP's and VSS's.
+- CIN and CDEC are arrays of equal units (the generator draws at most 30 um a side); the
+  schematic says so with `m` (below).
+
+Schematic changes, each to express a device as drawn, with the same value:
+CIN 71 x 71 um to 9 x (23.67 x 23.67 um), CDEC 50 x 50 um to 4 x (25 x 25 um), and COUT turned
+over (top plate OUT, bottom plate DRN: its bottom plate's 4 fF to the substrate now loads the tank,
+not the mixer's gate: on OUT its 5.5 fF cost 0.25 dB, `core_rf` at tt rerun with plain ngspice
+without the extracted OUT capacitors). RF at tt, 27 C, 1.2 V before and after
+(`signoff sim signoff/grenlo.toml rf --corner tt`): gain 17.63 / 17.63 dB, NF 2.045 / 2.041 dB,
+S11 -24.25 / -24.30 dB.
+
+Sign-off (`signoff run signoff/grenlo_lna.toml`): DRC clean, LVS match, 177.5 x 134.9 um
+(grenlo_lna.area_um2 23952), wiring 484 fF (grenlo_lna.wiring_fF). Largest extracted
+capacitances (`signoff extract signoff/grenlo_lna.toml`, build/extracted/grenlo_lna.spice):
+G-VSS 87 fF (CIN's bottom plate over the substrate, 6200 um2 of Metal5), DRN-D1 45, SRC-D1 35,
+RFG-G 29, DRN-VSS 17, SRC-G 14, D1-G 9 fF.
+
+`core_rf`, extracted against schematic (`signoff sim signoff/grenlo_lna.toml core_rf --corner
+tt,ss_cold,ff_hot`, with `--schematic` for the second figure):
+
+| Corner | Gain dB | NF dB | S11 dB |
+|---|---|---|---|
+| tt | 17.26 / 18.18 | 2.21 / 2.03 | -28.8 / -21.5 |
+| ss_cold | 11.68 / 13.70 | 3.47 / 2.95 | -11.7 / -16.1 |
+| ff_hot | 18.77 / 19.02 | 2.09 / 1.99 | -22.3 / -14.5 |
+
+The macro with the extracted core (`signoff sim signoff/grenlo.toml rf wake stab --corner
+tt,ss_cold,ff_hot` with grenlo_lna's layout key added to signoff/grenlo.toml, against the same run
+without it; the generator extracted in both):
+
+| | core extracted | core schematic |
+|---|---|---|
+| gain, NF, S11 at tt 27 C 1.2 V | 16.54 dB, 2.22 dB, -23.8 dB | 17.64 dB, 2.04 dB, -24.3 dB |
+| worst gain of 27 points | 15.83 dB (ss_cold -40 C 1.08 V) | 16.83 dB (ff_hot -40 C 1.08 V) |
+| worst NF | 2.63 dB (ss_cold 85 C 1.08 V) | 2.40 dB (ss_cold 85 C 1.08 V) |
+| worst S11 | -21.7 dB (ss_cold -40 C 1.08 V) | -22.7 dB (ss_cold 27 C 1.2 V) |
+| wake us (tt, ss_cold, ff_hot) | 0.581, 0.592, 0.537 | 0.427, 0.472, 0.369 |
+| release error mV | 1.53, 1.61, 2.23 | 0.51, 1.10, 1.39 |
+| overshoot % | 0.00, 0.06, 0.00 | 0.00, 0.10, 0.00 |
+| mu_min (at 0.1 GHz) | 1.0051, 1.0047, 1.0056 | 1.0051, 1.0047, 1.0056 |
+| mu at 2.45 GHz | 1.114, 1.101, 1.129 | 1.166, 1.146, 1.187 |
+
+Where the 1.10 dB at tt goes (the rf deck at tt of the same comparison made with the schematic
+generator, 16.53 against 17.63 dB, rerun with plain ngspice with the extracted capacitors of one
+group removed): 0.51 dB is not wiring: with every extracted capacitor removed the gain is
+17.12 dB. Magic extracts each finger as its own device (nf 1), and the kit's
+model puts its outer fringe capacitance on each device (`cfrw = 2e-16 / ng`): M1 as 60 devices of
+5 um has Cgg 495 fF against 377 fF as one device of 60 fingers (ngspice, mos_tt, VGS 0.469 V, VDS
+0.35 V, AC at 1 GHz, both with the extracted junction areas, pre_layout 0). The wiring takes the
+other 0.58 dB, largest shares G (0.25 dB, mostly CIN's bottom plate), DRN (0.20 dB) and VCAS
+(0.14 dB, its 5.5 fF to DRN). The drain tank is then tuned low: CT at 12 um in place of 13 gives
+17.17 dB on the extracted macro (17.58 dB on the schematic, which peaks at 12.5-13 um; same
+method), so a retune of CT for the drawn DRN would leave 0.47 dB of the loss.
+
+Wake slows at tt from 0.43 to 0.58 us: I(LNA) dips 2.4 % below its final value just after the
+release (0.7 % on the schematic core) and leaves the 2 % band. The extracted capacitance of PCHGB
+(11 fF; MPCP and MPCN, 1 and 0.5 um, drive it, against about 5 fF of gates) delays MNSD's
+turn-off behind MNS's: without PCHGB's capacitors the dip is 1.35 %, without PCHGD's (12 fF)
+2.1 %, without both 1.2 %, without NRS's (23 fF) 1.8 %, without any extracted capacitor 0.7 % (the
+wake deck of the run with the schematic generator, at tt, rerun the same way). PCHGB's four
+tracks lie in three channels between rows 10 um tall, joined by a Metal4 strap 39 um long.
+`wake_pchg_ratio` (`signoff sim signoff/grenlo.toml wake_nopchg --corner tt,ss_cold,ff_hot
+--samples 0`, with and without the layout key): 0.827, 0.662, 0.973 against 0.622, 0.539, 0.683;
+the limit is 0.7.

@@ -85,11 +85,11 @@ T {RSH rppd 2 x 5.9 um = 800 ohm, DRN to VDD:
 with Ld's loss (1.39 kohm) and M2, Rp 416 ohm
 = 3 w0 Ld: loaded Q 3; carries only the DC
 that Ld's resistance drops} 360 -430 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 600 -60 0 0 {name=CT model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 -60 0 0 {name=CT model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 N 600 -120 600 -90 {lab=DRN}
 C {lab_pin.sym} 600 -30 0 1 {name=l7 sig_type=std_logic lab=VSS}
-T {CT 13 x 13 um cmim = 0.26 pF, DRN to VSS:
-tank 0.47 pF in all, so Ld is 9.0 nH; a cmim,
+T {CT 12 x 12 um cmim = 0.22 pF, DRN to VSS:
+tank 0.47 pF in all with the drawn DRN's wiring, so Ld is 9.0 nH; a cmim,
 not M2's junctions, sets much of it: supply
 moves the gain 0.2 dB (stub bias, tt 27 C)} 640 -20 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 870 -120 1 0 {name=COUT model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
@@ -132,11 +132,11 @@ N 1380 640 1380 740 {lab=PCHG}
 N 1380 740 1380 840 {lab=PCHG}
 N 1380 640 1420 640 {lab=PCHG}
 N 1380 840 1420 840 {lab=PCHG}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 640 0 0 {name=MPCP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 640 0 0 {name=MPCP l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1460 610 0 1 {name=l26 sig_type=std_logic lab=VDD}
 N 1460 640 1500 640 {lab=VDD}
 C {lab_pin.sym} 1500 640 0 1 {name=l27 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 840 0 0 {name=MPCN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 840 0 0 {name=MPCN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1460 840 1500 840 {lab=VSS}
 C {lab_pin.sym} 1500 840 0 1 {name=l28 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1460 870 0 1 {name=l29 sig_type=std_logic lab=VSS}
@@ -144,8 +144,10 @@ N 1460 670 1460 740 {lab=PCHGB}
 N 1460 740 1460 810 {lab=PCHGB}
 N 1460 740 1580 740 {lab=PCHGB}
 C {lab_pin.sym} 1580 740 0 1 {name=l30 sig_type=std_logic lab=PCHGB}
-T {MPCP/MPCN 1/0.13 and 0.5/0.13 um:
-PCHG -> PCHGB} 1280 920 0 0 0.25 0.25 {}
+T {MPCP/MPCN 4/0.13 (2 fingers) and 2/0.13 um:
+PCHG -> PCHGB; sized for PCHGB's drawn load (11 fF of
+wiring): a slower PCHGB lets MNSD open late and I(LNA)
+dip out of its 2 % band after release (1/0.5 um did)} 1280 920 0 0 0.25 0.25 {}
 N -840 400 -700 400 {lab=G}
 N -700 400 -480 400 {lab=G}
 C {sg13g2_pr/cap_cmim.sym} -700 450 0 0 {name=CG model=cap_cmim w=6.3e-6 l=6.3e-6 m=1 spiceprefix=X}

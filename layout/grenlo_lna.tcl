@@ -40,7 +40,7 @@ set M2H {5 0.13 30}     ;# half of M2: 150/0.13 um in 30 fingers (M2 is 300/0.13
 set CIN_A  23.67        ;# CIN unit side, 3 x 3 units (schematic m=9): the area of 71 x 71 um
 set CDEC_A 25.0         ;# CDEC unit side, 2 x 2 units (schematic m=4): the area of 50 x 50 um
 set CEX_A  14.0
-set CT_A   13.0
+set CT_A   12.0
 set COUT_A 12.0
 set CG_A   6.3
 set CGC_A  26.0
@@ -58,6 +58,7 @@ set UNITS {
     p93x1    {p 9.3  1    8}
     p8x013   {p 8    0.13 1}
     p2x013   {p 2    0.13 1}
+    p2x013n2 {p 2    0.13 2}
     p1x013   {p 1    0.13 1}
 }
 # Order: the delay inverter (MDN, MDP) beside MNSD, whose gate it drives, and under MSHP; the
@@ -65,9 +66,9 @@ set UNITS {
 # to the delay that times MNSD against MNS (the release error follows it).
 set ROWS {
     {{n2x013 G ENB VSS} {n05x013 ENB EN VSS} {n2x013 VBP PCHG VBPC} {nm5 GC GC NRS}
-     {n10x013 NRS PCHG VSS} {n10x013 NRS PCHGD VSS} {n1x013 PCHGD PCHGB VSS} {n05x013 PCHGB PCHG VSS}}
+     {n10x013 NRS PCHG VSS} {n10x013 NRS PCHGD VSS} {n1x013 PCHGD PCHGB VSS} {n2x013 PCHGB PCHG VSS}}
     {{p1x013 ENB EN VDD} {p8x013 VBPC PCHG VDD} {p93x1 GC VBPC VDD} {p2x013 VBPC PCHGB VBP}
-     {p2x013 PCHGD PCHGB VDD} {p1x013 PCHGB PCHG VDD}}
+     {p2x013 PCHGD PCHGB VDD} {p2x013n2 PCHGB PCHG VDD}}
 }
 set NROWS_N 1
 # Nets leaving the clamp block, strapped in Metal4 at its east side (west to east): GC and G,

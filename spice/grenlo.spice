@@ -34,9 +34,11 @@ XWD DRN DRNL grenlo_route LEN=100 W=10
 * against the core's OUT edge, away from the coils; narrow, since it carries no DC and every fF
 * there divides the gain with Cout (200 um x 5 um, 16 fF, cost 0.6 dB at tt)
 XWO OUTC OUT grenlo_route LEN=100 W=2
-* XLG: gate coil 4.43 nH (6.8 ohm): with Ls, resonates Cin in series with
-* Cgs,tot and M1's Miller capacitance at 2.45 GHz (input Q about 1)
-XLG RFIN RFGL grenlo_coil L=4.43n
+* XLG: gate coil 4.0 nH (6.2 ohm): with Ls, resonates Cin in series with
+* Cgs,tot, M1's Miller capacitance and the drawn gate node's wiring at 2.45 GHz (input
+* Q about 1); 4.43 nH, right for the schematic, put the extracted core's input resonance
+* at 2.33 GHz (bench input_match at tt; doc/failures.md L13)
+XLG RFIN RFGL grenlo_coil L=4.0n
 * XLS: source coil 1.83 nH (2.8 ohm): wT,eff*Ls + R_Lg + R_Ls = 50 ohm
 * (wT,eff = 22e9 rad/s: Cgd's Miller share and Cex lower it from gm/Cgs)
 XLS SRCL LSB grenlo_coil L=1.83n

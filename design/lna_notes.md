@@ -339,3 +339,25 @@ tracks lie in three channels between rows 10 um tall, joined by a Metal4 strap 3
 `wake_pchg_ratio` (`signoff sim signoff/grenlo.toml wake_nopchg --corner tt,ss_cold,ff_hot
 --samples 0`, with and without the layout key): 0.827, 0.662, 0.973 against 0.622, 0.539, 0.683;
 the limit is 0.7.
+
+## 15. Retune for the drawn core
+
+Two changes follow from section 14, each in the schematic and the layout script:
+- CT 13 to 12 um (0.26 to 0.22 pF): the drawn DRN adds its wiring to the tank, which then sat
+  low; with 12 um it is centred again for the extracted core.
+- MPCP/MPCN 1/0.13 and 0.5/0.13 um to 4/0.13 (2 fingers) and 2/0.13 um: the PCHG inverter now
+  drives PCHGB's drawn load fast enough that MNSD opens as timed, and I(LNA) stays in its band
+  after the release.
+
+The macro with both leaves extracted (`signoff sim signoff/grenlo.toml rf wake_nopchg --corner
+tt,ss_cold,ff_hot --samples 0`): gain at 27 C, 1.2 V 17.18 / 16.90 / 17.00 dB, S11 -21.1 /
+-19.3 / -21.6 dB, NF 2.22 / 1.95 / 2.48 dB; wake with the pre-charge 0.43 / 0.47 / 0.37 us
+against 0.70 / 0.89 / 0.55 us without it, ratio 0.61 / 0.53 / 0.67 (row `wake_pchg_ratio`, at
+most 0.7). The full figures at every corner are in the sign-off run (`doc/datasheet.md`).
+
+Lg then follows the drawn gate node: with 4.43 nH the extracted core's input network resonated
+at 2.33 GHz at tt (2.29 ss_cold, 2.38 ff_hot; bench `input_match`, row `input_resonance`
+2.4-2.5 GHz), since the drawn G carries CIN's bottom plate and its bar. Lg at 4.1, 3.8 and 3.5 nH
+gave 2.41, 2.51 and 2.72 GHz at tt (scratch copies of spice/grenlo.spice, `signoff sim` of rf
+and input_match at tt, ss_cold, ff_hot, 27 C, 1.2 V); 4.0 nH centres it. S11 at tt went from
+-21.1 (4.43 nH) to -25.0 dB (4.1 nH), NF from 2.22 to 2.16 dB, gain from 17.18 to 17.25 dB.

@@ -62,7 +62,7 @@ $(VALUES):
 
 # Tables and the datasheet are written to a temporary file first, so a failure leaves no empty file.
 table: $(VALUES)
-	$(PYTHON) -m grenlo.table $(VALUES)
+	$(PYTHON) -m grenlo.table $(VALUES) --report $(RUN)/report.json
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -311,3 +311,52 @@ or the documents.
      - bench ``wake_nopchg`` (one deck runs the wake with and without PCHG), row
        ``wake_pchg_ratio`` (<= 0.7 at every corner)
      - met (figures in the datasheet)
+
+.. list-table:: Found in this stage's runs
+   :header-rows: 1
+   :widths: 4 16 20 6 22 18 14
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - State
+   * - E1
+     - The drawn core loses gain, slows the wake and moves the input resonance
+     - with both leaves extracted: gain 16.54 against 17.64 dB at tt, ``wake_pchg_ratio`` 0.83 at
+       tt and 0.97 at ff_hot, input resonance 2.33 GHz (``design/lna_notes.md`` section 14)
+     - high
+     - CT 13 to 12 um for the drawn DRN, the PCHG inverter 4/2 um for PCHGB's wiring, Lg 4.43 to
+       4.0 nH for the drawn gate node (``doc/failures.md`` L15-L17)
+     - every row of ``signoff run signoff/grenlo.toml`` on the extracted leaves
+     - met (figures in the datasheet)
+   * - E2
+     - A false operating point passes as a result
+     - 4 of 30 mismatch samples at tt, 85 C converged with the mixer load's gates at -1e14 V
+       and read NF 5.5 dB
+     - high
+     - ``rshunt=1e12`` in the sign-off options; the rf posts fail any operating point that puts
+       the mixer gate more than 20 mV off its common mode (``doc/failures.md`` M4)
+     - ``tests/test_rf.py`` (``test_garbage_operating_point_fails``); rows ``gain_mc``,
+       ``gain_mc_sigma``
+     - met
+   * - E3
+     - A schematic-only fault stops reaching the judged netlist once its cell is drawn
+     - ``generator_ignores_en`` patches ``cells/grenlo_bias.sch`` only
+     - medium
+     - ``no_startup`` patches the layout script with the schematic and is caught on the
+       extracted generator; ``generator_ignores_en`` has no layout version yet (the EN port then
+       reaches no track)
+     - ``[[fault]]`` entries of ``signoff/grenlo.toml``
+     - ``no_startup`` caught; **``generator_ignores_en`` not caught: open** (pending)
+   * - E4
+     - The core's own row reads "on the schematic"
+     - the bench's mixer load, never drawn, has no layout, so signoff reads ``core_gain`` as met
+       on the schematic although grenlo_lna is simulated extracted
+     - low
+     - none in the design: the load is part of the bench; the row stands in ``signoff/pending``
+       as a 'tool:' row with its extracted figures
+     - ``signoff run signoff/grenlo_lna.toml``, bench ``core_rf``
+     - **open** (pending, tool)

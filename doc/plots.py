@@ -27,7 +27,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from grenlo import rf  # noqa: E402
 from grenlo.rawfile import read_plot  # noqa: E402
-from grenlo.table import SOURCES  # noqa: E402
+from grenlo.table import SOURCES, SOURCES_DRAWN, drawn_leaves, read_report  # noqa: E402
 
 RUN = ROOT / "build/signoff/grenlo/spec"
 SWEEP = ROOT / "build/signoff/grenlo.sim.rf_sweep/spec/rf_sweep/tt"
@@ -36,13 +36,14 @@ CORNERS = ["tt", "ss_cold", "ff_hot", "sf", "fs"]
 
 
 def netlist_source():
-    """'schematic', 'extracted leaves' or 'extracted': the netlists of the last sign-off run's gain
-    row; the rf_sweep run uses the same configuration, so the same netlists."""
+    """The Source word of the last sign-off run's gain row (grenlo.table): the rf_sweep run uses the
+    same configuration, so the same netlists."""
     with open(RUN / "values.csv", newline="") as stream:
         found = {line["netlist"] for line in csv.DictReader(stream) if line["row"] == "gain"}
     if len(found) != 1:
         raise SystemExit(f"values.csv: the gain row's netlists are {sorted(found)}, not one: run the sign-off first")
-    return SOURCES[found.pop()]
+    words = SOURCES_DRAWN if drawn_leaves(read_report(RUN.parent / "report.json")) else SOURCES
+    return words[found.pop()]
 
 
 def save(fig, name, source):

@@ -8,6 +8,7 @@ direction (a min or a max limit) comes from the [[spec]] rows of the limits file
 
 import argparse
 import csv
+import json
 import math
 import re
 import sys
@@ -23,8 +24,25 @@ NETLISTS = ("schematic", "configured", "layout")
 WHERE = re.compile(r"(?P<corner>[A-Za-z0-9_+-]+)(?P<changes>(?: [A-Za-z_]\w*=[^\s,]+)*)"
                    r"(?: sample (?P<seed>\d+))?(?:, (?P<statistic>[\w/]+) of (?P<count>\d+) samples)?")
 NOMINAL = {"temp": 27.0, "vdd": 1.2}
-# what each netlist word of values.csv means, for the tables' Source column
+# What each netlist word of values.csv means, for the tables' Source column. signoff writes
+# "schematic" when any cell a bench simulates is a schematic; in a run with drawn leaves (their GDS
+# among the run's inputs, drawn_leaves) that cell is the never-drawn mixer load, while the drawn
+# leaves are simulated extracted: such rows read "extracted leaves, schematic load".
 SOURCES = {"schematic": "schematic", "configured": "extracted leaves", "layout": "extracted"}
+SOURCES_DRAWN = SOURCES | {"schematic": "extracted leaves, schematic load"}
+
+
+def drawn_leaves(report):
+    """The cells whose GDS (build/gds/CELL.gds) is among the inputs of a run's report.json."""
+    return sorted(Path(name).stem for name in report.get("inputs", {}) if re.fullmatch(r"build/gds/\w+\.gds", name))
+
+
+def read_report(path):
+    """A run's report.json as a dict."""
+    try:
+        return json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise GrenloError(f"{path}: cannot read: {error}") from None
 DEFAULT_LIMITS = ["signoff/grenlo.limits.toml", "signoff/grenlo.toml"]
 
 
@@ -128,7 +146,7 @@ def limit_text(limit):
     return " ".join(text for text in (f">= {low:g}" if low is not None else "", f"<= {high:g}" if high is not None else "") if text) or "none"
 
 
-def table(values, limits):
+def table(values, limits, drawn=()):
     """The markdown table, one line per row in the order of values.csv, then the rows of the
     limits that the run did not measure."""
     lines = ["| Row | Limit | tt 27 C 1.2 V | Worst | Where | Spread | Unit | Bench | Source |", "|---" * 9 + "|"]
@@ -138,7 +156,8 @@ def table(values, limits):
         mine = [v for v in values if v.row == name]
         value, where, spread = worst(mine, limits[name])
         shown = f"{value:.4g}" if value is not None else "—"
-        source = " and ".join(SOURCES[netlist] for netlist in dict.fromkeys(v.netlist for v in mine))
+        words = SOURCES_DRAWN if drawn else SOURCES
+        source = " and ".join(words[netlist] for netlist in dict.fromkeys(v.netlist for v in mine))
         lines.append(f"| {name} | {limit_text(limits[name])} | {tt_value(mine)} | {shown} | {where or '—'} | {spread:.3g} | "
                      f"{mine[0].unit} | {limits[name].bench} | {source} |")
     measured = {v.row for v in values}
@@ -169,12 +188,14 @@ def supply_table(values):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m grenlo.table", description=__doc__.splitlines()[0])
     parser.add_argument("values", help="signoff's spec/values.csv")
+    parser.add_argument("--report", help="the run's report.json: its drawn leaves name the Source column's words")
     parser.add_argument("--limits", action="append", help="a TOML file with [[spec]] rows (default: "
                         + ", ".join(DEFAULT_LIMITS) + ")")
     args = parser.parse_args(argv)
     try:
         values = read_values(args.values)
-        print(table(values, read_limits(args.limits or DEFAULT_LIMITS)))
+        drawn = drawn_leaves(read_report(args.report)) if args.report else ()
+        print(table(values, read_limits(args.limits or DEFAULT_LIMITS), drawn))
         print("\nGain change over 1.08-1.32 V at one temperature, the largest at each corner (F3 budget 0.3 dB):\n")
         print("\n".join(supply_table(values)))
     except GrenloError as error:

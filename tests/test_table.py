@@ -79,3 +79,24 @@ def test_supply_spread_is_the_largest_over_temperature(tmp_path):
     spread = table.supply_spread(table.read_values(write_values(tmp_path / "values.csv", rows)))
     assert spread["tt"][0] == pytest.approx(0.48)
     assert spread["tt"][1] == "85"
+
+
+def test_source_words_with_drawn_leaves(tmp_path):
+    """signoff writes 'schematic' for a bench with any schematic cell: in a run whose inputs hold the
+    drawn leaves' GDS, such a row reads 'extracted leaves, schematic load'; 'configured' reads
+    'extracted leaves' either way."""
+    report = {"inputs": {"build/gds/grenlo_bias.gds": "x", "build/gds/grenlo_lna.gds": "y", "benches/rf.sp": "z"}}
+    assert table.drawn_leaves(report) == ["grenlo_bias", "grenlo_lna"]
+    assert table.drawn_leaves({"inputs": {"benches/rf.sp": "z"}}) == []
+    path = tmp_path / "values.csv"
+    with open(path, "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(table.COLUMNS)
+        writer.writerow(["gain", "tt temp=27 vdd=1.2", 17.0, "dB", "schematic"])
+        writer.writerow(["bias_loop_gain", "tt temp=27 vdd=1.2", 0.77, "A/A", "configured"])
+    values = table.read_values(path)
+    limits = {"gain": table.Limit(10, None, "rf"), "bias_loop_gain": table.Limit(None, 0.6, "bias_loop")}
+    drawn = table.table(values, limits, table.drawn_leaves(report))
+    assert "| rf | extracted leaves, schematic load |" in drawn
+    assert "| bias_loop | extracted leaves |" in drawn
+    assert "| rf | schematic |" in table.table(values, limits)

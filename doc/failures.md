@@ -25,6 +25,7 @@ are summarised in `design/bias_notes.md`, the LNA's in `design/lna_notes.md`.
 | B14 | Drawn generator: DRC M1.b/M2.b on short, narrow and two-finger devices | the generator's gate-contact via sat 0.12 um corner to corner from its drain and source vias | those cells are drawn without the generator's vias and wired in Metal1 to vias beyond the device |
 | B15 | Drawn generator: DRC LU.a/LU.b | stacked 10 um rows put devices more than 20 um from a tap | a tap strip in every routing channel |
 | B16 | Drawn generator: the start-up was slower extracted (0.29 against 0.19 us at tt, bench bias_wake) | the start-up node X carried 36 fF of strap to the east edge, charged by MSP's 0.36 uA | inner straps run over their own devices: X 25 fF, settle 0.25 us at tt (`signoff run signoff/grenlo_bias.toml`) |
+| B17 | The planted fault `generator_ignores_en` was no longer caught once the generator was judged extracted | its patch changes the schematic only; as a layout slip, with every EN gate tied to VDD, the EN port reaches no track and the layout script refuses the cell, and a variant that keeps MEN on EN is held off by MFS, MPD1 and MPD2 all the same | not fixed: the fault stays listed, uncaught, in `signoff/pending`; `no_startup` patches the layout script with the schematic and is caught extracted |
 
 ## grenlo_lna and the top level
 
@@ -41,6 +42,12 @@ are summarised in `design/bias_notes.md`, the LNA's in `design/lna_notes.md`.
 | L9 | The clamp's replica sat 8-13 mV above VBIAS | MPM's VSD (0.5-0.8 V) is far above the cascoded PM5's (0.2 V), so it carried 5-8 % more current, and the drop on MNS added to it | MPM 7 % narrower (74.4 um), MNS 2 x 40 um |
 | L10 | I(LNA) overshot 8-18 % at the release of PCHG | 10-20 fC within 1 ns on the gate node, where Lg hides Cin from the source | the clamp drives GC (1 pF to VSS) joined to the gate through RC (10 kohm), and half of MNS (MNSD) opens one inverter later: overshoot 0-2 % at the five corners (`signoff sim signoff/grenlo.toml wake`) |
 | L11 | With the clamp's drains moved off the gate, S11 rose from -22.5 to -18.6 dB at tt | the gate lost the clamp devices' drain capacitance, which the match had counted | CG, 60 fF from the gate to VSS |
+| L12 | Drawn core: LVS did not see the rppd resistors | Magic writes rppd without the EXTBlock layer (111/0) | the layout script adds a 111/0 box, the resistor body grown by 0.18 um, to the resistor cells in the GDS |
+| L13 | Drawn core: LVS found the 8-finger MPM as fingers in series (11 PMOS against 6) | the finger pitch was taken from a PMOS cell's box, which includes its NWell | the well margin is taken off first |
+| L14 | Drawn core: DRC on TopMetal1 notches beside the plate feeds, and on Metal2, Metal4 and Metal5 minimum area and spacing | wiring drawn without those rules | each mended in the script |
+| L15 | Drawn core: 1.10 dB of gain lost at tt against the schematic (16.54 against 17.64 dB, the macro with both leaves extracted) | 0.51 dB is the kit model's outer fringe capacitance counted once per extracted finger (M1's Cgg 495 against 377 fF); 0.58 dB is wiring, the largest shares on G (CIN's bottom plate), DRN and VCAS; the drawn DRN then tuned the drain tank low | stubs leave each column at its bus end, M2's gate contacted at one end, COUT turned over (top plate OUT); CT 13 to 12 um retunes the tank: 17.18 dB at tt (`design/lna_notes.md` sections 14, 15) |
+| L16 | Drawn core: `wake_pchg_ratio` 0.83 at tt and 0.97 at ff_hot against 0.7; I(LNA) dipped 2.4 % after the release | PCHGB's 11 fF of wiring, driven by the 1/0.5 um PCHG inverter, delayed MNSD's opening behind MNS's | MPCP/MPCN 4/2 um: 0.61 / 0.53 / 0.67 at tt / ss_cold / ff_hot |
+| L17 | Drawn core: the input network resonated at 2.33 GHz at tt (row `input_resonance`, 2.4-2.5 GHz) | the drawn gate node carries CIN's bottom plate and its bar; Lg was sized on the schematic | Lg 4.43 to 4.0 nH: 2.44 GHz at tt, S11 -25.4 dB, NF 2.15 dB |
 
 ## Benches and measurement
 

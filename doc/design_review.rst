@@ -46,8 +46,7 @@ or the documents.
      - NM1-NM4 and PMOS pairs W*L >= 10 um2, separate instances; common-centroid NM1:NM2 with end
        dummies and interdigitated PMOS units in ``layout/grenlo_bias.tcl``
      - bench ``bias_mc``, 30 fixed seeds at tt, row ``bias_mc_sigma`` (0.5-5 mV)
-     - see ``bias_mc_sigma`` in the datasheet (met on the first extracted run: 3.48 mV,
-       ``signoff sim signoff/grenlo_bias.toml`` scratch run with 30 samples)
+     - met: sigma(VBIAS) 3.48 mV on the extracted generator
    * - F3
      - Supply neither compensated nor budgeted
      - M2's gate at VDD moves M1's VDS; VBIAS moves with supply
@@ -56,8 +55,8 @@ or the documents.
        1.9 mV over 1.08-1.32 V at tt, extracted). The 0.3 dB supply line is not met: the change
        is the LNA's own (I(LNA) rises about 4 % over the supply through M2's drain), see R3
      - ``rf`` at 1.08/1.2/1.32 V at every corner; ``make table`` prints the change per corner
-     - whole spread met (row ``gain_spread_db``); **supply line 0.26-0.47 dB against 0.3: open**
-       (pending ``supply_spread``)
+     - whole spread met (0.87 dB, goal ``gain_spread_db``); **supply line 0.34-0.50 dB against
+       0.3: open** (pending ``supply_spread``)
    * - F4
      - The input network and gain formula did not close
      - Cin at 6 Cgs,tot needs Lg about 7.4 nH; the gain target is not reached
@@ -266,7 +265,8 @@ or the documents.
      - ``ramp`` at every corner; ``[[fault]] no_startup_ramp``; recorded 100 ns and 1 ms ramps
        at ss_cold and ff_hot (``signoff sim signoff/grenlo.toml ramp --corner ss_cold,ff_hot
        --at tramp=100n,1m``)
-     - met; the recorded ramps are in the datasheet
+     - met (row ``startup`` 8.6-9.7 us at the five corners); the recorded ramps are in
+       ``README.md``
    * - R12
      - The review table is not where the specification puts it
      - ``docs/review.md``
@@ -294,8 +294,9 @@ or the documents.
        are their own line (``passive_gain_db`` of ``track``; ``make crossings``)
      - ``make sweep`` (``design/vrestore.csv``), bench ``track`` and row ``track_mv`` at every
        corner x 3 T x 3 V; ``make crossings`` (``design/crossings.csv``)
-     - process tracked within 2.6 mV at 1.2 V; **track_mv 9.0-10.96 mV against 8: open**, set
-       by the supply (pending ``track_mv``)
+     - process tracked within 1.4 mV at 27 C, 1.2 V (``make sweep``); **track_mv 12.4-13.8 mV against 8 on the
+       extracted leaves (8.9 mV on the schematic core, ``make sweep``): open**, set by the supply
+       (pending ``track_mv``)
    * - P2
      - Mismatch could be silently off
      - a kit update could turn ``mm_ok`` off unseen

@@ -47,8 +47,12 @@ def crossing_lines(path=CROSSINGS):
     source = first.lstrip("# ")
     lines = [f"From {path} ({source}):", "", "| Figure | Value (dB) |", "|---|---|"]
     lines += [f"| Gain spread {r['where']} | {float(r['value']):.3g} |" for r in spreads]
-    lines += ["", f"Rows missed at the crossings: {len(misses)}" + (": " + "; ".join(
-        f"{r['row']} {r['value']} {r['unit']} at {r['where']}" for r in misses) if misses else ".")]
+    by_row = {}
+    for r in misses:
+        by_row.setdefault(r["row"], []).append(r)
+    lines += ["", f"Points missed at the crossings: {len(misses)}" + (": " + "; ".join(
+        f"{row} at {len(found)} points, {min(float(r['value']) for r in found):.4g} to "
+        f"{max(float(r['value']) for r in found):.4g} {found[0]['unit']}" for row, found in by_row.items()) if misses else ".")]
     return lines
 
 

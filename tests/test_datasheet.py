@@ -60,7 +60,7 @@ def test_datasheet_leaves_and_crossings(tmp_path, monkeypatch):
     (tmp_path / "run").mkdir()
     text = datasheet.datasheet(run_folder(tmp_path / "run", FIGURES), [leaf_folder(tmp_path / "leaf")])
     assert "| Gain spread over the crossings | 1.25 |" in text
-    assert "Rows missed at the crossings: 1: s11 -6.5 dB at ff_wcs temp=85 vdd=1.32" in text
+    assert "Points missed at the crossings: 1: s11 at 1 points, -6.5 to -6.5 dB" in text
     assert "### grenlo_bias" in text and "| drc | grenlo_bias | pass | drc text |" in text
     assert "- grenlo_bias.area_um2: 8442.97" in text
 

@@ -181,6 +181,14 @@ Vrestore| 10.96 mV at ff 85 C 1.08 V; at 1.2 V every point within -6.2 / +2.6 mV
 the sweep within 0.01 mV). The passives' own spread (wcs +0.15 dB, bcs -0.52 dB at the restoring
 voltage) is not the generator's to follow (P1).
 
+After the core was drawn and retuned (CT 12 um, Lg 4.0 nH, `design/lna_notes.md` section 15), on
+the same generator: `make sweep` (schematic core, typical passives) gives at most 8.91 mV (tt,
+-40 C, 1.08 V) and 1.4 mV across the five processes at 27 C, 1.2 V; the `track` bench of the
+sign-off run (`signoff run signoff/grenlo.toml`, both leaves extracted) gives 13.84 / 13.60 /
+12.72 / 12.48 / 12.38 mV at tt / ss_cold / ff_hot / sf / fs, worst at 85 C, 1.08 V: the extracted
+core's restoring voltage falls 12 mV (27 C) to 19 mV (85 C) over the supply, more than the
+schematic's.
+
 ## F. Step 1 record (sizing estimates)
 
 Step 1's runs (sections S1-S7) were made with scratch decks that are not kept; their figures are

@@ -7,7 +7,7 @@
 *   VBP:   the clamp mirror's gate, 80u/1u PMOS: 0.64 pF (cap_cmim 20.6 um square; a sizing
 *          estimate: its cgg at VSG 0.674 V, tt)
 * EN rises in 1 ns at 0.5 us, straight from its source; the supply current is that of VDD.
-* The post script (python3 -m grenlo.bias_wake) prints settle_us: the last exit of I(VDD) from
+* The post script (python3 -m grenlo.post bias_wake) prints settle_us: the last exit of I(VDD) from
 * the 2 % band around its final value (the mean of the last 2 us of the 8 us run), from the EN
 * edge; a drifting final value or a short run fails (grenlo.settle).
 VDD vdd 0 {vdd}

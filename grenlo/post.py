@@ -201,6 +201,29 @@ def bench_stab(folder, env):
     return {"mu_min": float(mu[i]), "mu_min_ghz": f[i] / 1e9, "mu_2g45": rf.at_f0(f, mu)}
 
 
+IGEN_MIN = 1e-6  # A: a generator whose final supply current is below this never started
+
+
+def bench_bias_wake(folder, env):
+    """The generator alone (signoff/grenlo_bias.toml, bench bias_wake), from bias_wake.raw:
+    settle_us, from EN's edge (its rise through half its final level) to the last exit of the
+    generator's supply current from the 2 % band around its final value (the mean of the last 2 us
+    of the 8 us run: drift and a short run fail); igen_ua, that final current, which must show a
+    started generator; and the outputs' final values vbias_mv, vcas_mv, vbp_mv."""
+    tran = read_plot(folder / "bias_wake.raw", "tran")
+    t, igen, en = tran["time"], tran["igen"], tran["en"]
+    settle.check_run(t)
+    t_edge = settle.rising_edge(t, en, 0.5 * float(np.max(en)))
+    final = settle.final_value(t, igen, name="I(VDD)")
+    if not final >= IGEN_MIN:
+        raise CheckError("started", f"the final supply current, {final * 1e6:.4g} uA, is below "
+                                    f"{IGEN_MIN * 1e6:g} uA: the generator did not start")
+    found = {"settle_us": settle.settling_time(t, igen, t_edge, final) * 1e6, "igen_ua": final * 1e6}
+    for name in ("vbias", "vcas", "vbp"):
+        found[f"{name}_mv"] = settle.final_value(t, tran[name], name=name) * 1e3
+    return found
+
+
 def bench_pd(folder, env):
     """ipd_ua, the mean current that VDD delivers over the last 2 us of an 8 us run."""
     tran = read_plot(folder / "pd.raw", "tran")
@@ -225,7 +248,8 @@ def bench_power(folder, env):
 BENCHES = {"rf": bench_rf, "rf_fixed": lambda folder, env: bench_rf(folder, env, fixed_bias=True), "wake": bench_wake,
            "wake_glitch": lambda folder, env: bench_wake(folder, env, last_edge=True),
            "wake_nopchg": bench_wake_nopchg, "ramp": bench_ramp,
-           "pd": bench_pd, "power": bench_power, "stab": bench_stab}
+           "pd": bench_pd, "power": bench_power, "stab": bench_stab,
+           "bias_wake": bench_bias_wake}
 
 
 def env_number(env, name):

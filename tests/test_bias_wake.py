@@ -1,9 +1,10 @@
-"""grenlo.bias_wake: settle_us of the generator alone, on synthetic raw files with known answers."""
+"""The bias_wake post (python3 -m grenlo.post bias_wake): settle_us of the generator alone, on synthetic raw
+files with known answers."""
 
 import numpy as np
 import pytest
 
-from grenlo import bias_wake
+from grenlo import post
 from rawwrite import write_raw
 
 EDGE = 0.5e-6  # s, EN rises from 0 to 1.2 V between 0.5 and 0.501 us: half level at 0.5005 us
@@ -26,7 +27,7 @@ def run(tmp_path, capsys, stop=8e-6, igen=None, cut=None):
     path = write_raw(tmp_path / "bias_wake.raw", "tran", vectors)
     if cut:
         path.write_bytes(path.read_bytes()[:-cut])
-    code = bias_wake.main(env={"SIGNOFF_DIR": str(tmp_path)})
+    code = post.main(["bias_wake"], {"SIGNOFF_DIR": str(tmp_path)})
     out = capsys.readouterr()
     found = dict(line.split(" = ") for line in out.out.splitlines())
     return code, {k: float(v) for k, v in found.items()}, out.err

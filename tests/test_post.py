@@ -125,24 +125,27 @@ def test_ramp(tmp_path, capsys):
     assert float(printed["startup_after_ramp_us"]) == pytest.approx(13.4 - 10 * (1 - 0.001 / 1.2), rel=1e-6)
 
 
+def flat_ramp_files(folder, stop, level):
+    """A ramp run whose supply reaches level at 10 us and whose I(LNA) sits at 3 mA throughout."""
+    t = np.linspace(0, stop, 3001)
+    write_raw(folder / "ramp.raw", "tran", {"time": t, "ilna": np.full(t.shape, 3e-3),
+                                            "v(vdd)": np.interp(t, [0, 10e-6, stop], [0, level, level])})
+    write_raw(folder / "ramp_op.raw", "op", {"v(vdd)": 1.2, "ilna": 3e-3})
+    return folder
+
+
 def test_ramp_that_stops_short_of_10_us_after_the_supply_fails(tmp_path, capsys):
-    """A 1 us ramp run for 12 us is fine; the same ramp with the supply arriving at 10 us and the run
-    ending at 15 us is a short file (the run must last 10 us past the ramp's end)."""
-    t = np.linspace(0, 15e-6, 3001)
-    write_raw(tmp_path / "ramp.raw", "tran", {"time": t, "ilna": np.full(t.shape, 3e-3),
-                                              "v(vdd)": np.interp(t, [0, 10e-6, 15e-6], [0, 1.2, 1.2])})
-    write_raw(tmp_path / "ramp_op.raw", "op", {"v(vdd)": 1.2, "ilna": 3e-3})
-    code, printed, err = run(tmp_path, "ramp", capsys)
+    """The supply arrives at 10 us and the run ends at 15 us: a short file (the run must last
+    10 us past the ramp's end); the same run to 20 us passes."""
+    code, printed, err = run(flat_ramp_files(tmp_path, 15e-6, 1.2), "ramp", capsys)
     assert code == 1 and "check stop_time failed" in err
+    code, printed, err = run(flat_ramp_files(tmp_path, 20e-6, 1.2), "ramp", capsys)
+    assert code == 0, err
 
 
 def test_ramp_whose_supply_never_arrives_fails(tmp_path, capsys):
     """A supply that stops at 1.1 V when the corner's is 1.2 V gives no ramp end: the post fails."""
-    t = np.linspace(0, 20e-6, 2001)
-    write_raw(tmp_path / "ramp.raw", "tran", {"time": t, "ilna": np.full(t.shape, 3e-3),
-                                              "v(vdd)": np.interp(t, [0, 10e-6, 20e-6], [0, 1.1, 1.1])})
-    write_raw(tmp_path / "ramp_op.raw", "op", {"v(vdd)": 1.2, "ilna": 3e-3})
-    code, printed, err = run(tmp_path, "ramp", capsys)
+    code, printed, err = run(flat_ramp_files(tmp_path, 20e-6, 1.1), "ramp", capsys)
     assert code == 1 and "check ramp failed" in err
 
 

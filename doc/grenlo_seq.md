@@ -14,6 +14,15 @@ timing below.
   clock that the radio may have stopped (design review F6).
 - `rst_n` clears every register asynchronously.
 
+## PCHG's length
+PCHG_CYCLES = 8 (500 ns) is set from the generator's slowest start: the generator alone settles
+within 2 % in 0.25 / 0.30 / 0.19 us at tt / ss_cold / ff_hot after its EN edge (`signoff run
+signoff/grenlo_bias.toml`, row `bias_settle`, extracted), so PCHG must last at least 5 clocks
+(0.31 us) to hold the gate until VBIAS is there at ss_cold; 8 clocks leave 0.2 us of margin, and
+the clamp's release then finds the generator settled (row `release_error`, at most 1.9 mV at
+the five corners, `signoff run signoff/grenlo.toml`). A longer PCHG only delays the release: the
+wake is counted to I(LNA)'s last exit from its 2 % band, which the release must not cause.
+
 ## Rules the RTL must keep
 1. **rx_on low clears all state at once.** The radio may stop the clock in the same
    moment as it drops `rx_on`. `rx_on` low therefore clears `en_q`, `pchg_q`, `rdy`, the

@@ -269,15 +269,26 @@ def main(argv=None, env=None):
         print(f"usage: python3 -m grenlo.post BENCH, BENCH one of {', '.join(BENCHES)}", file=sys.stderr)
         return 2
     bench = argv[0]
-    try:
+
+    def compute():
         if not env.get("SIGNOFF_DIR"):
             raise GrenloError("$SIGNOFF_DIR is not set")
-        figures = BENCHES[bench](Path(env["SIGNOFF_DIR"]), env)
+        return BENCHES[bench](Path(env["SIGNOFF_DIR"]), env)
+
+    return emit(f"grenlo.post {bench}", env, compute)
+
+
+def emit(label, env, compute, errors=(GrenloError,)):
+    """Print the figures of compute() as 'name = value' and return 0; or, when it raises one of
+    errors or gives a figure that is not finite, print what failed on stderr, no figure, and
+    return 1. Shared by the posts and the command benches."""
+    try:
+        figures = compute()
         if bad := [name for name, value in figures.items() if not math.isfinite(value)]:
             raise GrenloError(f"figures that are not finite: {', '.join(bad)}")
-    except GrenloError as error:
+    except errors as error:
         corner = f" at {env['SIGNOFF_CORNER']}" if env.get("SIGNOFF_CORNER") else ""
-        print(f"grenlo.post {bench}{corner}: {error}", file=sys.stderr)
+        print(f"{label}{corner}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.7g}")

@@ -24,6 +24,7 @@ import sys
 from pathlib import Path
 
 from . import GrenloError, corners, vrestore
+from .post import emit
 
 REQUIRED = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_PROCESS")
 NOMINAL = (27.0, 1.2)  # deg C, V: where passive_gain_db is taken
@@ -68,15 +69,7 @@ def run(env, root):
 def main(env=None, root=None):
     env = os.environ if env is None else env
     root = Path.cwd() if root is None else Path(root)
-    try:
-        found = run(env, root)
-    except (GrenloError, OSError) as error:
-        corner = f" at {env['SIGNOFF_CORNER']}" if env.get("SIGNOFF_CORNER") else ""
-        print(f"grenlo.track{corner}: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.7g}")
-    return 0
+    return emit("grenlo.track", env, lambda: run(env, root), errors=(GrenloError, OSError))
 
 
 if __name__ == "__main__":

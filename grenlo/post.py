@@ -33,6 +33,13 @@ def check_ilna(ilna, where):
                                        f"{ILNA_MIN * 1e3:g}-{ILNA_MAX * 1e3:g} mA (a macro powered down or unbiased)")
 
 
+def check_mixg_dc(offset, where):
+    """The mixer gate's DC, V(mixg) - V(vcm), lies within VMIXG_DC_TOL of its common mode."""
+    if not abs(offset) <= VMIXG_DC_TOL:
+        raise CheckError("op", f"{where}: the mixer gate sits {offset:.4g} V from its common mode (more than "
+                               f"{VMIXG_DC_TOL * 1e3:g} mV): the operating point is not the circuit's")
+
+
 def op_value(path, name):
     """The one value of vector name in the operating-point plot of path."""
     data = read_plot(path, "op")[name]
@@ -80,10 +87,7 @@ def bench_rf(folder, env, fixed_bias=False):
     elif not ilna >= ILNA_POWERED:
         raise CheckError("ilna_powered", f"rf_op.raw: I(LNA) = {ilna * 1e3:.4g} mA is below "
                                          f"{ILNA_POWERED * 1e3:g} mA: the macro is powered down (F9)")
-    offset = op_value(folder / "rf_op.raw", "vmixg_dc")
-    if not abs(offset) <= VMIXG_DC_TOL:
-        raise CheckError("op", f"rf_op.raw: the mixer gate sits {offset:.4g} V from its common mode (more than "
-                               f"{VMIXG_DC_TOL * 1e3:g} mV): the operating point is not the circuit's")
+    check_mixg_dc(op_value(folder / "rf_op.raw", "vmixg_dc"), "rf_op.raw")
     temp_c = env_number(env, "SIGNOFF_TEMP")
     found = rf.figures(read_plot(folder / "rf_ac.raw", "ac"), read_plot(folder / "rf_noise.raw", "noise"), temp_c)
     return found | {"ilna_ma": ilna * 1e3}
@@ -132,9 +136,10 @@ def wake_figures(tran, op_path, last_edge=False):
             raise CheckError("edge", "EN never goes high")
         return (settle.last_crossing if last_edge else settle.rising_edge)(t, en, high / 2)
 
-    wake, final = settled_ilna(tran, op_path, settle.STOP, en_edge)
+    t0 = en_edge(tran)
+    wake, final = settled_ilna(tran, op_path, settle.STOP, lambda tran: t0)
     return {"wake_us": wake * 1e6, "ilna_ma": final * 1e3,
-            "overshoot_pct": overshoot_pct(tran["time"], tran["ilna"], en_edge(tran), final)}
+            "overshoot_pct": overshoot_pct(tran["time"], tran["ilna"], t0, final)}
 
 
 def bench_wake(folder, env, last_edge=False):
@@ -143,13 +148,10 @@ def bench_wake(folder, env, last_edge=False):
     return wake_figures(tran, folder / "wake_op.raw", last_edge) | pchg_figures(tran)
 
 
-PCHG_SPEEDUP = 0.7  # design review P3: wake with PCHG at most this share of wake without it
-
-
 def bench_wake_nopchg(folder, env):
     """Design review P3, from one deck's two transients: wake_us with PCHG held low
     (wake_nopchg.raw), wake_pchg_us with the pre-charge pulse (wake.raw), and ratio, their
-    quotient, which the project row bounds by PCHG_SPEEDUP."""
+    quotient, which the project row wake_pchg_ratio bounds (0.7 at every corner)."""
     op = folder / "wake_op.raw"
     without = read_plot(folder / "wake_nopchg.raw", "tran")
     if float(np.max(np.abs(without["pchg"]))) > 0.1:

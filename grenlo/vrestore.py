@@ -11,7 +11,8 @@ One ngspice session (pipe mode) serves one set of model sections: each evaluatio
 the supplies and the temperature, runs op and ac, writes raw files, and reads them back here. The
 search is a bisection with a fixed count of steps over a fixed bracket, after a check that the
 bracket holds the target. Any ngspice error, a missing vector, a gain that does not bracket the
-target or a powered-down LNA raises VrestoreError.
+target or a powered-down LNA raises VrestoreError; an operating point that puts the mixer gate off
+its common mode fails as in the rf post (grenlo.post.check_mixg_dc).
 """
 
 import math
@@ -23,7 +24,7 @@ import threading
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import GrenloError, rf
+from . import GrenloError, post, rf
 from .rawfile import read_plot
 
 # The bracket: the generator's own VBIAS at the point +/- HALF_WIDTH. The gain rises with the gate
@@ -36,7 +37,7 @@ TEMPS = (-40.0, 27.0, 85.0)  # deg C
 VDDS = (1.08, 1.2, 1.32)  # V
 REFERENCE = ("tt", 27.0, 1.2)  # the point whose gain is restored
 ILNA_MIN = 0.1e-3  # A: below this the LNA is not powered (design review F9)
-OPTIONS = ".option method=gear reltol=1e-4"  # as signoff/grenlo.toml's [spice] options
+OPTIONS = ".option method=gear reltol=1e-4 rshunt=1e12"  # as signoff/grenlo.toml's [spice] options
 MODELS = "ihp-sg13g2/libs.tech/ngspice/models"  # under $PDK_ROOT
 OSDI = "ihp-sg13g2/libs.tech/ngspice/osdi"  # under $PDK_ROOT
 TIMEOUT = 600  # s for one batch of commands: a hung ngspice is an error, not a wait
@@ -206,12 +207,14 @@ class Session:
             f"option temp={temp:g}",
             f"alter VDD dc={vdd:g}", f"alter VDDM dc={vdd:g}", f"alter VEN dc={vdd:g}",
             f"alter VFIX dc={vgate:.9g}",
-            "op", "let ilna = i(v.xc.vlna)", f"write {op_raw.name} v(vbias_gen) ilna",
+            "op", "let ilna = i(v.xc.vlna)", "let vmixg_dc = v(mixg) - v(vcm)",
+            f"write {op_raw.name} v(vbias_gen) ilna vmixg_dc",
             f"ac lin 1 {rf.F0:g} {rf.F0:g}", f"write {ac_raw.name} v(emf) v(rfin) v(mixg)",
             "destroy all",
         ])
         op = read_plot(op_raw, "op")
         vbias_gen, ilna = _one(op, "vbias_gen", op_raw), _one(op, "ilna", op_raw)
+        post.check_mixg_dc(_one(op, "vmixg_dc", op_raw), f"{op_raw.name} at {temp:g} C, {vdd:g} V")
         if not ilna >= ILNA_MIN:
             raise VrestoreError(f"I(LNA) = {ilna * 1e3:.4g} mA at {temp:g} C, {vdd:g} V, gate {vgate * 1e3:.2f} mV: "
                                 f"the LNA is not powered (F9)")

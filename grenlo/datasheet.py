@@ -12,25 +12,17 @@ first line says that the file is generated and from what.
 """
 
 import csv
-import json
 import sys
 from pathlib import Path
 
 from . import GrenloError
-from .table import DEFAULT_LIMITS, drawn_leaves, read_limits, read_values, supply_table, table
+from .table import DEFAULT_LIMITS, drawn_leaves, read_limits, read_report, read_values, supply_table, table
 
 GOALS = [("gain_spread_db", "Gain spread over 5 corners x 3 T x 3 V, generator bias (limit 3 dB)"),
          ("gain_spread_stretch_margin_db", "Margin left to the 1.5 dB stretch spread (positive: met)"),
          ("gain_spread_fixed_bias_db", "Gain spread with the gate bias held at its typical value (printed)")]
 CROSSINGS = Path("design/crossings.csv")
 LEAF_CHECKS = ("drc", "lvs", "pex", "spec")
-
-
-def read_report(run):
-    try:
-        return json.loads((Path(run) / "report.json").read_text())
-    except (OSError, ValueError) as error:
-        raise GrenloError(f"{Path(run) / 'report.json'}: cannot read: {error}") from None
 
 
 def crossing_lines(path=CROSSINGS):
@@ -58,7 +50,7 @@ def crossing_lines(path=CROSSINGS):
 
 def leaf_lines(run):
     """One section of a drawn leaf's own sign-off run: its verdict and the items of its checks."""
-    report = read_report(run)
+    report = read_report(Path(run) / "report.json")
     name = report.get("name", Path(run).name)
     checks = report.get("checks", {})
     lines = [f"### {name}", "", f"`signoff run signoff/{name}.toml`, verdict {report.get('verdict')}:", "",
@@ -75,7 +67,7 @@ def leaf_lines(run):
 
 def datasheet(run, leaves=()):
     run = Path(run)
-    report = read_report(run)
+    report = read_report(Path(run) / "report.json")
     values = read_values(run / "spec" / "values.csv")
     sources = sorted({v.netlist for v in values})
     figures = report.get("figures", {})

@@ -24,6 +24,7 @@ NETLISTS = ("schematic", "configured", "layout")
 WHERE = re.compile(r"(?P<corner>[A-Za-z0-9_+-]+)(?P<changes>(?: [A-Za-z_]\w*=[^\s,]+)*)"
                    r"(?: sample (?P<seed>\d+))?(?:, (?P<statistic>[\w/]+) of (?P<count>\d+) samples)?")
 NOMINAL = {"temp": 27.0, "vdd": 1.2}
+DEFAULT_LIMITS = ["signoff/grenlo.limits.toml", "signoff/grenlo.toml"]
 # What each netlist word of values.csv means, for the tables' Source column. signoff writes
 # "schematic" when any cell a bench simulates is a schematic; in a run with drawn leaves (their GDS
 # among the run's inputs, drawn_leaves) that cell is the never-drawn mixer load, while the drawn
@@ -43,7 +44,6 @@ def read_report(path):
         return json.loads(Path(path).read_text())
     except (OSError, ValueError) as error:
         raise GrenloError(f"{path}: cannot read: {error}") from None
-DEFAULT_LIMITS = ["signoff/grenlo.limits.toml", "signoff/grenlo.toml"]
 
 
 @dataclass(frozen=True)

@@ -60,7 +60,7 @@ signoff: netlists layout
 $(VALUES):
 	$(MAKE) signoff
 
-# Tables and the datasheet are written to a temporary file first, so a failure leaves no empty file.
+# The results table, printed from the last run (made first if missing).
 table: $(VALUES)
 	$(PYTHON) -m grenlo.table $(VALUES) --report $(RUN)/report.json
 
@@ -80,6 +80,7 @@ $(SWEEP_RUN):
 plots: $(VALUES) $(SWEEP_RUN)
 	$(PYTHON) doc/plots.py
 
+# The datasheet goes through a temporary file, so a failure leaves no empty file.
 datasheet: $(VALUES)
 	$(PYTHON) -m grenlo.datasheet $(RUN) $(LEAF_RUNS) > build/datasheet.md.new
 	mv build/datasheet.md.new doc/datasheet.md

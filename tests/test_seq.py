@@ -1,0 +1,53 @@
+"""grenlo.seq: the parser of the sequencer bench's output, and the bench on the RTL."""
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+from grenlo import GrenloError, seq
+
+ROOT = Path(__file__).resolve().parent.parent
+GOOD = "FAIL 10 ns [case] ignored by the parser\nfailures = 0\nunknown_outputs = 3\n"
+
+
+def test_good_output_gives_both_counts():
+    assert seq.parse(GOOD, 0) == {"failures": 0, "unknown_outputs": 3}
+
+
+@pytest.mark.parametrize("text", ["failures = 0\n", "unknown_outputs = 0\n", ""])
+def test_missing_line_fails(text):
+    with pytest.raises(GrenloError, match="no line"):
+        seq.parse(text, 0)
+
+
+@pytest.mark.parametrize("line", ["failures = x", "failures = -1", "failures = 2.5", "failures ="])
+def test_unparsed_line_fails(line):
+    with pytest.raises(GrenloError, match="unparsed"):
+        seq.parse(f"{line}\nunknown_outputs = 0\n", 0)
+
+
+def test_repeated_line_fails():
+    with pytest.raises(GrenloError, match="twice"):
+        seq.parse(GOOD + "failures = 0\n", 0)
+
+
+@pytest.mark.parametrize("code", [1, 2, -11])
+def test_nonzero_exit_fails_even_with_both_lines(code):
+    with pytest.raises(GrenloError, match="exited"):
+        seq.parse(GOOD, code)
+
+
+def test_compile_error_prints_no_figure(tmp_path, capsys):
+    """A broken RTL file: iverilog fails, main returns 1 and prints no figure."""
+    (tmp_path / "rtl").mkdir()
+    shutil.copy(ROOT / "rtl/grenlo_seq_tb.sv", tmp_path / "rtl")
+    (tmp_path / "rtl/grenlo_seq.sv").write_text("module grenlo_seq (input logic clk;\nendmodule\n")
+    assert seq.main({"SIGNOFF_DIR": str(tmp_path / "run")}, tmp_path) == 1
+    out = capsys.readouterr()
+    assert "=" not in out.out and "iverilog failed" in out.err
+
+
+def test_bench_passes_on_the_rtl(tmp_path, capsys):
+    assert seq.main({"SIGNOFF_DIR": str(tmp_path)}, ROOT) == 0
+    assert capsys.readouterr().out.split("\n")[:2] == ["failures = 0", "unknown_outputs = 0"]

@@ -8,11 +8,12 @@ supply) is the forced VBIAS at which the gain at 2.45 GHz equals a target: the g
 1.2 V with the generator's own VBIAS there. The gain is grenlo.rf's, from an ac run.
 
 One ngspice session (pipe mode) serves one set of model sections: each evaluation alters VFIX,
-the supplies and the temperature, runs op and ac, writes raw files, and reads them back here. The
-search is a bisection with a fixed count of steps over a fixed bracket, after a check that the
-bracket holds the target. Any ngspice error, a missing vector, a gain that does not bracket the
-target or a powered-down LNA raises VrestoreError; an operating point that puts the mixer gate off
-its common mode fails as in the rf post (grenlo.post.check_mixg_dc).
+the supplies and the temperature, runs op and ac, writes raw files, and reads them back here (the
+pipe itself, Pipe, is shared with the model bench, grenlo/model.py). The search is a bisection
+with a fixed count of steps over a fixed bracket, after a check that the bracket holds the target.
+Any ngspice error, a missing vector, a gain that does not bracket the target or a powered-down LNA
+raises VrestoreError; an operating point that puts the mixer gate off its common mode fails as in
+the rf post (grenlo.post.check_mixg_dc).
 """
 
 import math
@@ -43,14 +44,20 @@ OSDI = "ihp-sg13g2/libs.tech/ngspice/osdi"  # under $PDK_ROOT
 TIMEOUT = 600  # s for one batch of commands: a hung ngspice is an error, not a wait
 MARKER = "@@grenlo.vrestore@@"
 
-# The test circuit around the cells (their netlists and spice/grenlo.spice come before it).
-CIRCUIT = """\
+# The rf bench's supplies, enable and source (benches/rf.sp), shared by the test circuits here and
+# in grenlo/model.py: the macro's own supply, the mixer load's, EN high and PCHG low as DC sources
+# (F9), and a 1 V AC EMF behind 50 ohm. The mixer load and its common mode come with each circuit.
+SOURCES = """\
 VDD vdd 0 dc 1.2
 VDDM vddm 0 dc 1.2
 VEN en 0 dc 1.2
 VPCHG pchg 0 0
 VSRC emf 0 dc 0 ac 1
 RSRC emf rfin 50
+"""
+
+# The test circuit around the cells (their netlists and spice/grenlo.spice come before it).
+CIRCUIT = SOURCES + """\
 XB vdd 0 en vbias_gen vcas vbp grenlo_bias
 VFIX vbias 0 dc 0.45
 XC vdd 0 en pchg rfin mixg vbias vcas vbp grenlo_core
@@ -59,7 +66,11 @@ VCM vcm 0 0.6
 """
 
 
-class VrestoreError(GrenloError):
+class NgspiceError(GrenloError):
+    """An ngspice run that failed, hung or gave no usable result."""
+
+
+class VrestoreError(NgspiceError):
     """A simulation or a bisection that cannot give a restoring voltage."""
 
 
@@ -129,33 +140,34 @@ class Point:
     ilna: float  # A, the LNA drain current
 
 
-class Session:
-    """One ngspice process in pipe mode on one set of model sections.
+class Pipe:
+    """One ngspice process in pipe mode on one deck.
 
-    folder: where the deck, the start-up file and the raw files go; models: the model lines (a
-    signoff header or header()); netlists: files holding grenlo_bias, grenlo_lna and
-    grenlo_mixload; root: the project's root (spice/grenlo.spice and its coil model)."""
+    folder: where the deck, the start-up file, the log and the raw files go; deck: the deck's
+    lines (title first, .end last); name: the deck's and the log's file name; osdi: the compiled
+    models to load (default: the kit's); root: the project's root, on ngspice's source path.
+    Errors raise error (a subclass of NgspiceError), so that each user names its own failures."""
 
-    def __init__(self, folder, models, netlists, root, name="vrestore"):
+    error = NgspiceError
+
+    def __init__(self, folder, deck, name, root, osdi=None):
         program = shutil.which("ngspice")
         if not program:
-            raise VrestoreError("ngspice is not on PATH")
+            raise self.error("ngspice is not on PATH")
         root = Path(root).resolve()
         self.folder = Path(folder).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
         self.name = name
-        pdk = os.environ.get("PDK_ROOT")
-        if not pdk:
-            raise VrestoreError("$PDK_ROOT is not set")
-        osdi = sorted((Path(pdk) / OSDI).glob("*.osdi"))
-        if not osdi:
-            raise VrestoreError(f"no OSDI models under $PDK_ROOT/{OSDI}")
-        init = ["set num_threads=1", "set ng_nomodcheck", *[f"osdi {path}" for path in osdi],
+        if osdi is None:
+            pdk = os.environ.get("PDK_ROOT")
+            if not pdk:
+                raise self.error("$PDK_ROOT is not set")
+            osdi = sorted((Path(pdk) / OSDI).glob("*.osdi"))
+            if not osdi:
+                raise self.error(f"no OSDI models under $PDK_ROOT/{OSDI}")
+        init = ["set num_threads=1", "set ng_nomodcheck", *[f"osdi {Path(path).resolve()}" for path in osdi],
                 f"setcs sourcepath = ( $sourcepath '{root}' )"]
         (self.folder / ".spiceinit").write_text("\n".join(init) + "\n")
-        includes = [f".include {Path(path).resolve()}" for path in netlists]
-        deck = [f"* {name}: the LNA core with its gate bias forced (grenlo.vrestore)", models.rstrip(),
-                ".temp 27", *includes, f".include {root / 'spice' / 'grenlo.spice'}", CIRCUIT, ".end"]
         (self.folder / f"{name}.sp").write_text("\n".join(deck) + "\n")
         self.log = open(self.folder / f"{name}.log", "w")
         env = dict(os.environ, SPICE_USERINIT_DIR=str(self.folder))
@@ -163,12 +175,12 @@ class Session:
         self.process = subprocess.Popen(command, cwd=self.folder, env=env, text=True, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
         self.count = 0
-        self._run([])  # the deck is read and the circuit parsed, or this fails
+        self.run([])  # the deck is read and the circuit parsed, or this fails
 
-    def _run(self, commands):
+    def run(self, commands):
         """Send commands, wait for their end; raise on any ngspice error in their output."""
         if self.process.poll() is not None:
-            raise VrestoreError(f"ngspice has exited (code {self.process.returncode}); see {self.log.name}")
+            raise self.error(f"ngspice has exited (code {self.process.returncode}); see {self.log.name}")
         lines, done = [], threading.Event()
 
         def read():
@@ -185,17 +197,53 @@ class Session:
             self.process.stdin.write("\n".join([*commands, f"echo {MARKER}"]) + "\n")
             self.process.stdin.flush()
         except BrokenPipeError:
-            raise VrestoreError(f"ngspice closed its input; see {self.log.name}") from None
+            raise self.error(f"ngspice closed its input; see {self.log.name}") from None
         if not done.wait(TIMEOUT):
             self.process.kill()
-            raise VrestoreError(f"ngspice gave no answer in {TIMEOUT} s to: {'; '.join(commands)}")
+            raise self.error(f"ngspice gave no answer in {TIMEOUT} s to: {'; '.join(commands)}")
         self.log.writelines(lines)
         self.log.flush()
         bad = [line.strip() for line in lines if _is_error(line)]
         if bad or (self.process.poll() is not None):
             doing = "; ".join(commands) or "reading the deck"
-            raise VrestoreError(f"ngspice: {'; '.join(bad[:4]) or 'exited'} (while: {doing}); see {self.log.name}")
+            raise self.error(f"ngspice: {'; '.join(bad[:4]) or 'exited'} (while: {doing}); see {self.log.name}")
         return lines
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except (BrokenPipeError, ValueError):
+                pass
+            try:
+                self.process.wait(30)
+            except subprocess.TimeoutExpired:
+                self.process.kill()
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
+
+
+class Session(Pipe):
+    """One ngspice process in pipe mode on one set of model sections, with the LNA core's gate forced.
+
+    folder: where the deck, the start-up file and the raw files go; models: the model lines (a
+    signoff header or header()); netlists: files holding grenlo_bias, grenlo_lna and
+    grenlo_mixload; root: the project's root (spice/grenlo.spice and its coil model)."""
+
+    error = VrestoreError
+
+    def __init__(self, folder, models, netlists, root, name="vrestore"):
+        root = Path(root).resolve()
+        includes = [f".include {Path(path).resolve()}" for path in netlists]
+        deck = [f"* {name}: the LNA core with its gate bias forced (grenlo.vrestore)", models.rstrip(),
+                ".temp 27", *includes, f".include {root / 'spice' / 'grenlo.spice'}", CIRCUIT, ".end"]
+        super().__init__(folder, deck, name, root)
 
     def evaluate(self, temp, vdd, vgate):
         """Gain, the generator's VBIAS and I(LNA) with the gate forced at vgate (V)."""
@@ -203,7 +251,7 @@ class Session:
         op_raw, ac_raw = self.folder / f"{self.name}_op.raw", self.folder / f"{self.name}_ac.raw"
         for path in (op_raw, ac_raw):
             path.unlink(missing_ok=True)
-        self._run([
+        self.run([
             f"option temp={temp:g}",
             f"alter VDD dc={vdd:g}", f"alter VDDM dc={vdd:g}", f"alter VEN dc={vdd:g}",
             f"alter VFIX dc={vgate:.9g}",
@@ -239,25 +287,6 @@ class Session:
         except VrestoreError as error:
             raise VrestoreError(f"at {temp:g} C, {vdd:g} V (generator VBIAS {vbias * 1e3:.2f} mV): {error}") from None
         return vrestore, vbias
-
-    def close(self):
-        if self.process.poll() is None:
-            try:
-                self.process.stdin.write("quit\n")
-                self.process.stdin.close()
-            except (BrokenPipeError, ValueError):
-                pass
-            try:
-                self.process.wait(30)
-            except subprocess.TimeoutExpired:
-                self.process.kill()
-        self.log.close()
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, *exc):
-        self.close()
 
 
 _ERROR = re.compile(r"^\s*(error|fatal)\b|\berror:|aborted|interrupted|timestep too small|no such command|"

@@ -50,20 +50,27 @@ def op_value(path, name):
 
 def settled_ilna(tran, op_path, stop, start):
     """(settling time from start, final I(LNA)) of a transient that must reach the operating
-    point that the same deck solves with EN held high, as the RF benches bias the macro.
-
-    That operating point must lie within 1-5 mA. If the mean of the run's last 2 us is not within
-    2 % of it, the macro had not woken by the end of the run (a generator that stayed at zero
-    current, second review of the plan, case 2): the settling time then reads as the whole time
-    observed after start, a lower bound that fails any limit shorter than the run, and not as the
-    short time in which a flat, dead waveform enters its own band. Otherwise the final value (mean
-    of the last 2 us, drift-checked, within 1-5 mA) is used, and the settling time is the later of
-    the last exits from the 2 % bands around the final value and around the operating point."""
-    t, ilna = tran["time"], tran["ilna"]
-    settle.check_run(t, stop)
-    t0 = start(tran)
+    point that the same deck solves with EN held high, as the RF benches bias the macro: that
+    operating point's I(LNA) from op_path, which must lie within 1-5 mA, and settled_to_op."""
     ilna_op = op_value(op_path, "ilna")
     check_ilna(ilna_op, op_path.name)
+    settle.check_run(tran["time"], stop)
+    return settled_to_op(tran, ilna_op, stop, start(tran))
+
+
+def settled_to_op(tran, ilna_op, stop, t0):
+    """(settling time from t0, final I(LNA)) of a transient whose I(LNA) must reach ilna_op, the
+    operating point with EN held high.
+
+    If the mean of the run's last 2 us is not within 2 % of it, the macro had not woken by the end
+    of the run (a generator that stayed at zero current, second review of the plan, case 2): the
+    settling time then reads as the whole time observed after t0, a lower bound that fails any limit
+    shorter than the run, and not as the short time in which a flat, dead waveform enters its own
+    band. Otherwise the final value (mean of the last 2 us, drift-checked, within 1-5 mA) is used,
+    and the settling time is the later of the last exits from the 2 % bands around the final value
+    and around the operating point."""
+    t, ilna = tran["time"], tran["ilna"]
+    settle.check_run(t, stop)
     end = float(t[-1])
     last = settle.mean_between(t, ilna, end - settle.WINDOW, end)
     if not abs(last - ilna_op) <= OP_AGREEMENT * abs(ilna_op):

@@ -24,7 +24,7 @@ VALUES      := $(RUN)/spec/values.csv
 LEAF_RUNS   := $(DRAWN:%=build/signoff/%)
 SWEEP_RUN   := build/signoff/grenlo.sim.rf_sweep/spec/rf_sweep/tt/rf_sweep_ac.raw
 
-.PHONY: all netlists layout signoff table test pytest plots datasheet layout-png sweep crossings clean
+.PHONY: all netlists layout signoff table test pytest plots datasheet layout-png sweep crossings clean seq-flow seq-png model
 
 all: netlists layout signoff table
 
@@ -49,7 +49,7 @@ build/gds/%.gds: layout/%.tcl
 	@test -s $@ || { echo "layout/$*.tcl wrote no $@"; tail -n 30 build/gds/$*.log; exit 1; }
 
 # Every configuration in signoff/, one after another; each must end SIGNOFF PASS or OPEN.
-signoff: netlists layout
+signoff: netlists layout build/rtl/grenlo_seq_cosim.vvp
 	@mkdir -p build
 	@status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -95,3 +95,24 @@ sweep: netlists
 
 crossings: netlists layout
 	$(PYTHON) design/crossings.py
+
+# The wake sequencer through the kit's stock OpenROAD flow alone (the seq_flow bench runs it too,
+# in its own run folder), and a small PNG of the routed block.
+seq-flow:
+	flow/run.sh build/seq_flow
+
+seq-png: seq-flow
+	$(PYTHON_EXE) doc/layout_png.py build/seq_flow/results/ihp-sg13g2/grenlo_seq/base/6_final.gds doc/grenlo_seq_layout.png --width 600
+
+# The sequencer as the wake_seq bench co-simulates it (d_cosim with Icarus, benches/wake_seq.sp): the
+# wrapper first, so that grenlo_seq takes its timescale.
+build/rtl/grenlo_seq_cosim.vvp: rtl/grenlo_seq_cosim.sv rtl/grenlo_seq.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -Wno-timescale -s grenlo_seq_cosim -o $@ rtl/grenlo_seq_cosim.sv rtl/grenlo_seq.sv
+
+# The behavioural model compiled by OpenVAF (the model bench compiles its own copy in its run folder).
+model: build/model/grenlo_lna.osdi
+
+build/model/grenlo_lna.osdi: model/grenlo_lna.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@

@@ -72,16 +72,21 @@ or the documents.
      - rail-switched clamp: a PMOS mirror copy of PM5 into MNR, a copy of NM5, with the NMOS
        switches MNS/MNSD at VSS; repaired again by R1
      - ``wake`` and ``wake_glitch`` at every corner, rows ``wake_budget``, ``clamp_release``,
-       ``wake_en_glitch``, ``clamp_release_en_glitch``
+       ``wake_en_glitch``, ``clamp_release_en_glitch``; the sequencer's bench ``seq`` drops EN for
+       one clock during PCHG (rx_on low for a period: a full sequence follows); ``wake_seq`` at
+       every corner with the sequencer's own drive (rows ``wake_seq``, ``wake_seq_release``)
      - met
    * - F6
      - The macro cannot power down without a clock edge
      - registered EN stays high when the clock stops on rx_on's fall
      - high
-     - ``en = en_q & rx_on``, ``pchg = pchg_q & rx_on``, asynchronous clear
-       (``doc/grenlo_seq.md``)
-     - RTL bench cases "clock stops on rx_on fall", "clock stops inside pchg"
-     - **sequencer not built: open** (pending ``grenlo_seq``)
+     - ``en = en_q & rx_on``, ``pchg = pchg_q & rx_on``, and rx_on low clears every register
+       asynchronously, as rst_n does (``rtl/grenlo_seq.sv``, ``doc/grenlo_seq.md``)
+     - bench ``seq`` (rows ``seq_bench``, ``seq_reset``): "clock stops on rx_on's fall" at a high and
+       a low clock level, "clock stops inside pchg", en and pchg low 1 ns after every fall of rx_on;
+       bench ``wake_seq``: a clock stopped during receive powers the macro down; planted fault
+       ``tests/faults/seq_no_async_clear.patch`` fails ``seq_bench``
+     - met (``seq``: 0 failures; the fault reads 133)
    * - F7
      - pd, power and wake could read wrong numbers
      - a failed operating point, a short mean, a reversed sign, a shared supply, no I(M1) in an
@@ -98,9 +103,10 @@ or the documents.
      - medium
      - judge max \|x\|, print the signed value under another name (``clamp_offset_mv``,
        ``track_offset_mv``)
-     - unit cases in ``tests/test_corners.py`` and ``tests/test_track.py`` (-15/-5/+5/+15 mV);
-       ``track`` at every corner x 3 T x 3 V
-     - cases met; ``track`` runs (see P1)
+     - unit cases in ``tests/test_corners.py`` and ``tests/test_track.py`` (-15/-5/+5/+15 mV) and in
+       ``tests/test_model.py`` (+-0.3 dB pass, +-0.7 dB fail); ``track`` at every corner x 3 T x 3 V;
+       ``model`` prints ``gain_error_signed_db`` beside ``gain_error_db``
+     - cases met; ``track`` runs (see P1); ``model`` met
    * - F9
      - RF benches would bias the macro powered down
      - ``.op`` takes PWL sources at t = 0, where EN = 0
@@ -113,9 +119,13 @@ or the documents.
      - The model is fitted at 1.2 V but judged at 1.08 and 1.32 V
      - error 0.8-1.4 dB at ss_cold and ff_hot
      - high
-     - supply term in the model; held-out T and V
-     - ``model`` bench
-     - **model not built: open** (pending ``model``)
+     - supply term in the model (each figure first order in supply, second in temperature, one
+       parameter set a corner, ``model/grenlo_lna.va``); fitted at 3 T x 3 V at each corner on the
+       extracted leaves and judged at held-out -10/55 C x 1.14/1.26 V and the corner's own point
+     - ``model`` bench at every corner, row ``model_gain`` (0.5 dB; target 0.3); fit tests in
+       ``tests/test_model.py``; planted fault ``tests/faults/triode_length_slip.patch`` on the
+       model's row ``model_temp_span``
+     - met: largest error 0.016 dB (ss_cold), every corner's worst at 55 C, 1.14 V
 
 .. list-table:: Second review of the plan
    :header-rows: 1
@@ -133,10 +143,12 @@ or the documents.
      - after a stopped-clock sleep and a wake before the clock restarts, EN rises at once and
        RDY reads ready
      - high
-     - rx_on low clears all state asynchronously, the release synchronised to clk
-       (``doc/grenlo_seq.md``)
-     - the sequencer bench's stopped-clock sleep-and-wake case
-     - **not built yet: open** (pending ``grenlo_seq``)
+     - rx_on low clears all state asynchronously, the release synchronised to clk by two flops
+       (``rtl/grenlo_seq.sv``, ``doc/grenlo_seq.md``)
+     - bench ``seq``: the stopped-clock sleep-and-wake case at two clock phases (RDY low until 32
+       clocks after the restart, a full 8-clock PCHG after it); planted fault
+       ``tests/faults/seq_no_async_clear.patch`` (row ``seq_bench`` must fail)
+     - met; the fault is caught
    * - 2
      - The wake row passes when the generator never starts
      - a flat, dead I(LNA) is "settled" at once while ``.op`` finds the live solution
@@ -175,9 +187,17 @@ or the documents.
      - The drain swings above the supply at -20 dBm
      - DRN peaks at 1.72 V; M2's VDS reaches 1.33 V
      - medium
-     - beyond the specification: a low-gain mode; until then a large-signal bench
-     - ``large_signal`` bench, stretch rows
-     - **not built yet: open** (pending ``large_signal``; the model-logic-datasheet stage)
+     - beyond the specification: a low-gain mode, not built; the large-signal bench measures what
+       the macro does (single tone, fundamental by a DFT over whole periods, trapezoidal
+       integration: ``doc/failures.md`` M7)
+     - ``large_signal`` bench at tt, ss_cold and ff_hot, stretch rows ``large_signal_p1db`` (above
+       -20 dBm), ``large_signal_vds2`` (1.32 V), ``large_signal_mixg_swing``,
+       ``large_signal_gain_drop``; its measurement tested on a cubic of analytic compression point
+       (``tests/test_largesignal.py``)
+     - measured (figures in the datasheet): input P1dB -13.5 / -12.1 / -11.4 dBm at ss_cold / tt /
+       ff_hot, the mixer gate's swing 0.89-0.92 Vpp at -20 dBm; **M2's peak VDS 1.44 V at ff_hot
+       (1.29 V at tt) against the 1.32 V stretch row: open** (pending ``large_signal_vds2``); the
+       low-gain mode is not built
    * - R3
      - The VCAS source leaves saturation at ss_cold, 1.08 V
      - PM6 at VSD 108 mV; VCAS moves 29 mV over supply at ss_cold
@@ -310,7 +330,9 @@ or the documents.
      - medium
      - the R1 repair makes the pre-charge buy a real speed-up
      - bench ``wake_nopchg`` (one deck runs the wake with and without PCHG), row
-       ``wake_pchg_ratio`` (<= 0.7 at every corner)
+       ``wake_pchg_ratio`` (<= 0.7 at every corner); the sequencer's bench ``seq`` checks PCHG's
+       length (8 clocks) and its release on the outputs alone, and ``wake_seq`` at the macro's pin
+       (row ``wake_seq_pchg``, 480-520 ns)
      - met (figures in the datasheet)
 
 .. list-table:: Found in this stage's runs
@@ -361,3 +383,23 @@ or the documents.
        as a 'tool:' row with its extracted figures
      - ``signoff run signoff/grenlo_lna.toml``, bench ``core_rf``
      - **open** (pending, tool)
+   * - E5
+     - A planted logic fault read as a crash of the co-simulated wake, not as a failed row
+     - with ``tests/faults/seq_no_async_clear.patch`` the ``wake_seq`` post stopped at RDY still
+       high after rx_on's fall, and signoff counts a post that exits non-zero as no catch
+     - medium
+     - the post counts each misbehaviour of the sequence in ``sequence_errors`` and reads a fall
+       that never comes as the whole sleep; only an unreadable run fails it (``doc/failures.md`` S5)
+     - row ``wake_seq_sequence`` (0); ``[[fault]]`` ``seq_no_async_clear_cosim``;
+       ``tests/test_wakeseq.py``
+     - met; the fault reads 4 sequence errors and RDY's fall as the whole 2 us sleep
+   * - E6
+     - The flow's KLayout DRC reports chip-level density rules on the block alone
+     - 15 items of the kit deck's density and fill-coverage rules (Activ, GatPoly, Metal1-5,
+       TopMetal1-2 over 800 um tiles) on the 115 um sequencer block; the flow cannot fill Activ or
+       GatPoly
+     - low
+     - none in the block: the chip that places it judges them after its fill. They are printed as
+       ``seq_flow.density_rules`` and not counted in ``violations``
+     - bench ``seq_flow``
+     - **left out: open** (pending ``seq_flow_density``)

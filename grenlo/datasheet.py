@@ -1,18 +1,22 @@
 """Datasheet: python3 -m grenlo.datasheet RUN_FOLDER [LEAF_RUN_FOLDER ...] > doc/datasheet.md
 
-Reads a sign-off run's folder of the macro (build/signoff/grenlo: report.json and spec/values.csv),
-the run folders of the drawn leaves' own configurations (build/signoff/grenlo_bias,
-build/signoff/grenlo_lna: their report.json), and the recorded passive crossings
-(design/crossings.csv, from make crossings), and prints the datasheet in markdown: every row with
-its figure at tt 27 C 1.2 V, its worst over the corners and where, and its source (schematic,
-extracted leaves with the schematic mixer load, or extracted); the spread goals with the
-compensated and the constant bias, over the corners and over the passive crossings; the gain
-change over supply at each corner; and each drawn leaf's DRC, LVS, extraction and own row. The
-first line says that the file is generated and from what.
+Reads a sign-off run's folder of the macro (build/signoff/grenlo: report.json, spec/values.csv and
+the figures each bench printed in its run folders), the run folders of the drawn leaves' own
+configurations (build/signoff/grenlo_bias, build/signoff/grenlo_lna), the recorded passive
+crossings (design/crossings.csv, from make crossings) and signoff/pending, and prints the datasheet
+in markdown, in numbered sections: the design, its pins and conditions, the runs, every row with its
+lowest, typical and highest figure, its source (model, schematic or extracted) and its run, then the
+spread, the large-signal figures, the model, the sequencer, the layouts, the plots and what is open.
+Each run is named by its command and by a digest of the input files that its report.json lists, so
+that a figure can be traced to the run that made it. The first line says that the file is
+generated and from what.
 """
 
 import csv
+import hashlib
+import re
 import sys
+import tomllib
 from pathlib import Path
 
 from . import GrenloError
@@ -22,7 +26,116 @@ GOALS = [("gain_spread_db", "Gain spread over 5 corners x 3 T x 3 V, generator b
          ("gain_spread_stretch_margin_db", "Margin left to the 1.5 dB stretch spread (positive: met)"),
          ("gain_spread_fixed_bias_db", "Gain spread with the gate bias held at its typical value (printed)")]
 CROSSINGS = Path("design/crossings.csv")
+PENDING = Path("signoff/pending")
+LIMITS = Path("signoff/grenlo.limits.toml")
 LEAF_CHECKS = ("drc", "lvs", "pex", "spec")
+FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
+
+DESIGN = """\
+Grenlo is a 2.45 GHz low-noise amplifier hard macro for an IEEE 802.15.4 receiver on IHP SG13G2,
+with sg13_lv devices at 1.2 V +- 10 % from -40 to 85 C, untrimmed. It is an inductively degenerated
+cascode (M1, common source, 300/0.2 um; M2, cascode, gate at VCAS) with lumped gate, source and
+drain coils of Q 10 outside the drawn core; it drives the mixer's input pair directly. Its gate bias
+VBIAS comes from a constant-gm generator whose resistor is an sg13_lv NMOS in triode (NM3), driven by
+a diode-connected replica branch (NM4), and sized in two steps: the gain flat over temperature at tt,
+then VBIAS following the gate voltage that restores the typical gain at each corner, temperature and
+supply (the method of "Process and Temperature Compensation for RF Low-Noise Amplifiers and Mixers",
+Section III). VCAS comes from a supply-independent diode stack. EN low cuts the generator and pulls
+both LNA gates low; PCHG, from the wake sequencer, clamps M1's gate to a replica of VBIAS for the
+first 500 ns of a wake, so that the macro wakes well inside 2 us. The sequencer grenlo_seq
+(SystemVerilog, the radio's 16 MHz clock) makes EN, PCHG and RDY from the radio's rx_on, and drops
+EN and PCHG with no clock edge when rx_on falls. A Verilog-A model (grenlo_lna_model, OpenVAF) gives
+gain, noise figure and supply current against temperature, supply and corner for system simulation."""
+
+DIAGRAM = """\
+```
+             EN ──────────────┬──────────────────────────────┐
+   rx_on ─► grenlo_seq ─ PCHG ─┼──────────────┐               │
+   clk 16 MHz  (RTL)     RDY   │              │               │
+                               ▼              ▼               ▼
+                        ┌────────────┐ VBIAS ┌──────────────────────────────┐
+                        │ grenlo_bias├──────►│ grenlo_lna (core)            │
+                        │ const-gm × │ VCAS  │ Rb rppd, pre-charge clamp    │
+                        │ triode NM3 ├──────►│ M1 CS, M2 cascode (VCAS)     │
+                        │ NM5 output ├─VBP──►│ Cin, Cout cap_cmim, Rsh rppd │
+                        └────────────┘                                    │
+                                             └──┬──────┬──────┬──────┬──────┘
+   RFIN (50 Ω) ──[ Lg ]── RFG ──────────────────┘  SRC  │  DRN │  OUT │
+                               VSS ──(VLNA)──[ Ls ]──┘   VDD─[ Ld ]┘     └──► grenlo_mixload
+   coils: lumped, Q = 10 at 2.45 GHz, outside the drawn core             (mixer input pair)
+```"""
+
+BLOCKS = [
+    ("grenlo_bias", "xschem leaf, drawn (layout/grenlo_bias.tcl)", "VDD VSS EN VBIAS VCAS VBP",
+     "constant-gm generator with triode NM3, replica NM4, output diode NM5, VCAS stack, start-up, power-down"),
+    ("grenlo_lna", "xschem leaf, drawn (layout/grenlo_lna.tcl)", "VDD VSS EN PCHG VBIAS VCAS VBP RFG SRC DRN OUT",
+     "M1, M2, Cin, Cex, Rb, pre-charge clamp, EN pull-down, Rsh, Ct, Cout"),
+    ("grenlo_coil", "SPICE (spice/coil.spice)", "A B", "lumped coil, L in series with 2 pi F0 L / Q, Q = 10"),
+    ("grenlo", "SPICE (spice/grenlo.spice)", "VDD VSS EN PCHG RFIN OUT",
+     "the macro: generator, core, Lg 4.0 nH, Ls 1.83 nH, Ld 9.0 nH, route loads, the I(LNA) probe"),
+    ("grenlo_mixload", "xschem leaf, not drawn", "IN VCM VDD VSS", "the load: a transistor copy of the mixer's input pair"),
+    ("grenlo_seq", "SystemVerilog (rtl/grenlo_seq.sv)", "clk rst_n rx_on en pchg rdy", "wake sequencer, 16 MHz"),
+    ("grenlo_lna_model", "Verilog-A (model/grenlo_lna.va)", "RFIN OUT VDD VSS",
+     "gain, noise figure and supply current against temperature, supply and corner"),
+]
+
+PINS = [
+    ("VDD", "supply", "1.2 V +- 10 %; the macro's own supply (the mixer's load has its own)"),
+    ("VSS", "supply", "ground"),
+    ("EN", "input, CMOS", "high: generator and LNA on; low: everything off, M1's gate and VCAS at VSS"),
+    ("PCHG", "input, CMOS", "high for the first 500 ns after EN rises: clamps M1's gate to a replica of VBIAS"),
+    ("RFIN", "RF input", "50 ohm, through the gate coil Lg"),
+    ("OUT", "RF output", "to the mixer's input pair, through Cout"),
+    ("clk", "sequencer input", "the radio's 16 MHz clock; it may stop while rx_on is low"),
+    ("rst_n", "sequencer input", "asynchronous reset, active low"),
+    ("rx_on", "sequencer input", "receive window, from a flop of the radio: its rise wakes the macro, its fall sleeps it"),
+    ("en, pchg", "sequencer outputs", "to EN and PCHG (through the kit's buffer cells)"),
+    ("rdy", "sequencer output", "high 32 clocks (2 us) after en: the LNA is at its operating point"),
+]
+
+
+def digest(report):
+    """A short digest of the input files (path and hash) that a run's report.json lists."""
+    inputs = report.get("inputs", {})
+    if not inputs:
+        raise GrenloError("report.json lists no inputs, so its run cannot be named")
+    text = "\n".join(f"{path} {value}" for path, value in sorted(inputs.items()))
+    return hashlib.sha256(text.encode()).hexdigest()[:12]
+
+
+def printed(folder):
+    """{name: value} of the 'name = number' lines that a bench printed in one run folder (the
+    post's post.log, or a command bench's command.log)."""
+    found = {}
+    for log in ("post.log", "command.log"):
+        path = Path(folder) / log
+        if path.exists():
+            for line in path.read_text().splitlines():
+                if match := FIGURE.match(line.strip()):
+                    try:
+                        found[match[1]] = float(match[2])
+                    except ValueError:
+                        continue
+    return found
+
+
+def bench_table(run, bench, names, sentence, corners=None):
+    """A section's table: the figures `names` ({figure: (words, format)}) that bench printed at each
+    of its corner folders of the run (no point or sample), one line a corner."""
+    base = Path(run) / "spec" / bench
+    folders = sorted(p for p in base.glob("*") if p.is_dir() and (corners is None or p.name in corners)) if base.exists() else []
+    folders = [p for p in folders if not re.search(r"_(temp|vdd|sample)_", p.name)]
+    if not folders:
+        raise GrenloError(f"bench {bench} has no run folder under {base}: the datasheet needs a whole run")
+    lines = [sentence, "", "| Corner | " + " | ".join(words for words, _ in names.values()) + " |",
+             "|---" * (len(names) + 1) + "|"]
+    for folder in folders:
+        figures = printed(folder)
+        if missing := [name for name in names if name not in figures]:
+            raise GrenloError(f"{folder}: the bench printed no {', '.join(missing)}")
+        cells = [format(figures[name], fmt) for name, (_, fmt) in names.items()]
+        lines.append(f"| {folder.name} | " + " | ".join(cells) + " |")
+    return lines
 
 
 def crossing_lines(path=CROSSINGS):
@@ -37,7 +150,8 @@ def crossing_lines(path=CROSSINGS):
     if not spreads:
         raise GrenloError(f"{path}: no gain_spread line")
     source = first.lstrip("# ")
-    lines = [f"From {path} ({source}):", "", "| Figure | Value (dB) |", "|---|---|"]
+    lines = [f"The spread over the passive crossings comes from {path} ({source}):", "",
+             "| Figure | Value (dB) |", "|---|---|"]
     lines += [f"| Gain spread {r['where']} | {float(r['value']):.3g} |" for r in spreads]
     by_row = {}
     for r in misses:
@@ -49,11 +163,12 @@ def crossing_lines(path=CROSSINGS):
 
 
 def leaf_lines(run):
-    """One section of a drawn leaf's own sign-off run: its verdict and the items of its checks."""
+    """One subsection of a drawn leaf's own sign-off run: its verdict and the items of its checks."""
     report = read_report(Path(run) / "report.json")
     name = report.get("name", Path(run).name)
     checks = report.get("checks", {})
-    lines = [f"### {name}", "", f"`signoff run signoff/{name}.toml`, verdict {report.get('verdict')}:", "",
+    lines = [f"### {name}", "", f"`signoff run signoff/{name}.toml` (run {digest(report)}), verdict "
+             f"{report.get('verdict')}; the items of its checks:", "",
              "| Check | Item | State | What it says |", "|---|---|---|---|"]
     for check in LEAF_CHECKS:
         if check not in checks:
@@ -65,42 +180,154 @@ def leaf_lines(run):
     return lines
 
 
+def corner_lines(path=LIMITS):
+    """The corners of the limits file, one line each."""
+    with open(path, "rb") as stream:
+        corners = tomllib.load(stream).get("corner", [])
+    if not corners:
+        raise GrenloError(f"{path}: no [[corner]]")
+    lines = ["| Corner | MOS | Supply (V) | Temperature (C) | Resistors, capacitors |", "|---|---|---|---|---|"]
+    for c in corners:
+        passives = f"{c.get('res', 'typical')}, {c.get('cap', 'typical')}"
+        lines.append(f"| {c['name']} | {c['process']} | {c['vdd']:g} | {c['temp']:g} | {passives} |")
+    return lines
+
+
+def pending_lines(path=PENDING):
+    """signoff/pending as a table: key and reason."""
+    if not path.exists():
+        raise GrenloError(f"{path} is missing")
+    lines = ["| Item | Reason, best figure and attempts |", "|---|---|"]
+    for line in path.read_text().splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        key, _, reason = line.partition(" ")
+        lines.append(f"| {key} | {reason.strip().replace('|', '/')} |")
+    return lines
+
+
 def datasheet(run, leaves=()):
     run = Path(run)
-    report = read_report(Path(run) / "report.json")
+    report = read_report(run / "report.json")
     values = read_values(run / "spec" / "values.csv")
-    sources = sorted({v.netlist for v in values})
     figures = report.get("figures", {})
     missing = [name for name, _ in GOALS if name not in figures]
     if missing:
         raise GrenloError(f"report.json has no figure {', '.join(missing)}")
     drawn = drawn_leaves(report)
+    label = f"{digest(report)}"
+    leaf_reports = [(leaf, read_report(Path(leaf) / "report.json")) for leaf in leaves]
+    n = iter(range(1, 100))
     lines = [f"<!-- generated by python3 -m grenlo.datasheet {run} {' '.join(map(str, leaves))} (make datasheet); do not edit -->",
              "# Grenlo datasheet", "",
-             f"Every figure of the first three tables comes from one sign-off run of the macro, `signoff run "
-             f"signoff/grenlo.toml` (verdict {report.get('verdict')}). Its drawn leaves, simulated from their "
-             f"extracted layouts (capacitance), are: {', '.join(drawn) or 'none'}. Each row's Source says what "
-             "its benches simulated: 'extracted leaves' the drawn leaves alone; 'extracted leaves, schematic "
-             "load' the drawn leaves with the mixer load grenlo_mixload, a transistor copy of the mixer's input "
-             "pair that is never drawn (signoff labels such rows 'schematic' in its own table, values.csv words: "
-             f"{', '.join(sources)}); 'schematic' a run with no drawn leaf. The coils, the route loads of "
-             "spice/grenlo.spice and the kit's buffer cell on EN and PCHG are SPICE in every run. No figure here "
-             "is from the behavioural model, which is not built yet. What is still open is in `signoff/pending`.",
-             "", "## Rows", "", table(values, read_limits(DEFAULT_LIMITS), drawn), "",
-             "## Gain spread", "", "Over the five corners of the limits file at 3 T x 3 V each, with the generator's "
-             "bias (compensated) and with the gate bias held at its typical value (constant):", "",
-             "| Figure | Value (dB) |", "|---|---|"]
+             f"## {next(n)}. The design", "", DESIGN, "", DIAGRAM, "",
+             "Its blocks, one file each:", "", "| Block | Form | Ports | What it is |", "|---|---|---|---|"]
+    lines += [f"| `{b}` | {form} | {ports} | {what} |" for b, form, ports, what in BLOCKS]
+    lines += ["", f"## {next(n)}. Pins", "", "The macro's pins, then the sequencer's:", "",
+              "| Pin | Direction | Function |", "|---|---|---|"]
+    lines += [f"| {pin} | {kind} | {what} |" for pin, kind, what in PINS]
+    lines += ["", f"## {next(n)}. Conditions and runs", "",
+              "Every row is judged at the five corners of the limits file; the RF rows at -40, 27 and 85 C "
+              "times 1.08, 1.2 and 1.32 V at each:", ""] + corner_lines()
+    lines += ["", "The figures come from these runs; each is named by a digest of the input files its "
+              "report.json lists (path and hash), so the same sources give the same name:", "",
+              "| Run | Command | Digest | Verdict |", "|---|---|---|---|",
+              f"| A | `signoff run signoff/grenlo.toml` | {label} | {report.get('verdict')} |"]
+    for i, (leaf, leaf_report) in enumerate(leaf_reports):
+        name = leaf_report.get("name", Path(leaf).name)
+        lines.append(f"| {chr(ord('B') + i)} | `signoff run signoff/{name}.toml` | {digest(leaf_report)} | "
+                     f"{leaf_report.get('verdict')} |")
+    lines += ["", f"Run A simulates the drawn leaves ({', '.join(drawn) or 'none'}) from their extracted layouts "
+              "(capacitance), with the coils, the route loads of spice/grenlo.spice and the kit's buffer cell on EN "
+              "and PCHG as SPICE. A row's Source says what its bench simulated: 'extracted leaves' the drawn leaves "
+              "alone; 'extracted leaves, schematic load' the drawn leaves with the mixer load grenlo_mixload, a "
+              "transistor copy of the mixer's input pair that is never drawn (signoff's own table calls these "
+              "'schematic'); 'model against ...' the Verilog-A model judged against those transistors; 'RTL' the "
+              "sequencer's SystemVerilog, simulated, hardened or co-simulated.", "",
+              f"## {next(n)}. Rows", "",
+              "Every row of the specification and the project, with its lowest, typical (tt, 27 C, 1.2 V) and highest "
+              "figure over every corner, point and sample, and where the worst lies:", "",
+              table(values, read_limits(DEFAULT_LIMITS), drawn, run="A"), ""]
+    lines += [f"## {next(n)}. Gain over process, temperature and supply", "",
+              "The spread over the five corners at 3 T x 3 V each (run A), with the generator's bias "
+              "(compensated) and with the gate bias held at its typical value (constant):", "",
+              "| Figure | Value (dB) |", "|---|---|"]
     lines += [f"| {about} | {figures[name]:.3g} |" for name, about in GOALS]
-    lines += ["", "Over the passive crossings (ss transistors with best-case passives, ff with worst-case, ff at 85 C "
-              "and 1.08 V), compensated bias:", ""] + crossing_lines()
-    lines += ["", "## Gain change over 1.08-1.32 V at one temperature (design review F3 budget: 0.3 dB)", ""]
-    lines += supply_table(values)
+    lines += [""] + crossing_lines()
+    lines += ["", "The gain change over 1.08-1.32 V at one temperature, the largest at each corner (run A; design "
+              "review F3 budgets 0.3 dB):", ""] + supply_table(values)
+    lines += ["", "![Gain against temperature at each corner and supply, compensated and constant bias](gain_corners.png)",
+              "", f"## {next(n)}. Large signal", "",
+              "A single tone at 2.45 GHz, from -40 to -7 dBm available power (run A, bench large_signal; design "
+              "review R2): the input 1 dB compression point, and at -20 dBm, the largest 802.15.4 input, the gain "
+              "lost, M2's peak drain-source voltage and the mixer gate's swing:", ""]
+    lines += bench_table(run, "large_signal", {"p1db_dbm": ("P1dB (dBm)", ".2f"), "gain_ss_db": ("small-signal gain (dB)", ".2f"),
+                                               "gain_drop_db": ("gain lost at -20 dBm (dB)", ".3f"),
+                                               "vds2_peak_v": ("M2 peak VDS at -20 dBm (V)", ".3f"),
+                                               "mixg_swing_vpp": ("mixer gate swing at -20 dBm (Vpp)", ".3f")},
+                         "Per corner:")
+    lines += ["", f"## {next(n)}. Behavioural model", "", MODEL_TEXT, "",
+              "The model against the transistors at each corner (run A, bench model): the largest errors at the "
+              "held-out points (-10 and 55 C, 1.14 and 1.26 V, and the corner's own point), the span of the model's "
+              "gain from -40 to 85 C in 5 C steps, and the mismatch gain spread:", ""]
+    lines += bench_table(run, "model", {"gain_error_db": ("gain error (dB)", ".3f"), "gain_error_signed_db": ("signed (dB)", "+.3f"),
+                                        "nf_error_db": ("NF error (dB)", ".3f"), "idd_error_pct": ("IDD error (%)", ".2f"),
+                                        "temp_span_db": ("gain span over T (dB)", ".3f"),
+                                        "sigma_vbias_mv": ("sigma VBIAS (mV)", ".2f"),
+                                        "mismatch_gain_3sigma_db": ("mismatch gain 3 sigma (dB)", ".3f")}, "Per corner:")
+    lines += ["", "![Gain and NF of the model from -40 to 85 C at each corner](model_temp.png)", "",
+              f"## {next(n)}. Wake-up and the sequencer", "", SEQ_TEXT, "",
+              "The wake with the sequencer co-simulated (run A, bench wake_seq: d_cosim with Icarus, EN and PCHG through "
+              "the kit's buffer cells into the transistor macro):", ""]
+    lines += bench_table(run, "wake_seq", WAKE_SEQ_FIGURES, "Per corner:")
+    lines += ["", "The sequencer's own benches (run A): its self-checking RTL bench and the stock OpenROAD flow:", ""]
+    lines += bench_table(run, "seq", {"failures": ("failed checks", ".0f"), "unknown_outputs": ("outputs unknown after reset", ".0f")},
+                         "RTL bench (Icarus):")
+    lines += [""] + bench_table(run, "seq_flow", FLOW_FIGURES, "Flow:")
+    lines += ["", "![Wake-up with the sequencer at tt](wake_seq_tt.png)", "",
+              "![Start-up from a 10 us supply ramp at tt](ramp_tt.png)", ""]
+    lines += [f"## {next(n)}. RF performance across the band", "",
+              "Gain, S11 and NF from 1.5 to 3.5 GHz at tt, 27 C, 1.2 V (`signoff sim signoff/grenlo.toml rf_sweep "
+              "--corner tt`, the netlists of run A), the 802.15.4 band shaded:", "",
+              "![Gain, S11 and NF against frequency at tt](rf_tt.png)", ""]
     if leaves:
-        lines += ["", "## Drawn leaves", "", "Each drawn leaf's own sign-off run (kind analog: DRC in the kit's KLayout "
-                  "deck, LVS by Magic and Netgen, capacitance extraction, and its row on the extracted netlist):", ""]
+        lines += [f"## {next(n)}. Layout", "",
+                  "Each drawn leaf's own sign-off run (kind analog: DRC in the kit's KLayout deck, LVS by Magic and "
+                  "Netgen, capacitance extraction, and its row on the extracted netlist):", ""]
         for leaf in leaves:
             lines += leaf_lines(leaf) + [""]
+        lines += ["![grenlo_bias layout](grenlo_bias_layout.png)", "", "![grenlo_lna layout](grenlo_lna_layout.png)", ""]
+    lines += [f"## {next(n)}. Open items", "",
+              "What is not met or not built stands in `signoff/pending`, each with its best figure and attempts:", ""]
+    lines += pending_lines()
     return "\n".join(lines).rstrip("\n") + "\n"
+
+
+MODEL_TEXT = """\
+`grenlo_lna_model` (model/grenlo_lna.va, compiled by OpenVAF) is a two-port with a noiseless 50 ohm
+input, an output voltage 2 * 10^(G/20) times the input node's (so G is the gain from the source's
+EMF), an input-referred white noise voltage of density 4 k 290 K 50 ohm (F - 1), and a supply current
+IDD from VDD to VSS. Each of G (dB), NF (dB) and IDD (mA) is a polynomial in temperature to second
+order and supply to first order, X = sum x_ij (T - 27 C)^i (V - 1.2 V)^j, i = 0..2, j = 0..1, with
+one parameter set a corner. The model bench fits the set at its corner from transistor runs at -40,
+27, 85 C x 1.08, 1.2, 1.32 V on the extracted leaves, and judges the model at points it was not
+fitted on."""
+
+SEQ_TEXT = """\
+On the rise of rx_on, after a release synchronised to clk by two flops, en rises; pchg is high for
+8 clocks (500 ns) from the same edge, and rdy rises 32 clocks (2 us) after it. rx_on low, like
+rst_n low, clears every register at once, and en = en_q & rx_on, pchg = pchg_q & rx_on, so the macro
+powers down with no clock edge (design review F6). PCHG's length is set by the generator's slowest
+start, 0.30 us at ss_cold (row bias_settle, run B)."""
+
+WAKE_SEQ_FIGURES = {"wake_us": ("wake (us)", ".3f"), "pchg_ns": ("PCHG (ns)", ".1f"),
+                    "release_error_mv": ("gate error after release (mV)", ".2f"), "rdy_margin_us": ("RDY after wake (us)", ".3f"),
+                    "en_fall_ns": ("EN fall, clock stopped (ns)", ".2f"), "pchg_fall_ns": ("PCHG fall, clock stopped (ns)", ".2f"),
+                    "ilna_end_ua": ("I(LNA) asleep (uA)", ".3g"), "sequence_errors": ("sequence errors", ".0f")}
+FLOW_FIGURES = {"violations": ("violations", ".0f"), "slack_ns": ("worst slack (ns)", ".3f"),
+                "setup_slow_ns": ("setup, slow (ns)", ".3f"), "hold_fast_ns": ("hold, fast (ns)", ".3f"),
+                "density_rules": ("density rules (not counted)", ".0f"), "cells": ("cells", ".0f"),
+                "area_um2": ("cell area (um2)", ".0f"), "die_um2": ("die (um2)", ".0f")}
 
 
 def main(argv=None):
@@ -110,7 +337,7 @@ def main(argv=None):
         return 2
     try:
         sys.stdout.write(datasheet(argv[0], argv[1:]))
-    except GrenloError as error:
+    except (GrenloError, OSError) as error:
         print(f"grenlo.datasheet: {error}", file=sys.stderr)
         return 1
     return 0

@@ -2,8 +2,9 @@
 
 Reads signoff's spec/values.csv (row, where, value, unit, netlist; `where` is the corner, then
 NAME=VALUE conditions, then "sample N" or ", STATISTIC of N samples") and prints a markdown table:
-each row's figure at tt 27 C 1.2 V, its worst over corners and where, and its spread. A row's
-direction (a min or a max limit) comes from the [[spec]] rows of the limits files.
+each row's lowest, typical (tt 27 C 1.2 V) and highest figure over every corner and point, where
+its worst lies, and its source. A row's direction (a min or a max limit) comes from the [[spec]]
+rows of the limits files.
 """
 
 import argparse
@@ -31,6 +32,11 @@ DEFAULT_LIMITS = ["signoff/grenlo.limits.toml", "signoff/grenlo.toml"]
 # leaves are simulated extracted: such rows read "extracted leaves, schematic load".
 SOURCES = {"schematic": "schematic", "configured": "extracted leaves", "layout": "extracted"}
 SOURCES_DRAWN = SOURCES | {"schematic": "extracted leaves, schematic load"}
+# Benches whose figure is not the transistors' alone: the model against the transistors, and the
+# logic's benches, which simulate RTL (Icarus), harden it (OpenROAD) or co-simulate it with the
+# transistor macro. The netlist word then says what the transistors were.
+BENCH_SOURCES = {"model": "model against {}", "seq": "RTL (Icarus)", "seq_flow": "RTL through the OpenROAD flow",
+                 "wake_seq": "RTL (Icarus, d_cosim) driving {}"}
 
 
 def drawn_leaves(report):
@@ -146,24 +152,32 @@ def limit_text(limit):
     return " ".join(text for text in (f">= {low:g}" if low is not None else "", f"<= {high:g}" if high is not None else "") if text) or "none"
 
 
-def table(values, limits, drawn=()):
+def source_text(bench, netlists, drawn=()):
+    """The Source words of a row: what its bench simulated (SOURCES, BENCH_SOURCES)."""
+    words = SOURCES_DRAWN if drawn else SOURCES
+    cells = " and ".join(words[netlist] for netlist in dict.fromkeys(netlists))
+    return BENCH_SOURCES.get(bench, "{}").format(cells)
+
+
+def table(values, limits, drawn=(), run="A"):
     """The markdown table, one line per row in the order of values.csv, then the rows of the
-    limits that the run did not measure."""
-    lines = ["| Row | Limit | tt 27 C 1.2 V | Worst | Where | Spread | Unit | Bench | Source |", "|---" * 9 + "|"]
+    limits that the run did not measure. Min and Max are over every corner, point and sample;
+    Typical at tt 27 C 1.2 V (tt_value); Worst at, where the figure comes nearest its limit or
+    past it; Run, the label of the run that made the figures."""
+    lines = ["| Row | Limit | Min | Typical | Max | Worst at | Unit | Bench | Source | Run |", "|---" * 10 + "|"]
     for name in dict.fromkeys(v.row for v in values):
         if name not in limits:
             raise GrenloError(f"row {name} is in no limits file, so its direction is unknown")
         mine = [v for v in values if v.row == name]
-        value, where, spread = worst(mine, limits[name])
-        shown = f"{value:.4g}" if value is not None else "—"
-        words = SOURCES_DRAWN if drawn else SOURCES
-        source = " and ".join(words[netlist] for netlist in dict.fromkeys(v.netlist for v in mine))
-        lines.append(f"| {name} | {limit_text(limits[name])} | {tt_value(mine)} | {shown} | {where or '—'} | {spread:.3g} | "
-                     f"{mine[0].unit} | {limits[name].bench} | {source} |")
+        _, where, _ = worst(mine, limits[name])
+        low, high = min(v.value for v in mine), max(v.value for v in mine)
+        source = source_text(limits[name].bench, [v.netlist for v in mine], drawn)
+        lines.append(f"| {name} | {limit_text(limits[name])} | {low:.4g} | {tt_value(mine)} | {high:.4g} | "
+                     f"{where or '—'} | {mine[0].unit} | {limits[name].bench} | {source} | {run} |")
     measured = {v.row for v in values}
     for name, limit in limits.items():
         if name not in measured:
-            lines.append(f"| {name} | {limit_text(limit)} | not measured | — | — | — | | {limit.bench} | — |")
+            lines.append(f"| {name} | {limit_text(limit)} | — | not measured | — | — | | {limit.bench} | — | {run} |")
     return "\n".join(lines)
 
 

@@ -33,10 +33,10 @@ def test_table_rows(tmp_path, monkeypatch):
                           ("startup_ramp", "tt", 1.5, "us"), ("startup_ramp", "ss_cold", 2.5, "us")]
     text = table.table(table.read_values(write_values(tmp_path / "values.csv", rows)), table.read_limits(ROOT_LIMITS))
     lines = {line.split(" | ")[0].strip("| "): line for line in text.splitlines()[2:]}
-    assert lines["gain"] == "| gain | >= 10 | 17.27 | 14.98 | ss_cold temp=-40 vdd=1.08 | 3.79 | dB | rf | schematic |"
-    assert lines["nf"] == "| nf | <= 5 | 3.1 | 3.6 | ss_cold temp=-40 vdd=1.08 | 0.5 | dB | rf | schematic |"
-    assert lines["pd_current"] == "| pd_current | <= 1 | 0.2 (temp=85) | 0.7 | ff_hot temp=85 | 0.5 | uA | pd | schematic |"
-    assert lines["startup_ramp"] == "| startup_ramp | none | 1.5 | — | — | 1 | us | ramp | schematic |"
+    assert lines["gain"] == "| gain | >= 10 | 14.98 | 17.27 | 18.77 | ss_cold temp=-40 vdd=1.08 | dB | rf | schematic | A |"
+    assert lines["nf"] == "| nf | <= 5 | 3.1 | 3.1 | 3.6 | ss_cold temp=-40 vdd=1.08 | dB | rf | schematic | A |"
+    assert lines["pd_current"] == "| pd_current | <= 1 | 0.2 | 0.2 (temp=85) | 0.7 | ff_hot temp=85 | uA | pd | schematic | A |"
+    assert lines["startup_ramp"] == "| startup_ramp | none | 1.5 | 1.5 | 2.5 | — | us | ramp | schematic | A |"
 
 
 def test_where_layouts():
@@ -97,6 +97,12 @@ def test_source_words_with_drawn_leaves(tmp_path):
     values = table.read_values(path)
     limits = {"gain": table.Limit(10, None, "rf"), "bias_loop_gain": table.Limit(None, 0.6, "bias_loop")}
     drawn = table.table(values, limits, table.drawn_leaves(report))
-    assert "| rf | extracted leaves, schematic load |" in drawn
-    assert "| bias_loop | extracted leaves |" in drawn
-    assert "| rf | schematic |" in table.table(values, limits)
+    assert "| rf | extracted leaves, schematic load | A |" in drawn
+    assert "| bias_loop | extracted leaves | A |" in drawn
+    assert "| rf | schematic | A |" in table.table(values, limits)
+
+
+def test_source_words_of_the_model_and_the_logic():
+    assert table.source_text("model", ["schematic"], drawn=["grenlo_lna"]) == "model against extracted leaves, schematic load"
+    assert table.source_text("seq", ["schematic"]) == "RTL (Icarus)"
+    assert table.source_text("wake_seq", ["configured"], drawn=["grenlo_lna"]) == "RTL (Icarus, d_cosim) driving extracted leaves"

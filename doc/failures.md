@@ -60,3 +60,22 @@ are summarised in `design/bias_notes.md`, the LNA's in `design/lna_notes.md`.
 | M5 | The estimated route from OUT to the mixer's gate cost 0.6 dB of gain at tt (200 um x 5 um of TopMetal2, 16 fF) | every fF at the mixer gate divides the gain with Cout | the mixer's input pair abuts the core's OUT edge: 100 um x 2 um, 6.9 fF, 0.3 dB (`spice/grenlo.spice`) |
 | M6 | Design review P3: the first cut's wake with PCHG (0.78 us) was slower than without it (0.55 us) at tt | the clamp's release kicked the generator (R1), and the gate then settled through Rb | the R1 repair: 0.36 against 0.62 us at tt (bench `wake_nopchg`, row `wake_pchg_ratio`) |
 
+| M7 | The large-signal bench's small-signal gain read 17.09 dB at -40 dBm against the ac analysis's 17.26 dB at tt, 27 C, 1.2 V | the sign-off's gear integration damps a 2.45 GHz tone numerically at 10 ps steps (about 40 a period) | the large_signal deck integrates by the trapezoidal rule: 17.22 dB at 12.5 ps steps (`signoff sim signoff/grenlo.toml large_signal --corner tt`); the compression point is read against the bench's own small-signal gain, so an offset common to every level drops out |
+
+## grenlo_seq and its flow
+
+| # | What failed | Cause | Fix |
+|---|---|---|---|
+| S1 | The first run of the stock flow stopped with PDN-0185 | a 45 um core is too narrow for the stock power grid's TopMetal1 and TopMetal2 straps (offset 13.6 um, pitch 75.6 um) | an 80 um core in a 115 um die (`flow/config.mk`), 21 % utilised |
+| S2 | The co-simulated wake stopped with "This VVP simulation has already run and can not be reused" and "mismatched XSPICE/co-simulator input counts: 3/0" | d_cosim starts libvvp once per ngspice run: an `op` after the `tran`, as the PWL wake deck solves its operating point, instantiates the sequencer a second time | the operating point with EN held high is the transient's own initial point, EN held by the source HOLD until 0.1 us (`benches/wake_seq.sp`); the post checks EN high and PCHG low in that first sample |
+| S3 | The co-simulated wake took 96 s instead of 38 s at tt | an analog 16 MHz PULSE clock sets a breakpoint at every edge (11848 time points against 5553) | a digital `d_osc` clock through a `d_and` gate; the no-clock-edge checks read the sequencer's own VCD file |
+| S4 | The first timeline did not see the planted fault `tests/faults/seq_no_async_clear.patch` | the clock restarted 15 ns before rx_on rose again, so the faulty sequencer cleared itself on that edge | rx_on rises 95 ns before the clock restarts; the post requires RDY to fall with rx_on with no clock edge, and EN to rise just after the third clock edge of the second wake |
+| S5 | The planted logic fault made the wake_seq post exit with an error, which signoff counts as a crash, not a catch | the post stopped at the first misbehaviour (RDY high through the sleep) | each misbehaviour of the sequence is counted in `sequence_errors` (row `wake_seq_sequence`, 0) and named in a note, and the fall times read the whole sleep when a pin never falls; only an unreadable run fails the post (`tests/test_wakeseq.py`) |
+
+## grenlo_lna_model and its bench
+
+| # | What failed | Cause | Fix |
+|---|---|---|---|
+| D1 | The first slips of the triode device NM3 planted for the model's fault (L 2.5, 4.5, 6.5 and 7 um against 5.5) made the model bench exit with no figure: I(LNA) at -40 C, 1.08 V read 13.9, 5.4, 0.86 and 0.61 mA at tt, outside 1-5 mA | the generator's loop gain (about 0.78) multiplies NM3's W/L into the bias current, most of all when cold; signoff counts a crash as no catch | a slip to 6.25 um: every point stays in range, and the temperature span is what moves (0.51 / 0.46 / 0.54 dB at tt / ss_cold / fs against the row's 0.4 dB; 0.17 / 0.09 / 0.17 dB without it: `signoff sim signoff/grenlo.toml model` at each corner, on a copy of the tree with the patch applied) |
+| D2 | A slip to 6 um moved the span to only 0.39-0.52 dB on the schematic | the gain's temperature curve bends slowly while the current collapses at the cold end | 6.25 um (D1); the row's limit comes from the budget's temperature line, not from the fault |
+| D3 | A test of the fit claimed that the leave-one-out residual isolates a point that is off at the middle supply | on the 3 x 3 grid the fit is a line in supply at each temperature, so the two end points then read 2 dB | the test and `grenlo/fit.py` say that the check finds the temperature, and that an end point that is off reads its own error exactly |

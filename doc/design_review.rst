@@ -4,7 +4,8 @@ Grenlo design review table
 Each finding of the design reviews of Grenlo, with its failing case, its severity, the fix or
 the reason for none, the test or run that covers it, and its state. The findings are those of
 the review of the architecture (F1-F10), the second review of the plan (cases 1 and 2), the
-review of the first cut (R1-R12) and the review of the stage 2 and 3 plan (P1-P3).
+review of the first cut (R1-R12) and the review of the stage 2 and 3 plan (P1-P3), and those
+found in the runs of the drawn and the whole macro (E1-E6).
 
 Figures are from the sign-off run ``signoff run signoff/grenlo.toml`` (``make``) of this
 commit's sources, on the extracted netlists of the drawn leaves with the coils and route loads
@@ -335,7 +336,7 @@ or the documents.
        (row ``wake_seq_pchg``, 480-520 ns)
      - met (figures in the datasheet)
 
-.. list-table:: Found in this stage's runs
+.. list-table:: Found in the runs of the drawn and the whole macro
    :header-rows: 1
    :widths: 4 16 20 6 22 18 14
 

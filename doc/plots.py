@@ -111,47 +111,38 @@ def gain_corners():
     save(plot, "gain_corners.png", "signoff run signoff/grenlo.toml (rows gain, gain_fixed_bias_lowest)")
 
 
-def wake_tt():
-    tran = read_plot(RUN / "wake/tt/wake.raw", "tran")
+def transient(bench, raw, traces, title, name, xlim=None, legend="best"):
+    """One tt transient of the last sign-off run: I(LNA) in mA, then each (vector, label, offset in V)
+    of traces, lightly."""
+    tran = read_plot(RUN / bench / "tt" / raw, "tran")
     t = tran["time"] * 1e6
-    plot, ax = plt.subplots(figsize=(6.4, 3.2))
+    plot, ax = plt.subplots(figsize=(6.4, 3.3))
     ax.plot(t, tran["ilna"] * 1e3, label="I(LNA) (mA)")
-    ax.plot(t, tran["en"], label="EN (V)", lw=0.8)
-    ax.plot(t, tran["pchg"], label="PCHG (V)", lw=0.8)
-    ax.set_xlim(0, 3)
+    for vector, label, offset in traces:
+        ax.plot(t, tran[vector] + offset, lw=0.8, label=label)
+    if xlim:
+        ax.set_xlim(*xlim)
     ax.set_xlabel("time (us)")
-    ax.set_title(f"Wake-up at tt, 27 C, 1.2 V ({netlist_source()})")
+    ax.set_title(f"{title}, tt ({netlist_source()})", fontsize=9)
     ax.grid(True, lw=0.3)
-    ax.legend(fontsize=8)
-    save(plot, "wake_tt.png", "signoff run signoff/grenlo.toml, bench wake at tt")
+    ax.legend(fontsize=7, loc=legend)
+    save(plot, name, f"signoff run signoff/grenlo.toml, bench {bench} at tt")
+
+
+def wake_tt():
+    transient("wake", "wake.raw", [("en", "EN (V)", 0), ("pchg", "PCHG (V)", 0)], "Wake-up from a PWL enable edge, 27 C, 1.2 V",
+              "wake_tt.png", xlim=(0, 3))
 
 
 def ramp_tt():
-    tran = read_plot(RUN / "ramp/tt/ramp.raw", "tran")
-    t = tran["time"] * 1e6
-    plot, ax = plt.subplots(figsize=(6.4, 3.2))
-    ax.plot(t, tran["ilna"] * 1e3, label="I(LNA) (mA)")
-    ax.plot(t, tran["v(vdd)"], label="VDD (V)", lw=0.8)
-    ax.set_xlabel("time (us)")
-    ax.set_title(f"Start-up from a 10 us supply ramp, EN tied high, tt ({netlist_source()})", fontsize=9)
-    ax.grid(True, lw=0.3)
-    ax.legend(fontsize=8)
-    save(plot, "ramp_tt.png", "signoff run signoff/grenlo.toml, bench ramp at tt")
+    transient("ramp", "ramp.raw", [("v(vdd)", "VDD (V)", 0)], "Start-up from a 10 us supply ramp, EN tied high", "ramp_tt.png")
 
 
 def wake_seq_tt():
-    tran = read_plot(RUN / "wake_seq/tt/wake_seq.raw", "tran")
-    t = tran["time"] * 1e6
-    plot, ax = plt.subplots(figsize=(6.4, 3.4))
-    ax.plot(t, tran["ilna"] * 1e3, label="I(LNA) (mA)")
-    for name, offset in (("rx_on", 3.0), ("en", 4.5), ("pchg", 6.0), ("rdy", 7.5)):
-        ax.plot(t, tran[name] + offset, lw=0.8, label=f"{name.upper() if name != 'rx_on' else 'rx_on'} (V, +{offset:g})")
-    ax.set_xlim(2.8, 6.0)
-    ax.set_xlabel("time (us)")
-    ax.set_title(f"Wake-up from rx_on, sequencer co-simulated, tt ({netlist_source()})", fontsize=9)
-    ax.grid(True, lw=0.3)
-    ax.legend(fontsize=7, loc="center right")
-    save(plot, "wake_seq_tt.png", "signoff run signoff/grenlo.toml, bench wake_seq at tt")
+    traces = [("rx_on", "rx_on (V, +3)", 3.0), ("en", "EN (V, +4.5)", 4.5), ("pchg", "PCHG (V, +6)", 6.0),
+              ("rdy", "RDY (V, +7.5)", 7.5)]
+    transient("wake_seq", "wake_seq.raw", traces, "Wake-up from rx_on, sequencer co-simulated", "wake_seq_tt.png",
+              xlim=(2.8, 6.0), legend="center right")
 
 
 def model_temp():

@@ -119,22 +119,25 @@ def printed(folder):
     return found
 
 
-def bench_table(run, bench, names, sentence, corners=None):
-    """A section's table: the figures `names` ({figure: (words, format)}) that bench printed at each
-    of its corner folders of the run (no point or sample), one line a corner."""
+def bench_table(run, bench, names, sentence, once=False):
+    """A section's table, introduced by sentence: the figures `names` ({figure: (words, format)})
+    that bench printed in each of its corner folders of the run (no point or sample), one line a
+    corner in the limits file's order; a bench that runs once (no corner) gives one line."""
     base = Path(run) / "spec" / bench
-    folders = sorted(p for p in base.glob("*") if p.is_dir() and (corners is None or p.name in corners)) if base.exists() else []
-    folders = [p for p in folders if not re.search(r"_(temp|vdd|sample)_", p.name)]
+    order = corner_names()
+    folders = [base / name for name in order if (base / name).is_dir()]
     if not folders:
         raise GrenloError(f"bench {bench} has no run folder under {base}: the datasheet needs a whole run")
-    lines = [sentence, "", "| Corner | " + " | ".join(words for words, _ in names.values()) + " |",
+    if once and len(folders) != 1:
+        raise GrenloError(f"bench {bench} runs once, but {base} holds {len(folders)} corner folders")
+    lines = [sentence, "", ("| Run | " if once else "| Corner | ") + " | ".join(words for words, _ in names.values()) + " |",
              "|---" * (len(names) + 1) + "|"]
     for folder in folders:
         figures = printed(folder)
         if missing := [name for name in names if name not in figures]:
             raise GrenloError(f"{folder}: the bench printed no {', '.join(missing)}")
         cells = [format(figures[name], fmt) for name, (_, fmt) in names.items()]
-        lines.append(f"| {folder.name} | " + " | ".join(cells) + " |")
+        lines.append(f"| {'A, no corner' if once else folder.name} | " + " | ".join(cells) + " |")
     return lines
 
 
@@ -180,14 +183,23 @@ def leaf_lines(run):
     return lines
 
 
-def corner_lines(path=LIMITS):
-    """The corners of the limits file, one line each."""
+def read_corners(path=LIMITS):
     with open(path, "rb") as stream:
         corners = tomllib.load(stream).get("corner", [])
     if not corners:
         raise GrenloError(f"{path}: no [[corner]]")
+    return corners
+
+
+def corner_names(path=LIMITS):
+    """The corners' names in the limits file's order."""
+    return [c["name"] for c in read_corners(path)]
+
+
+def corner_lines(path=LIMITS):
+    """The corners of the limits file, one line each."""
     lines = ["| Corner | MOS | Supply (V) | Temperature (C) | Resistors, capacitors |", "|---|---|---|---|---|"]
-    for c in corners:
+    for c in read_corners(path):
         passives = f"{c.get('res', 'typical')}, {c.get('cap', 'typical')}"
         lines.append(f"| {c['name']} | {c['process']} | {c['vdd']:g} | {c['temp']:g} | {passives} |")
     return lines
@@ -257,34 +269,40 @@ def datasheet(run, leaves=()):
     lines += ["", "The gain change over 1.08-1.32 V at one temperature, the largest at each corner (run A; design "
               "review F3 budgets 0.3 dB):", ""] + supply_table(values)
     lines += ["", "![Gain against temperature at each corner and supply, compensated and constant bias](gain_corners.png)",
-              "", f"## {next(n)}. Large signal", "",
-              "A single tone at 2.45 GHz, from -40 to -7 dBm available power (run A, bench large_signal; design "
-              "review R2): the input 1 dB compression point, and at -20 dBm, the largest 802.15.4 input, the gain "
-              "lost, M2's peak drain-source voltage and the mixer gate's swing:", ""]
+              "", f"## {next(n)}. Large signal", ""]
     lines += bench_table(run, "large_signal", {"p1db_dbm": ("P1dB (dBm)", ".2f"), "gain_ss_db": ("small-signal gain (dB)", ".2f"),
                                                "gain_drop_db": ("gain lost at -20 dBm (dB)", ".3f"),
                                                "vds2_peak_v": ("M2 peak VDS at -20 dBm (V)", ".3f"),
                                                "mixg_swing_vpp": ("mixer gate swing at -20 dBm (Vpp)", ".3f")},
-                         "Per corner:")
-    lines += ["", f"## {next(n)}. Behavioural model", "", MODEL_TEXT, "",
-              "The model against the transistors at each corner (run A, bench model): the largest errors at the "
-              "held-out points (-10 and 55 C, 1.14 and 1.26 V, and the corner's own point), the span of the model's "
-              "gain from -40 to 85 C in 5 C steps, and the mismatch gain spread:", ""]
+                         "A single tone at 2.45 GHz from -40 to -7 dBm available power, at each corner that design review "
+                         "R2 names (run A, bench large_signal): the input 1 dB compression point, and at -20 dBm, the largest "
+                         "802.15.4 input, the gain lost (negative: gained), M2's peak drain-source voltage and the mixer "
+                         "gate's swing:")
+    lines += ["", f"## {next(n)}. Behavioural model", "", MODEL_TEXT, ""]
     lines += bench_table(run, "model", {"gain_error_db": ("gain error (dB)", ".3f"), "gain_error_signed_db": ("signed (dB)", "+.3f"),
                                         "nf_error_db": ("NF error (dB)", ".3f"), "idd_error_pct": ("IDD error (%)", ".2f"),
                                         "temp_span_db": ("gain span over T (dB)", ".3f"),
                                         "sigma_vbias_mv": ("sigma VBIAS (mV)", ".2f"),
-                                        "mismatch_gain_3sigma_db": ("mismatch gain 3 sigma (dB)", ".3f")}, "Per corner:")
+                                        "mismatch_gain_3sigma_db": ("mismatch gain 3 sigma (dB)", ".3f")},
+                         "The model against the transistors at each corner (run A, bench model): the largest errors at "
+                         "the held-out points (-10 and 55 C, 1.14 and 1.26 V, and the corner's own point), the span of "
+                         "the model's gain from -40 to 85 C in 5 C steps at the corner's supply, and the mismatch gain "
+                         "spread from the model's dG/dVBIAS and the bench's own sigma(VBIAS) over 30 generators:")
     lines += ["", "![Gain and NF of the model from -40 to 85 C at each corner](model_temp.png)", "",
-              f"## {next(n)}. Wake-up and the sequencer", "", SEQ_TEXT, "",
-              "The wake with the sequencer co-simulated (run A, bench wake_seq: d_cosim with Icarus, EN and PCHG through "
-              "the kit's buffer cells into the transistor macro):", ""]
-    lines += bench_table(run, "wake_seq", WAKE_SEQ_FIGURES, "Per corner:")
-    lines += ["", "The sequencer's own benches (run A): its self-checking RTL bench and the stock OpenROAD flow:", ""]
-    lines += bench_table(run, "seq", {"failures": ("failed checks", ".0f"), "unknown_outputs": ("outputs unknown after reset", ".0f")},
-                         "RTL bench (Icarus):")
-    lines += [""] + bench_table(run, "seq_flow", FLOW_FIGURES, "Flow:")
+              f"## {next(n)}. Wake-up and the sequencer", "", SEQ_TEXT, ""]
+    lines += bench_table(run, "wake_seq", WAKE_SEQ_FIGURES,
+                         "The wake with the sequencer co-simulated at each corner (run A, bench wake_seq: d_cosim with "
+                         "Icarus, EN and PCHG through the kit's buffer cells into the transistor macro), and its sleeps "
+                         "with the clock stopped:")
+    lines += [""] + bench_table(run, "seq", {"failures": ("failed checks", ".0f"),
+                                             "unknown_outputs": ("outputs unknown after reset", ".0f")},
+                                "The sequencer's self-checking RTL bench in Icarus (run A, bench seq; doc/grenlo_seq.md "
+                                "lists its cases):", once=True)
+    lines += [""] + bench_table(run, "seq_flow", FLOW_FIGURES,
+                                "The sequencer through the kit's stock OpenROAD flow, timed at the slow and fast Liberty "
+                                "corners with a 5 % derate (run A, bench seq_flow):", once=True)
     lines += ["", "![Wake-up with the sequencer at tt](wake_seq_tt.png)", "",
+              "![Wake-up from a PWL enable edge at tt (bench wake)](wake_tt.png)", "",
               "![Start-up from a 10 us supply ramp at tt](ramp_tt.png)", ""]
     lines += [f"## {next(n)}. RF performance across the band", "",
               "Gain, S11 and NF from 1.5 to 3.5 GHz at tt, 27 C, 1.2 V (`signoff sim signoff/grenlo.toml rf_sweep "
@@ -296,9 +314,12 @@ def datasheet(run, leaves=()):
                   "Netgen, capacitance extraction, and its row on the extracted netlist):", ""]
         for leaf in leaves:
             lines += leaf_lines(leaf) + [""]
-        lines += ["![grenlo_bias layout](grenlo_bias_layout.png)", "", "![grenlo_lna layout](grenlo_lna_layout.png)", ""]
+        lines += ["![grenlo_bias layout](grenlo_bias_layout.png)", "", "![grenlo_lna layout](grenlo_lna_layout.png)", "",
+                  "The sequencer as the stock flow routes it (`make seq-png`, from the run of `make seq-flow`):", "",
+                  "![grenlo_seq routed by the stock OpenROAD flow](grenlo_seq_layout.png)", ""]
     lines += [f"## {next(n)}. Open items", "",
-              "What is not met or not built stands in `signoff/pending`, each with its best figure and attempts:", ""]
+              "Every part of the specification is built; what is not met, or was left out, stands in `signoff/pending`, each "
+              "with its best figure and attempts:", ""]
     lines += pending_lines()
     return "\n".join(lines).rstrip("\n") + "\n"
 
@@ -311,7 +332,9 @@ IDD from VDD to VSS. Each of G (dB), NF (dB) and IDD (mA) is a polynomial in tem
 order and supply to first order, X = sum x_ij (T - 27 C)^i (V - 1.2 V)^j, i = 0..2, j = 0..1, with
 one parameter set a corner. The model bench fits the set at its corner from transistor runs at -40,
 27, 85 C x 1.08, 1.2, 1.32 V on the extracted leaves, and judges the model at points it was not
-fitted on."""
+fitted on. The fitted cards, one a corner, are model/grenlo_lna_corners.lib (`make model-cards`, from
+run A's model bench): compile model/grenlo_lna.va with OpenVAF, load it (ngspice: osdi), include the
+cards, and instance `NLNA rfin out vdd vss grenlo_lna_tt` (or another corner's card)."""
 
 SEQ_TEXT = """\
 On the rise of rx_on, after a release synchronised to clk by two flops, en rises; pchg is high for

@@ -30,7 +30,7 @@ def run_folder(tmp_path, figures=FIGURES, benches=BENCHES, inputs=INPUTS):
     write_values(tmp_path / "spec" / "values.csv", gain_rows())
     (tmp_path / "report.json").write_text(json.dumps({"verdict": "OPEN", "figures": figures, "inputs": inputs}))
     for bench, (log, printed) in benches.items():
-        for corner in ("tt", "ss_cold"):
+        for corner in ("tt",) if bench.startswith("seq") else ("ss_cold", "tt"):
             folder = tmp_path / "spec" / bench / corner
             folder.mkdir(parents=True)
             (folder / log).write_text("note: a line the datasheet skips\n" + "".join(f"{k} = {v}\n" for k, v in printed.items()))
@@ -55,9 +55,11 @@ def test_datasheet(tmp_path, monkeypatch):
     assert any(line.startswith("| Gain spread over") and "| 1.4 |" in line for line in rest)
     assert f"| A | `signoff run signoff/grenlo.toml` | {datasheet.digest({'inputs': INPUTS})} | OPEN |" in rest
     assert "| tt | -12.10 | 17.20 | -0.040 | 1.290 | 0.920 |" in rest
+    # corners in the limits file's order
+    assert rest.index("| tt | -12.10 | 17.20 | -0.040 | 1.290 | 0.920 |") < rest.index("| ss_cold | -12.10 | 17.20 | -0.040 | 1.290 | 0.920 |")
     assert "| ss_cold | 0.009 | -0.009 | 0.003 | 0.31 | 0.170 | 3.77 | 0.310 |" in rest
     assert not any(line.startswith("| tt_temp_85 ") for line in rest)
-    assert any(line.startswith("| tt | 0 | 0.156 |") for line in rest)
+    assert any(line.startswith("| A, no corner | 0 | 0.156 |") for line in rest)
     assert any(line.startswith("| grenlo:spec:bias_loop_gain |") for line in rest)
 
 

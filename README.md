@@ -43,7 +43,7 @@ the extracted macro at every corner.
 | `grenlo_coil` | `spice/coil.spice` | lumped coil, L in series with R = 2π·F0·L/Q, Q = 10 |
 | `grenlo` | `spice/grenlo.spice` | the macro: generator + core, Lg 4.0 nH, Ls 1.83 nH, Ld 9.0 nH, the 0 V probe VLNA in series with Ls, and the estimated TopMetal2 routes to the coils and the mixer |
 | `grenlo_seq` | `rtl/grenlo_seq.sv`, `flow/` | wake sequencer: EN, PCHG for 8 clocks, RDY after 32; rx_on low clears it with no clock. `doc/grenlo_seq.md` |
-| `grenlo_lna_model` | `model/grenlo_lna.va` | Verilog-A (OpenVAF): 50 Ω input, gain, input-referred noise from NF, supply current, each a polynomial in temperature and supply with one fitted set a corner |
+| `grenlo_lna_model` | `model/grenlo_lna.va`, `model/grenlo_lna_corners.lib` | Verilog-A (OpenVAF): 50 Ω input, gain, input-referred noise from NF, supply current, each a polynomial in temperature and supply; the fitted cards, one a corner, from the sign-off run (`make model-cards`) |
 
 ## Results
 
@@ -60,16 +60,16 @@ of the run with its source, run and worst point.
 | Row | Limit | Min | Typical | Max | Source |
 |---|---|---|---|---|---|
 | Gain at 2.45 GHz, EMF to mixer gate | ≥ 10 dB | 16.65 | 17.26 | 17.53 | extracted |
-| Gain spread, all corners, T and V | ≤ 3 dB (stretch 1.5) | | 0.87 | | extracted (5.01 with a constant gate bias) |
-| Noise figure | ≤ 5 dB | | 2.15 | 2.54 | extracted |
-| S11 | ≤ -7 dB (stretch -10) | | -25.4 | -21.8 | extracted |
-| Wake-up, PWL enable edge | ≤ 2 µs | | 0.429 | 0.474 | extracted |
+| Gain spread, all corners, T and V | ≤ 3 dB (stretch 1.5) | | 0.87 over all | | extracted (5.01 with a constant gate bias) |
+| Noise figure | ≤ 5 dB | 1.78 | 2.15 | 2.54 | extracted |
+| S11 | ≤ -7 dB (stretch -10) | -27.2 | -25.4 | -21.8 | extracted |
+| Wake-up, PWL enable edge | ≤ 2 µs | 0.373 | 0.429 | 0.474 | extracted |
 | Wake-up, sequencer co-simulated | ≤ 2 µs | 0.374 | 0.431 | 0.476 | RTL (d_cosim) driving extracted |
-| Power-down current at 85 °C | ≤ 1 µA | | 0.109 | 0.457 | extracted |
+| Power-down current at 85 °C | ≤ 1 µA | 0.018 | 0.109 (tt, 85 °C) | 0.457 | extracted |
 | Active power, tt | ≤ 6 mW | | 3.37 | | extracted |
-| Stability, smallest µ over 0.1-20 GHz | > 1 | 1.0047 | | | extracted |
-| Start-up from a 10 µs supply ramp | ≤ 12 µs | | 8.90 | 9.65 | extracted |
-| Model against transistors, gain | ≤ 0.5 dB | | 0.0085 | 0.016 | model against extracted |
+| Stability, smallest µ over 0.1-20 GHz | > 1 | 1.0047 | 1.0051 | 1.0056 | extracted |
+| Start-up from a 10 µs supply ramp | ≤ 12 µs | 8.56 | 8.90 | 9.65 | extracted |
+| Model against transistors, gain | ≤ 0.5 dB | 0.0068 | 0.0085 | 0.016 | model against extracted |
 | Sequencer RTL bench, reset test | 0 failures, 0 unknown | | 0, 0 | | RTL (Icarus) |
 | Sequencer flow: violations, worst slack (slow/fast, 5 % derate) | 0, ≥ 0 ns | | 0, 0.156 ns | | RTL through OpenROAD |
 | Generator settling alone (grenlo_bias.toml) | ≤ 2 µs | 0.19 | 0.25 | 0.30 | extracted |
@@ -97,8 +97,8 @@ core's tool-bound row, and a planted fault that no longer reaches the extracted 
 `make netlists` writes the xschem netlists of the leaf cells into `build/netlists/`, `make
 layout` the drawn leaves' GDS into `build/gds/`, `make model` the compiled model into
 `build/model/`, and the sign-off targets the sequencer's co-simulation file into `build/rtl/`.
-`make table`, `make datasheet`, `make plots` and `make layout-png` read the last sign-off run
-(and make it first if there is none). `make seq-flow` runs the sequencer's flow alone and
+`make table`, `make datasheet`, `make plots`, `make layout-png` and `make model-cards` (the
+model's fitted cards) read the last sign-off run (and make it first if there is none). `make seq-flow` runs the sequencer's flow alone and
 `make seq-png` draws it; `make sweep` records the restoring-voltage sweep
 (`design/vrestore.csv`) and `make crossings` the passive crossings (`design/crossings.csv`);
 none of these runs in CI. CI runs `.ci/run`, which checks the tools, installs the Python

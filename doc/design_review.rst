@@ -197,7 +197,8 @@ or the documents.
        (``tests/test_largesignal.py``)
      - measured (figures in the datasheet): input P1dB -13.5 / -12.1 / -11.4 dBm at ss_cold / tt /
        ff_hot, the mixer gate's swing 0.89-0.92 Vpp at -20 dBm; **M2's peak VDS 1.44 V at ff_hot
-       (1.29 V at tt) against the 1.32 V stretch row: open** (pending ``large_signal_vds2``); the
+       (1.29 V at tt) against the 1.32 V stretch row: open** (pending ``large_signal_vds2``; three
+       attempts in ``design/lna_notes.md`` section 16 move the stress to M1 or cost gain); the
        low-gain mode is not built
    * - R3
      - The VCAS source leaves saturation at ss_cold, 1.08 V

@@ -361,3 +361,26 @@ at 2.33 GHz at tt (2.29 ss_cold, 2.38 ff_hot; bench `input_match`, row `input_re
 gave 2.41, 2.51 and 2.72 GHz at tt (scratch copies of spice/grenlo.spice, `signoff sim` of rf
 and input_match at tt, ss_cold, ff_hot, 27 C, 1.2 V); 4.0 nH centres it. S11 at tt went from
 -21.1 (4.43 nH) to -25.0 dB (4.1 nH), NF from 2.22 to 2.16 dB, gain from 17.18 to 17.25 dB.
+
+## 16. M2's peak VDS at -20 dBm (design review R2, stretch row `large_signal_vds2`)
+
+The row misses at ff_hot only: 1.438 V against 1.32 V (1.289 V at tt, 1.121 V at ss_cold;
+`signoff sim signoff/grenlo.toml large_signal --corner tt,ss_cold,ff_hot`). DRN swings about its
+DC at VDD by the whole gain, and M2's source D1 sits at VCAS - VGS2. Three attempts, each a
+scratch copy of spice/grenlo.spice run through the large_signal deck at -40 and -20 dBm (sizing
+estimates; `signoff sim` of a scratch configuration under build/, not committed):
+
+| Attempt | ff_hot: M2 peak VDS | ff_hot: gain, I(LNA) | ss_cold: M2 VDS at -20 dBm | Kept |
+|---|---|---|---|---|
+| none (the design) | 1.438 V | 17.06 dB, 3.26 mA | 0.263-1.121 V, gain 16.92 dB | - |
+| VCAS + 0.1 V (a source in series with the core's VCAS pin) | 1.363 V | 17.24 dB, 3.47 mA | - | no |
+| VCAS + 0.2 V | 1.281 V | 17.33 dB, 3.66 mA | 0.101-0.951 V: M2 at the edge of triode on the swing's low peaks; 17.11 dB small-signal, 0.10 dB lost at -20 dBm; I(LNA) 2.11 against 1.86 mA | no |
+| a 2 kohm shunt from DRN to VDD (less swing) | 1.358 V | 15.50 dB (1.56 dB lost) | - | no |
+
+The stress moves, it does not go: a higher VCAS hands M2's swing room at ss_cold, 1.08 V, to M1
+(M1's VDS rises from 0.21-0.34 to 0.37-0.51 V at ff_hot), takes M2 to the edge of triode at
+ss_cold at -20 dBm, leaves the architecture's VCAS range (0.8-0.9 V), and moves I(LNA) by 12-13 %
+at both corners, so that the generator's tracking (section E of design/bias_notes.md) would have
+to be redone; a VCAS that follows VDD would hold M2's VDS but move M1's with the supply, against
+design review F3. A lower drain swing costs the gain the rows hold. The review's own repair, a
+low-gain mode for large inputs, is a feature beyond the specification and is not built.

@@ -316,6 +316,6 @@ Every part of the specification is built; what is not met, or was left out, stan
 | grenlo_lna:spec:core_gain | tool: signoff reads the row as met on the schematic because the bench's load, grenlo_mixload (a transistor copy of the mixer's input pair, never drawn), has no layout, although grenlo_lna is simulated extracted (its extracted netlist, 105 capacitors, is what the run's cells.spice holds). The row's own figures stand in: 18.03 / 13.11 / 19.05 dB at tt / ss_cold / ff_hot against at least 10 dB (signoff run signoff/grenlo_lna.toml, bench core_rf, bias pins at the generator's typical values); DRC, LVS and extraction pass |
 | grenlo:faults:generator_ignores_en | the planted fault patches cells/grenlo_bias.sch alone, and the generator is judged on its extracted layout, so the slip no longer reaches the simulated netlist (not caught: pd_current 0.46 uA at ff_hot as without it). Its layout version is not built: with every EN gate tied to VDD the EN port reaches no track and layout/grenlo_bias.tcl refuses the cell; a variant that keeps MEN on EN is not caught either, since ENB then floats and MFS, MPD1 and MPD2 still hold the generator off (scratch run, pd at tt, ff_hot, ss_cold: 0.23, 0.79, 0.06 uA) |
 | seq_flow_density | the kit deck's global density and fill-coverage rules (its densityRules group: Activ, GatPoly, Metal1-5, TopMetal1-2 over 800 x 800 um tiles) are not counted in seq_flow.violations: read on the 115 um sequencer block alone they report its own density, 15 items (13 with the flow's metal fill), and the flow cannot fill Activ or GatPoly; the chip that places the block judges them after its fill. The bench prints them as seq_flow.density_rules (signoff run signoff/grenlo.toml, bench seq_flow) |
-| large_signal_vds2 | stretch row of design review R2, missed at ff_hot: M2's peak drain-source voltage at -20 dBm, the largest 802.15.4 input, is 1.438 V against 1.32 V (1.289 V at tt, 1.121 V at ss_cold; signoff sim signoff/grenlo.toml large_signal --corner tt,ss_cold,ff_hot). The drain swings about its DC at VDD by the full gain; the review's repair is a low-gain mode, a feature beyond the specification, not built. No attempt was made on the design: a lower drain swing costs the gain that the rows hold, and a higher D1 node costs M1's headroom at ss_cold, 1.08 V |
+| large_signal_vds2 | stretch row of design review R2, missed at ff_hot: M2's peak drain-source voltage at -20 dBm, the largest 802.15.4 input, is 1.438 V against 1.32 V (1.289 V at tt, 1.121 V at ss_cold; signoff sim signoff/grenlo.toml large_signal --corner tt,ss_cold,ff_hot). Three attempts recorded in design/lna_notes.md section 16 (VCAS +0.1 V: 1.363 V; VCAS +0.2 V: 1.281 V, but M2 reaches the edge of triode at ss_cold at -20 dBm and I(LNA) moves 12-13 %; a 2 kohm drain shunt: 1.358 V for 1.56 dB of gain): the stress moves between M2 and M1 or costs gain; the review's repair, a low-gain mode, is beyond the specification and not built |
 | supply_spread | design review F3 budget of 0.3 dB of gain change over 1.08-1.32 V at one temperature, per corner: tt 0.43, ss_cold 0.50, ff_hot 0.34, sf 0.42, fs 0.42 dB, each at 85 C (make table, from signoff run signoff/grenlo.toml, extracted leaves). The change is the LNA's own: with its bias pins held by ideal sources the core's gain still rises 0.25 dB over the supply (signoff sim signoff/grenlo_lna.toml core_rf --at vdd=1.08,1.2,1.32 --schematic), and the drain tank stays centred (its peak moves 2.44 to 2.46 GHz) while its height rises; the VCAS source's share is at most 0.03 dB, and the repair of design review R3 (a cascode on PM6) does not fit at ss_cold, 1.08 V (design/bias_notes.md section C, doc/failures.md B9). The whole gain spread, 0.87 dB, meets the 1.5 dB stretch |
 | pd_budget | design budget of 0.3 uA of power-down current at ff_hot, 85 C (design review R4; the specification's limit, 1 uA, is met): 0.457 uA (signoff run signoff/grenlo.toml, row pd_current, extracted leaves); the generator's legs outside its loop are cut (MFS), the rest is the M1/M2 stack's subthreshold leakage, which no device in series can cut without a cost in gain, noise or the tank's Q (design/lna_notes.md section 12). Attempts recorded in design/bias_notes.md section D: a foot switch MFS under the generator's legs outside its loop (kept: 0.556 to 0.455 uA), a foot under NM3 (VBIAS -6 to -9 mV, not kept), NM2C at L 0.13 um (VBIAS -9 to -13 mV, not kept) |

@@ -48,6 +48,7 @@ are summarised in `design/bias_notes.md`, the LNA's in `design/lna_notes.md`.
 | L15 | Drawn core: 1.10 dB of gain lost at tt against the schematic (16.54 against 17.64 dB, the macro with both leaves extracted) | 0.51 dB is the kit model's outer fringe capacitance counted once per extracted finger (M1's Cgg 495 against 377 fF); 0.58 dB is wiring, the largest shares on G (CIN's bottom plate), DRN and VCAS; the drawn DRN then tuned the drain tank low | stubs leave each column at its bus end, M2's gate contacted at one end, COUT turned over (top plate OUT); CT 13 to 12 um retunes the tank: 17.18 dB at tt (`design/lna_notes.md` sections 14, 15) |
 | L16 | Drawn core: `wake_pchg_ratio` 0.83 at tt and 0.97 at ff_hot against 0.7; I(LNA) dipped 2.4 % after the release | PCHGB's 11 fF of wiring, driven by the 1/0.5 um PCHG inverter, delayed MNSD's opening behind MNS's | MPCP/MPCN 4/2 um: 0.61 / 0.53 / 0.67 at tt / ss_cold / ff_hot |
 | L17 | Drawn core: the input network resonated at 2.33 GHz at tt (row `input_resonance`, 2.4-2.5 GHz) | the drawn gate node carries CIN's bottom plate and its bar; Lg was sized on the schematic | Lg 4.43 to 4.0 nH: 2.44 GHz at tt, S11 -25.4 dB, NF 2.15 dB |
+| L18 | M2's peak drain-source voltage at -20 dBm reads 1.438 V at ff_hot against the 1.32 V stretch row of design review R2 (`signoff sim signoff/grenlo.toml large_signal --corner ff_hot`) | DRN swings about its DC at VDD by the whole gain while M2's source sits at VCAS - VGS2, and ff_hot has the highest supply | not fixed: a higher VCAS moves the stress to M1 and takes M2 to the edge of triode at ss_cold, a drain shunt costs gain (three attempts, `design/lna_notes.md` section 16); the review's low-gain mode is beyond the specification. Pending `large_signal_vds2` |
 
 ## Benches and measurement
 

@@ -7,8 +7,8 @@ crossings (design/crossings.csv, from make crossings) and signoff/pending, and p
 in markdown, in numbered sections: the design, its pins and conditions, the runs, every row with its
 lowest, typical and highest figure, its source (model, schematic or extracted) and its run, then the
 spread, the large-signal figures, the model, the sequencer, the layouts, the plots and what is open.
-Each run is named by its command and by a digest of the input files that its report.json lists, so
-that a figure can be traced to the run that made it. The first line says that the file is
+Each run is named by its command and by a digest of the source files that its report.json lists as
+inputs, so that a figure can be traced to the run that made it. The first line says that the file is
 generated and from what.
 """
 
@@ -95,10 +95,13 @@ PINS = [
 
 
 def digest(report):
-    """A short digest of the input files (path and hash) that a run's report.json lists."""
-    inputs = report.get("inputs", {})
+    """A short digest of the source files (path and hash) that a run's report.json lists as its
+    inputs. Files under build/ are left out: they are made from the sources (netlists, GDS, the
+    compiled sequencer), and a GDS carries the time it was written, so the same sources would not
+    give the same name."""
+    inputs = {path: value for path, value in report.get("inputs", {}).items() if not path.startswith("build/")}
     if not inputs:
-        raise GrenloError("report.json lists no inputs, so its run cannot be named")
+        raise GrenloError("report.json lists no source inputs, so its run cannot be named")
     text = "\n".join(f"{path} {value}" for path, value in sorted(inputs.items()))
     return hashlib.sha256(text.encode()).hexdigest()[:12]
 
@@ -241,8 +244,9 @@ def datasheet(run, leaves=()):
     lines += ["", f"## {next(n)}. Conditions and runs", "",
               "Every row is judged at the five corners of the limits file; the RF rows at -40, 27 and 85 C "
               "times 1.08, 1.2 and 1.32 V at each:", ""] + corner_lines()
-    lines += ["", "The figures come from these runs; each is named by a digest of the input files its "
-              "report.json lists (path and hash), so the same sources give the same name:", "",
+    lines += ["", "The figures come from these runs; each is named by a digest of the source files that its "
+              "report.json lists as inputs (path and hash; the files it makes under build/ left out), so the same "
+              "sources give the same name:", "",
               "| Run | Command | Digest | Verdict |", "|---|---|---|---|",
               f"| A | `signoff run signoff/grenlo.toml` | {label} | {report.get('verdict')} |"]
     for i, (leaf, leaf_report) in enumerate(leaf_reports):

@@ -67,8 +67,10 @@ def test_digest_names_the_inputs():
     one = datasheet.digest({"inputs": {"a": "1", "b": "2"}})
     assert one == datasheet.digest({"inputs": {"b": "2", "a": "1"}})  # order does not matter
     assert one != datasheet.digest({"inputs": {"a": "1", "b": "3"}})  # a changed file does
-    with pytest.raises(GrenloError, match="lists no inputs"):
-        datasheet.digest({})
+    # files made under build/ (a GDS carries its time of writing) do not name the run
+    assert one == datasheet.digest({"inputs": {"a": "1", "b": "2", "build/gds/x.gds": "9"}})
+    with pytest.raises(GrenloError, match="lists no source inputs"):
+        datasheet.digest({"inputs": {"build/gds/x.gds": "9"}})
 
 
 def test_datasheet_missing_goal_fails(tmp_path, monkeypatch):

@@ -49,7 +49,7 @@ the extracted macro at every corner.
 
 From one run of `make test` on a clean clone on 2026-12-22 (`signoff run` of each configuration
 in `signoff/`; the datasheet's section 3 names the runs by the digest of their inputs, run A
-ae299384a84f): `signoff run signoff/grenlo.toml` ends SIGNOFF OPEN, with every row of the
+7350e01c3212): `signoff run signoff/grenlo.toml` ends SIGNOFF OPEN, with every row of the
 specification met at every corner and point, and what is open on `signoff/pending`
 (below); `signoff/grenlo_bias.toml` ends SIGNOFF PASS; `signoff/grenlo_lna.toml` ends
 SIGNOFF OPEN on a tool-bound row. Min and max are over the five corners, and for the RF

@@ -77,13 +77,13 @@ Every row is judged at the five corners of the limits file; the RF rows at -40, 
 | sf | sf | 1.2 | 27 | typical, typical |
 | fs | fs | 1.2 | 27 | typical, typical |
 
-The figures come from these runs; each is named by a digest of the input files its report.json lists (path and hash), so the same sources give the same name:
+The figures come from these runs; each is named by a digest of the source files that its report.json lists as inputs (path and hash; the files it makes under build/ left out), so the same sources give the same name:
 
 | Run | Command | Digest | Verdict |
 |---|---|---|---|
-| A | `signoff run signoff/grenlo.toml` | ae299384a84f | OPEN |
-| B | `signoff run signoff/grenlo_bias.toml` | 599ba1c5523d | PASS |
-| C | `signoff run signoff/grenlo_lna.toml` | 31523869164b | OPEN |
+| A | `signoff run signoff/grenlo.toml` | 7350e01c3212 | OPEN |
+| B | `signoff run signoff/grenlo_bias.toml` | d2de1ca56601 | PASS |
+| C | `signoff run signoff/grenlo_lna.toml` | c926009fad92 | OPEN |
 
 Run A simulates the drawn leaves (grenlo_bias, grenlo_lna) from their extracted layouts (capacitance), with the coils, the route loads of spice/grenlo.spice and the kit's buffer cell on EN and PCHG as SPICE. A row's Source says what its bench simulated: 'extracted leaves' the drawn leaves alone; 'extracted leaves, schematic load' the drawn leaves with the mixer load grenlo_mixload, a transistor copy of the mixer's input pair that is never drawn (signoff's own table calls these 'schematic'); 'model against ...' the Verilog-A model judged against those transistors; 'RTL' the sequencer's SystemVerilog, simulated, hardened or co-simulated.
 
@@ -264,7 +264,7 @@ Each drawn leaf's own sign-off run (kind analog: DRC in the kit's KLayout deck, 
 
 ### grenlo_bias
 
-`signoff run signoff/grenlo_bias.toml` (run 599ba1c5523d), verdict PASS; the items of its checks:
+`signoff run signoff/grenlo_bias.toml` (run d2de1ca56601), verdict PASS; the items of its checks:
 
 | Check | Item | State | What it says |
 |---|---|---|---|
@@ -281,7 +281,7 @@ Each drawn leaf's own sign-off run (kind analog: DRC in the kit's KLayout deck, 
 
 ### grenlo_lna
 
-`signoff run signoff/grenlo_lna.toml` (run 31523869164b), verdict OPEN; the items of its checks:
+`signoff run signoff/grenlo_lna.toml` (run c926009fad92), verdict OPEN; the items of its checks:
 
 | Check | Item | State | What it says |
 |---|---|---|---|

@@ -48,14 +48,13 @@ def op_value(path, name):
     return float(data[0])
 
 
-def settled_ilna(tran, op_path, stop, start):
-    """(settling time from start, final I(LNA)) of a transient that must reach the operating
-    point that the same deck solves with EN held high, as the RF benches bias the macro: that
-    operating point's I(LNA) from op_path, which must lie within 1-5 mA, and settled_to_op."""
+def settled_ilna(tran, op_path, stop, t0):
+    """(settling time from t0, final I(LNA)) of a transient that must reach the operating point
+    that the same deck solves with EN held high, as the RF benches bias the macro: that operating
+    point's I(LNA) from op_path, which must lie within 1-5 mA, and settled_to_op."""
     ilna_op = op_value(op_path, "ilna")
     check_ilna(ilna_op, op_path.name)
-    settle.check_run(tran["time"], stop)
-    return settled_to_op(tran, ilna_op, stop, start(tran))
+    return settled_to_op(tran, ilna_op, stop, t0)
 
 
 def settled_to_op(tran, ilna_op, stop, t0):
@@ -144,7 +143,7 @@ def wake_figures(tran, op_path, last_edge=False):
         return (settle.last_crossing if last_edge else settle.rising_edge)(t, en, high / 2)
 
     t0 = en_edge(tran)
-    wake, final = settled_ilna(tran, op_path, settle.STOP, lambda tran: t0)
+    wake, final = settled_ilna(tran, op_path, settle.STOP, t0)
     return {"wake_us": wake * 1e6, "ilna_ma": final * 1e3,
             "overshoot_pct": overshoot_pct(tran["time"], tran["ilna"], t0, final)}
 
@@ -185,7 +184,7 @@ def bench_ramp(folder, env):
         ramp_end = settle.rising_edge(t, tran["v(vdd)"], vdd - 1e-3)
     except CheckError:
         raise CheckError("ramp", f"V(VDD) never reaches {vdd:g} V - 1 mV (short file, or a wrong supply)") from None
-    startup, final = settled_ilna(tran, folder / "ramp_op.raw", ramp_end + RAMP_SETTLE, lambda tran: 0.0)
+    startup, final = settled_ilna(tran, folder / "ramp_op.raw", ramp_end + RAMP_SETTLE, 0.0)
     return {"startup_us": startup * 1e6, "startup_after_ramp_us": (startup - ramp_end) * 1e6,
             "ramp_us": ramp_end * 1e6, "ilna_ma": final * 1e3}
 

@@ -56,7 +56,7 @@ def emf_amplitude(p_dbm, rs=RS):
 def fundamental(t, x, start, periods, f0=F0, samples=SAMPLES):
     """Complex peak amplitude of x's component at f0 over `periods` whole periods from `start`,
     by a DFT on a uniform grid of `samples` points a period interpolated from (t, x)."""
-    t, x = np.real(np.asarray(t, dtype=complex)), np.real(np.asarray(x, dtype=complex))
+    t, x = np.real(np.asarray(t)), np.real(np.asarray(x))
     n = periods * samples
     grid = start + np.arange(n) / (samples * f0)
     stop = start + periods / f0

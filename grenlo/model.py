@@ -33,7 +33,6 @@ Prints (name = number):
 and exits 1, with no figure, when a simulation, the compilation, the fit or a parse fails.
 """
 
-import math
 import os
 import re
 import shutil
@@ -116,10 +115,7 @@ class Bench(vrestore.Pipe):
 
 
 def _one(plot, name, path):
-    data = plot[name]
-    if len(data) != 1 or not math.isfinite(float(np.real(data[0]))):
-        raise ModelError(f"{path.name}: {name} holds {len(data)} values or is not finite")
-    return float(np.real(data[0]))
+    return vrestore.one(plot, name, path, ModelError)
 
 
 def mismatch_header(text, seed=MC_SEED):

@@ -261,8 +261,8 @@ class Session(Pipe):
             "destroy all",
         ])
         op = read_plot(op_raw, "op")
-        vbias_gen, ilna = _one(op, "vbias_gen", op_raw), _one(op, "ilna", op_raw)
-        post.check_mixg_dc(_one(op, "vmixg_dc", op_raw), f"{op_raw.name} at {temp:g} C, {vdd:g} V")
+        vbias_gen, ilna = one(op, "vbias_gen", op_raw), one(op, "ilna", op_raw)
+        post.check_mixg_dc(one(op, "vmixg_dc", op_raw), f"{op_raw.name} at {temp:g} C, {vdd:g} V")
         if not ilna >= ILNA_MIN:
             raise VrestoreError(f"I(LNA) = {ilna * 1e3:.4g} mA at {temp:g} C, {vdd:g} V, gate {vgate * 1e3:.2f} mV: "
                                 f"the LNA is not powered (F9)")
@@ -299,10 +299,12 @@ def _is_error(line):
     return bool(text) and not re.match(r"^ngspice \d+ ->", text) and bool(_ERROR.search(text))
 
 
-def _one(plot, name, path):
+def one(plot, name, path, error=VrestoreError):
+    """The one finite value of vector name in an operating-point plot read from path; else error
+    (shared with the model bench, which raises its own)."""
     data = plot[name]
     if len(data) != 1 or not math.isfinite(float(data[0].real)):
-        raise VrestoreError(f"{path}: {name} holds {len(data)} values or is not finite")
+        raise error(f"{path}: {name} holds {len(data)} values or is not finite")
     return float(data[0].real)
 
 

@@ -87,7 +87,6 @@ class Bench(vrestore.Pipe):
     def point(self, temp, vdd, transistors):
         """{'gain_db', 'nf_db', 'idd_ma'} at temp (C) and vdd (V). transistors: the macro's checks
         (I(LNA) within 1-5 mA, the mixer gate at its common mode) apply."""
-        self.count += 1
         where = f"{temp:g} C, {vdd:g} V"
         raws = {kind: self.folder / f"{self.name}_{kind}.raw" for kind in ("op", "ac", "noise")}
         for path in raws.values():

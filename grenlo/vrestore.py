@@ -174,7 +174,6 @@ class Pipe:
         command = ([shutil.which("stdbuf"), "-oL"] if shutil.which("stdbuf") else []) + [program, "-p", f"{name}.sp"]
         self.process = subprocess.Popen(command, cwd=self.folder, env=env, text=True, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-        self.count = 0
         self.run([])  # the deck is read and the circuit parsed, or this fails
 
     def run(self, commands):
@@ -247,7 +246,6 @@ class Session(Pipe):
 
     def evaluate(self, temp, vdd, vgate):
         """Gain, the generator's VBIAS and I(LNA) with the gate forced at vgate (V)."""
-        self.count += 1
         op_raw, ac_raw = self.folder / f"{self.name}_op.raw", self.folder / f"{self.name}_ac.raw"
         for path in (op_raw, ac_raw):
             path.unlink(missing_ok=True)

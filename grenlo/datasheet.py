@@ -221,6 +221,17 @@ def pending_lines(path=PENDING):
     return lines
 
 
+def mismatch_sentence(values):
+    """The transistor sample's gain spread at tt (row gain_mc_sigma), to stand beside the model's."""
+    found = [v for v in values if v.row == "gain_mc_sigma"]
+    if len(found) != 1:
+        raise GrenloError(f"values.csv holds {len(found)} values of row gain_mc_sigma (run at tt alone), not one")
+    sigma = found[0].value
+    return (f"Beside it, the transistor sample at tt (run A, row gain_mc_sigma: the rf bench with 30 mismatch "
+            f"samples, every device drawing its own mismatch) gives sigma(gain) {sigma:.3f} dB, 3 sigma "
+            f"{3 * sigma:.3f} dB; the model carries the generator's mismatch only, through VBIAS.")
+
+
 def datasheet(run, leaves=()):
     run = Path(run)
     report = read_report(run / "report.json")
@@ -283,15 +294,22 @@ def datasheet(run, leaves=()):
                          "802.15.4 input, the gain lost (negative: gained), M2's peak drain-source voltage and the mixer "
                          "gate's swing:")
     lines += ["", f"## {next(n)}. Behavioural model", "", MODEL_TEXT, ""]
-    lines += bench_table(run, "model", {"gain_error_db": ("gain error (dB)", ".3f"), "gain_error_signed_db": ("signed (dB)", "+.3f"),
+    lines += bench_table(run, "model", {"held_gain_error_db": ("gain error, held out (dB)", ".3f"),
+                                        "gain_error_db": ("gain error, all judged (dB)", ".3f"),
+                                        "gain_error_signed_db": ("signed (dB)", "+.3f"),
                                         "nf_error_db": ("NF error (dB)", ".3f"), "idd_error_pct": ("IDD error (%)", ".2f"),
                                         "temp_span_db": ("gain span over T (dB)", ".3f"),
+                                        "dgain_dvbias_db_per_mv": ("dG/dVBIAS (dB/mV)", ".4f"),
                                         "sigma_vbias_mv": ("sigma VBIAS (mV)", ".2f"),
-                                        "mismatch_gain_3sigma_db": ("mismatch gain 3 sigma (dB)", ".3f")},
-                         "The model against the transistors at each corner (run A, bench model): the largest errors at "
-                         "the held-out points (-10 and 55 C, 1.14 and 1.26 V, and the corner's own point), the span of "
-                         "the model's gain from -40 to 85 C in 5 C steps at the corner's supply, and the mismatch gain "
-                         "spread from the model's dG/dVBIAS and the bench's own sigma(VBIAS) over 30 generators:")
+                                        "mismatch_gain_3sigma_db": ("model's mismatch gain 3 sigma (dB)", ".3f")},
+                         "The model against the transistors at each corner (run A, bench model). The judged points are "
+                         "the four held-out points (-10 and 55 C x 1.14 and 1.26 V, never fitted) and the corner's own "
+                         "point, which is one of the nine fitted grid points; the errors are given over the held-out "
+                         "points alone and over all five. Then the span of the model's gain from -40 to 85 C in 5 C steps "
+                         "at the corner's supply, the model's fitted gain slope against its gate-bias offset, and the "
+                         "mismatch gain spread that the model runs: one model instance for each of 30 generators' "
+                         "mismatch draws of VBIAS, 3 sigma of their 30 gains:")
+    lines += ["", mismatch_sentence(values)]
     lines += ["", "![Gain and NF of the model from -40 to 85 C at each corner](model_temp.png)", "",
               f"## {next(n)}. Wake-up and the sequencer", "", SEQ_TEXT, ""]
     lines += bench_table(run, "wake_seq", WAKE_SEQ_FIGURES,
@@ -335,10 +353,13 @@ EMF), an input-referred white noise voltage of density 4 k 290 K 50 ohm (F - 1),
 IDD from VDD to VSS. Each of G (dB), NF (dB) and IDD (mA) is a polynomial in temperature to second
 order and supply to first order, X = sum x_ij (T - 27 C)^i (V - 1.2 V)^j, i = 0..2, j = 0..1, with
 one parameter set a corner. The model bench fits the set at its corner from transistor runs at -40,
-27, 85 C x 1.08, 1.2, 1.32 V on the extracted leaves, and judges the model at points it was not
-fitted on. The fitted cards, one a corner, are model/grenlo_lna_corners.lib (`make model-cards`, from
+27, 85 C x 1.08, 1.2, 1.32 V on the extracted leaves, and judges the model at four points it was
+not fitted on and at the corner's own point, a fitted one. The gain also moves with a gate-bias offset
+dvb (an instance parameter, V) as gb1 dvb + gb2 dvb^2, fitted at the corner's own point from the
+transistor core with its gate forced 4 and 8 mV either side of the generator's VBIAS. The fitted cards, one a corner, are model/grenlo_lna_corners.lib (`make model-cards`, from
 run A's model bench): compile model/grenlo_lna.va with OpenVAF, load it (ngspice: osdi), include the
-cards, and instance `NLNA rfin out vdd vss grenlo_lna_tt` (or another corner's card)."""
+cards, and instance `NLNA rfin out vdd vss grenlo_lna_tt` (or another corner's card; add `dvb=...` for a
+gate-bias offset)."""
 
 SEQ_TEXT = """\
 On the rise of rx_on, after a release synchronised to clk by two flops, en rises; pchg is high for

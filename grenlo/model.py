@@ -1,34 +1,45 @@
 """The model command bench: grenlo_lna_model (model/grenlo_lna.va) fitted to, and judged against,
-the transistor macro at one corner (design review F8, F10).
+the transistor macro at one corner (design review F8, F10, W3).
 
     python3 -m grenlo.model      (run by signoff at each corner, from the project's root)
 
 At the corner's models ($SIGNOFF_HEADER) and on the cells as signoff gives them ($SIGNOFF_NETLIST):
 
 1. the transistors, the macro as the rf bench runs it (benches/rf.sp: 1 V AC EMF behind 50 ohm,
-   the mixer load on its own supply, EN = VDD and PCHG = 0 as DC sources), at -40/27/85 C x
-   1.08/1.2/1.32 V: gain at 2.45 GHz (ac), NF (.noise, default solver) and the macro's supply
-   current (its own VDD source: generator and core). Each operating point must hold I(LNA) within
-   1-5 mA and the mixer gate at its common mode (grenlo.post);
-2. the fit: six coefficients for each of gain (dB), NF (dB) and IDD (mA) (grenlo/fit.py);
-3. the model compiled with openvaf into $SIGNOFF_DIR and run in ngspice from the card written
-   there, and the transistors, at the held-out points -10/55 C x 1.14/1.26 V and at the corner's
-   own point; the errors are model minus transistors;
-4. the model alone from -40 to 85 C in 5 C steps at the corner's supply (model_sweep.csv);
-5. the mismatch gain spread: dG/dVBIAS at the corner's own point, the gate forced 2 mV either side
-   of the generator's VBIAS as grenlo/vrestore.py forces it, and sigma(VBIAS) from one deck of 30
+   the mixer load on its own supply, EN = VDD and PCHG = 0 as DC sources), at the fitted grid
+   -40/27/85 C x 1.08/1.2/1.32 V and at the judged points: gain at 2.45 GHz (ac), NF (.noise,
+   default solver) and the macro's supply current (its own VDD source: generator and core). Each
+   operating point must hold I(LNA) within 1-5 mA and the mixer gate at its common mode (grenlo.post);
+2. the fit: six coefficients for each of gain (dB), NF (dB) and IDD (mA), from the grid's nine
+   points alone (grenlo/fit.py);
+3. the gate-bias slope: the transistor core with its gate forced at the generator's own VBIAS and
+   4 and 8 mV either side (as grenlo/vrestore.py forces it), at the corner's own point; a quadratic
+   in the offset, fitted to those five gains, gives the model's gb1 (dB/V) and gb2 (dB/V^2);
+4. the model compiled with openvaf into $SIGNOFF_DIR and run in ngspice from the card written
+   there. The judged points are of two kinds: the four held-out points -10/55 C x 1.14/1.26 V,
+   never fitted, and the corner's own point, which is a grid point (tt 27 C 1.2 V, ss_cold -40 C
+   1.08 V, ff_hot 85 C 1.32 V...) and so a fitted one; the errors are model minus transistors;
+5. the model alone from -40 to 85 C in 5 C steps at the corner's supply (model_sweep.csv);
+6. the mismatch gain spread, run by the model: sigma(VBIAS) and each draw from one deck of 30
    generator instances (separate instances draw their mismatch apart) with the kit's mismatch
-   sections and a fixed seed.
+   sections and a fixed seed; then one model instance for each of the 30 generators, its gate
+   offset dvb the draw's VBIAS less the generator's VBIAS without mismatch, all in one ac run at
+   the corner's point; the spread is 3 sigma of those 30 gains. (The transistor sample's own
+   sigma(gain) is the row gain_sigma, rf at tt with 30 mismatch samples; it holds every device's
+   mismatch, the model only the generator's.)
 
 Prints (name = number):
     gain_error_db           max |G_model - G_transistor| over the judged points (row model_gain)
     gain_error_signed_db    G_model - G_transistor at that point (F8)
-    nf_error_db, nf_error_signed_db        the same for NF
+    held_gain_error_db      max |G_model - G_transistor| over the four held-out points alone
+    nf_error_db, nf_error_signed_db        as gain_error_*, for NF
     idd_error_pct, idd_error_signed_pct    the same for IDD, in % of the transistors' current
     fit_loo_gain_db         the fit's largest leave-one-out residual of the gain (a bad point shows)
     temp_span_db            max - min of the model's gain over -40..85 C at the corner's supply
     gain_db, nf_db, idd_ma  the model at the corner's own point
-    sigma_vbias_mv, dgain_dvbias_db_per_mv, mismatch_gain_3sigma_db = 3 |dG/dVBIAS| sigma(VBIAS)
+    dgain_dvbias_db_per_mv  the fitted slope gb1 at zero offset, in dB/mV
+    sigma_vbias_mv          sigma(VBIAS) of the 30 generators
+    mismatch_gain_3sigma_db, mismatch_gain_sigma_db   3 sigma and sigma of the model's 30 gains
 
 and exits 1, with no figure, when a simulation, the compilation, the fit or a parse fails.
 """
@@ -38,6 +49,7 @@ import re
 import shutil
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -53,7 +65,11 @@ FIT_VDDS = (1.08, 1.2, 1.32)  # V
 HELD_TEMPS = (-10.0, 55.0)  # deg C, judged and never fitted
 HELD_VDDS = (1.14, 1.26)  # V
 SWEEP_TEMPS = tuple(float(t) for t in range(-40, 86, 5))  # deg C, the model's fine sweep
-FORCE = 2e-3  # V: the gate forced this far either side of the generator's VBIAS for dG/dVBIAS
+# V: the gate forced at these offsets from the generator's VBIAS for the model's gb1, gb2; the 30
+# draws' offsets reach 2.5-3.2 sigma(VBIAS), 9-11 mV at 3.5 mV (bias_mc), so the quadratic is fitted
+# over about the same span and used at most a little beyond it
+BIAS_OFFSETS = (-8e-3, -4e-3, 0.0, 4e-3, 8e-3)
+BIAS_FIT_RMS_MAX = 0.01  # dB: a quadratic that misses its five gains by more has a broken point
 MC_COUNT = 30  # generator instances of the mismatch deck
 MC_SEED = 1  # ngspice's seed of the mismatch deck (fixed)
 MC_SPREAD_MIN = 1e-6  # V: 30 draws closer than this drew no mismatch (the kit's mm_ok gate, P2)
@@ -174,17 +190,21 @@ def card_name(corner):
     return f"grenlo_lna_{re.sub(r'[^A-Za-z0-9_]', '_', corner)}"
 
 
-def model_card(corner, fits):
-    """The fitted parameter set as an ngspice .model card for the OSDI model."""
+def model_card(corner, fits, bias):
+    """The fitted parameter set as an ngspice .model card for the OSDI model. bias: the gate-bias
+    fit, a BiasSlope."""
     name = card_name(corner)
     lines = [f"* {name}: generated by python3 -m grenlo.model (the model bench) at corner {corner}; do not edit",
              f"* fitted to the transistor macro at {'/'.join(f'{t:g}' for t in FIT_TEMPS)} C x "
-             f"{'/'.join(f'{v:g}' for v in FIT_VDDS)} V; X(T, V) = sum x_ij (T - {fit.T_NOM:g} C)^i (V - {fit.V_NOM:g} V)^j",
+             f"{'/'.join(f'{v:g}' for v in FIT_VDDS)} V; X(T, V) = sum x_ij (T - {fit.T_NOM:g} C)^i (V - {fit.V_NOM:g} V)^j;",
+             f"* gain + gb1 dvb + gb2 dvb^2 against the gate bias offset dvb (V), fitted at {bias.temp:g} C, "
+             f"{bias.vdd:g} V about VBIAS {bias.vbias * 1e3:.2f} mV",
              f"* load the compiled {SOURCE} first (ngspice: osdi grenlo_lna.osdi), then instance it as",
-             f"*   NLNA rfin out vdd vss {name}",
+             f"*   NLNA rfin out vdd vss {name} [dvb=offset]",
              f".model {name} {MODULE}"]
     for prefix, key in (("g", "gain_db"), ("nf", "nf_db"), ("idd", "idd_ma")):
         lines.append("+ " + " ".join(f"{param}={value:.10g}" for param, value in fits[key].named(prefix).items()))
+    lines.append(f"+ gb1={bias.gb1:.10g} gb2={bias.gb2:.10g}")
     return "\n".join(lines) + "\n"
 
 
@@ -211,8 +231,66 @@ def error_figures(signed):
 
 
 def judged_points(own):
+    """The held-out points, never fitted, then the corner's own point if it is not one of them
+    (it is a grid point, so a fitted one, at every corner of the configuration)."""
     points = [(t, v) for t in HELD_TEMPS for v in HELD_VDDS]
     return points + ([own] if own not in points else [])
+
+
+def transistor_fit(session, own):
+    """Step 1 and 2: (fits {figure: fit.Fit} from the grid alone, the transistors at the judged
+    points {(temp, vdd): values}). session: a Bench on the macro (its point() runs the transistors)."""
+    grid = {(t, v): session.point(t, v, True) for t in FIT_TEMPS for v in FIT_VDDS}
+    fits = {key: fit.fit({point: values[key] for point, values in grid.items()}) for key in ("gain_db", "nf_db", "idd_ma")}
+    measured = {point: grid.get(point) or session.point(*point, True) for point in judged_points(own)}
+    return fits, measured, grid
+
+
+@dataclass(frozen=True)
+class BiasSlope:
+    temp: float  # deg C
+    vdd: float  # V
+    vbias: float  # V, the generator's own VBIAS there (no mismatch)
+    gb1: float  # dB/V
+    gb2: float  # dB/V^2
+    rms_db: float  # the quadratic's rms residual over its five gains
+
+
+def bias_slope(session, temp, vdd, offsets=BIAS_OFFSETS):
+    """Step 3: the gain against the forced gate's offset from the generator's VBIAS at (temp, vdd),
+    a quadratic fitted to the gains at offsets (V). session: a vrestore.Session."""
+    vbias = session.generator_vbias(temp, vdd)
+    gains = [session.evaluate(temp, vdd, vbias + offset).gain_db for offset in offsets]
+    if not all(np.isfinite(gains)):
+        raise ModelError(f"gain against the gate offset at {temp:g} C, {vdd:g} V is not finite: {gains}")
+    gb2, gb1, g0 = np.polyfit(np.asarray(offsets), np.asarray(gains), 2)
+    rms = float(np.sqrt(np.mean((np.polyval((gb2, gb1, g0), offsets) - gains) ** 2)))
+    if rms > BIAS_FIT_RMS_MAX:
+        raise ModelError(f"the gain against the gate offset at {temp:g} C, {vdd:g} V is no quadratic "
+                         f"(rms residual {rms:.4g} dB over {len(offsets)} points)")
+    return BiasSlope(temp, vdd, vbias, float(gb1), float(gb2), rms)
+
+
+def mismatch_deck(corner, card, offsets, vdd):
+    """One deck of the model: one instance a generator draw, each with its own source and gate
+    offset dvb (V), all on one supply."""
+    lines = [f"* model bench: {len(offsets)} instances of {MODULE} at corner {corner}, one a generator draw (grenlo.model)",
+             f".include {card}", f"VDD vdd 0 dc {vdd:g}"]
+    for k, offset in enumerate(offsets):
+        lines += [f"VSRC{k} emf{k} 0 dc 0 ac 1", f"RSRC{k} emf{k} rfin{k} 50",
+                  f"NDUT{k} rfin{k} mixg{k} vdd 0 {card_name(corner)} dvb={offset:.9g}"]
+    return lines + [".end"]
+
+
+def model_gains(session, temp, count):
+    """Gain at 2.45 GHz of each of count model instances of a mismatch_deck, in one ac run."""
+    raw = session.folder / f"{session.name}_ac.raw"
+    raw.unlink(missing_ok=True)
+    vectors = " ".join(f"v(emf{k}) v(mixg{k})" for k in range(count))
+    session.run([f"option temp={temp:g}", f"ac lin 1 {rf.F0:g} {rf.F0:g}", f"write {raw.name} {vectors}", "destroy all"])
+    ac = read_plot(raw, "ac")
+    return [rf.gain_db(rf.at_f0(ac["frequency"], ac[f"v(emf{k})"]), rf.at_f0(ac["frequency"], ac[f"v(mixg{k})"]))
+            for k in range(count)]
 
 
 def run(env, root):
@@ -227,21 +305,21 @@ def run(env, root):
     models = vrestore.retarget(header)  # the corner's sections; each run sets its own T and V
     judged = judged_points(own)
 
-    # 1, and the transistors at the judged points
+    # 1 and 2
     deck = ["* model bench: the macro as benches/rf.sp runs it (grenlo.model)", models.rstrip(), ".temp 27",
             *[f".include {Path(path).resolve()}" for path in netlists], f".include {Path(root).resolve() / 'spice' / 'grenlo.spice'}",
             MACRO, ".end"]
     with Bench(folder / "transistors", deck, "macro", root) as session:
-        fitted = {(t, v): session.point(t, v, True) for t in FIT_TEMPS for v in FIT_VDDS}
-        measured = {point: fitted.get(point) or session.point(*point, True) for point in judged}
+        fits, measured, _ = transistor_fit(session, own)
 
-    # 2
-    fits = {key: fit.fit({point: values[key] for point, values in fitted.items()}) for key in ("gain_db", "nf_db", "idd_ma")}
+    # 3
+    with vrestore.Session(folder / "forced", models, netlists, root, name="forced") as session:
+        bias = bias_slope(session, *own)
 
-    # 3 and 4
+    # 4 and 5
     osdi = compile_model(root, folder)
     card = folder / f"{card_name(corner)}.lib"
-    card.write_text(model_card(corner, fits))
+    card.write_text(model_card(corner, fits, bias))
     deck = [f"* model bench: {MODULE} at corner {corner} (grenlo.model)", f".include {card}",
             MODEL.format(card=card_name(corner)), ".end"]
     with Bench(folder / "model", deck, "model", root, osdi=[osdi]) as session:
@@ -255,6 +333,8 @@ def run(env, root):
                              f"its card {fits[key](*judged[0]):.6g}: the equations and grenlo/fit.py disagree")
     signed = errors(model, measured)
     figures, where = error_figures(signed)
+    held = [point for point in judged if point not in fits["gain_db"].points]
+    held_error = max(abs(signed["gain"][f"temp={t:g} vdd={v:g}"]) for t, v in held)
     gains = [values["gain_db"] for _, values in sweep]
     with open(folder / "model_sweep.csv", "w") as out:
         out.write(f"# written by python3 -m grenlo.model (the model bench) at corner {corner}: {MODULE} "
@@ -263,30 +343,40 @@ def run(env, root):
         for temp, values in sweep:
             out.write(f"{temp:g},{values['gain_db']:.6f},{values['nf_db']:.6f},{values['idd_ma']:.6f}\n")
 
-    # 5
-    with vrestore.Session(folder / "forced", models, netlists, root, name="forced") as session:
-        vbias = session.generator_vbias(*own)
-        low, high = session.evaluate(*own, vbias - FORCE), session.evaluate(*own, vbias + FORCE)
-    slope = (high.gain_db - low.gain_db) / (2 * FORCE * 1e3)  # dB/mV
-    sigma, _ = sigma_vbias(folder / "mismatch", header, netlists, root, *own)
+    # 6
+    sigma, draws = sigma_vbias(folder / "mismatch", header, netlists, root, *own)
+    offsets = [float(value) - bias.vbias for value in draws]
+    with Bench(folder / "model_mc", mismatch_deck(corner, card, offsets, own[1]), "model_mc", root, osdi=[osdi]) as session:
+        spread = np.array(model_gains(session, own[0], len(offsets)))
+    if not np.all(np.isfinite(spread)):
+        raise ModelError(f"the model's gains over the {len(offsets)} draws are not all finite")
+    expected = [fits["gain_db"](*own) + bias.gb1 * d + bias.gb2 * d * d for d in offsets]
+    if max(abs(spread - expected)) > 1e-3:
+        raise ModelError("the compiled model's gains over the draws disagree with its card's gb1, gb2")
 
     for point in judged:
         tr, m = measured[point], model[point]
-        print(f"note: {point[0]:g} C, {point[1]:g} V: gain {tr['gain_db']:.4f} / {m['gain_db']:.4f} dB, "
+        kind = "fitted" if point in fits["gain_db"].points else "held out"
+        print(f"note: {point[0]:g} C, {point[1]:g} V ({kind}): gain {tr['gain_db']:.4f} / {m['gain_db']:.4f} dB, "
               f"NF {tr['nf_db']:.4f} / {m['nf_db']:.4f} dB, IDD {tr['idd_ma']:.4f} / {m['idd_ma']:.4f} mA "
               f"(transistors / model)", file=sys.stderr)
-    print(f"note: worst gain error at {where['gain']}, NF at {where['nf']}, IDD at {where['idd']}; "
-          f"generator VBIAS {vbias * 1e3:.2f} mV at the corner's point", file=sys.stderr)
+    print(f"note: worst gain error at {where['gain']}, NF at {where['nf']}, IDD at {where['idd']}", file=sys.stderr)
+    print(f"note: gate-bias fit at {own[0]:g} C, {own[1]:g} V about VBIAS {bias.vbias * 1e3:.2f} mV: gb1 "
+          f"{bias.gb1:.5g} dB/V, gb2 {bias.gb2:.5g} dB/V^2, rms residual {bias.rms_db:.2g} dB", file=sys.stderr)
+    print(f"note: draws' offsets {min(offsets) * 1e3:+.2f} to {max(offsets) * 1e3:+.2f} mV; model gains "
+          f"{spread.min():.4f} to {spread.max():.4f} dB", file=sys.stderr)
     loo, _, loo_at = fits["gain_db"].worst_loo()
     print(f"note: the gain fit's largest leave-one-out residual is at {loo_at[0]:g} C, {loo_at[1]:g} V", file=sys.stderr)
     at_own = model[own]
     return figures | {
+        "held_gain_error_db": held_error,
         "fit_loo_gain_db": loo,
         "temp_span_db": max(gains) - min(gains),
         "gain_db": at_own["gain_db"], "nf_db": at_own["nf_db"], "idd_ma": at_own["idd_ma"],
+        "dgain_dvbias_db_per_mv": bias.gb1 / 1e3,
         "sigma_vbias_mv": sigma * 1e3,
-        "dgain_dvbias_db_per_mv": slope,
-        "mismatch_gain_3sigma_db": 3 * abs(slope) * sigma * 1e3,
+        "mismatch_gain_sigma_db": float(np.std(spread, ddof=1)),
+        "mismatch_gain_3sigma_db": 3 * float(np.std(spread, ddof=1)),
     }
 
 

@@ -15,6 +15,12 @@
 //           of the project's formula (source counted at 290 K).
 //   supply  IDD from VDD to VSS: generator and core (the mixer load is not the macro's).
 //
+//   gate    the LNA's gate bias offset dvb (V, an instance parameter) from the generator's own
+//           VBIAS, as a mismatch draw of the generator moves it: the gain gains
+//           gb1 * dvb + gb2 * dvb^2 (dB), fitted at the corner's own point from the transistor
+//           core with its gate forced about VBIAS. The model bench runs one instance for each of
+//           its 30 generators' draws, which is how the model runs the mismatch gain spread.
+//
 // T is the circuit temperature ($temperature, in kelvin) in deg C; V = V(VDD, VSS).
 // The parameters' defaults are placeholders (a flat 18 dB, 3 dB, 3.3 mA); the fitted cards
 // come from the model bench (python3 -m grenlo.model), one a corner.
@@ -32,6 +38,9 @@ module grenlo_lna_model(RFIN, OUT, VDD, VSS);
     parameter real nf00 = 3.0, nf01 = 0.0, nf10 = 0.0, nf11 = 0.0, nf20 = 0.0, nf21 = 0.0;
     // supply current IDD in mA
     parameter real idd00 = 3.3, idd01 = 0.0, idd10 = 0.0, idd11 = 0.0, idd20 = 0.0, idd21 = 0.0;
+    // gain against the gate bias offset: gb1 in dB/V, gb2 in dB/V^2
+    parameter real gb1 = 0.0, gb2 = 0.0;
+    (* type="instance" *) parameter real dvb = 0.0;  // V, this instance's gate bias offset
     parameter real rin = 50.0 from (0:inf);    // ohm, input resistance
     parameter real tnom_c = 27.0;              // deg C, the temperature of the expansion
     parameter real vnom = 1.2;                 // V, the supply of the expansion
@@ -44,7 +53,7 @@ module grenlo_lna_model(RFIN, OUT, VDD, VSS);
     analog begin
         dt = $temperature - `P_CELSIUS0 - tnom_c;
         dv = V(VDD, VSS) - vnom;
-        gain_db = g00 + g01*dv + (g10 + g11*dv)*dt + (g20 + g21*dv)*dt*dt;
+        gain_db = g00 + g01*dv + (g10 + g11*dv)*dt + (g20 + g21*dv)*dt*dt + gb1*dvb + gb2*dvb*dvb;
         nf_db   = nf00 + nf01*dv + (nf10 + nf11*dv)*dt + (nf20 + nf21*dv)*dt*dt;
         idd_ma  = idd00 + idd01*dv + (idd10 + idd11*dv)*dt + (idd20 + idd21*dv)*dt*dt;
         a = pow(10.0, gain_db/20.0);           // |V(OUT) / EMF|

@@ -14,9 +14,9 @@ INPUTS = {"benches/rf.sp": "0" * 64, "cells/grenlo_lna.sch": "1" * 64}
 BENCHES = {
     "large_signal": ("post.log", {"p1db_dbm": -12.1, "gain_ss_db": 17.2, "gain_drop_db": -0.04, "vds2_peak_v": 1.29,
                                   "mixg_swing_vpp": 0.92}),
-    "model": ("command.log", {"gain_error_db": 0.0085, "gain_error_signed_db": -0.0085, "nf_error_db": 0.003,
-                              "idd_error_pct": 0.31, "temp_span_db": 0.17, "sigma_vbias_mv": 3.77,
-                              "mismatch_gain_3sigma_db": 0.31}),
+    "model": ("command.log", {"held_gain_error_db": 0.0071, "gain_error_db": 0.0085, "gain_error_signed_db": -0.0085,
+                              "nf_error_db": 0.003, "idd_error_pct": 0.31, "temp_span_db": 0.17,
+                              "dgain_dvbias_db_per_mv": 0.0277, "sigma_vbias_mv": 3.77, "mismatch_gain_3sigma_db": 0.31}),
     "wake_seq": ("post.log", {"wake_us": 0.431, "pchg_ns": 500.0, "release_error_mv": 0.86, "rdy_margin_us": 1.57,
                               "en_fall_ns": 2.9, "pchg_fall_ns": 3.0, "ilna_end_ua": 0.0056, "sequence_errors": 0}),
     "seq": ("command.log", {"failures": 0, "unknown_outputs": 0}),
@@ -27,7 +27,7 @@ BENCHES = {
 
 def run_folder(tmp_path, figures=FIGURES, benches=BENCHES, inputs=INPUTS):
     (tmp_path / "spec").mkdir(parents=True)
-    write_values(tmp_path / "spec" / "values.csv", gain_rows())
+    write_values(tmp_path / "spec" / "values.csv", gain_rows() + [("gain_mc_sigma", "tt", 0.109, "dB")])
     (tmp_path / "report.json").write_text(json.dumps({"verdict": "OPEN", "figures": figures, "inputs": inputs}))
     for bench, (log, printed) in benches.items():
         for corner in ("tt",) if bench.startswith("seq") else ("ss_cold", "tt"):
@@ -57,7 +57,8 @@ def test_datasheet(tmp_path, monkeypatch):
     assert "| tt | -12.10 | 17.20 | -0.040 | 1.290 | 0.920 |" in rest
     # corners in the limits file's order
     assert rest.index("| tt | -12.10 | 17.20 | -0.040 | 1.290 | 0.920 |") < rest.index("| ss_cold | -12.10 | 17.20 | -0.040 | 1.290 | 0.920 |")
-    assert "| ss_cold | 0.009 | -0.009 | 0.003 | 0.31 | 0.170 | 3.77 | 0.310 |" in rest
+    assert "| ss_cold | 0.007 | 0.009 | -0.009 | 0.003 | 0.31 | 0.170 | 0.0277 | 3.77 | 0.310 |" in rest
+    assert any("sigma(gain) 0.109 dB, 3 sigma 0.327 dB" in line for line in rest)
     assert not any(line.startswith("| tt_temp_85 ") for line in rest)
     assert any(line.startswith("| A, no corner | 0 | 0.156 |") for line in rest)
     assert any(line.startswith("| grenlo:spec:bias_loop_gain |") for line in rest)
@@ -84,7 +85,7 @@ def test_datasheet_missing_bench_or_figure_fails(tmp_path, monkeypatch):
     with pytest.raises(GrenloError, match="bench seq_flow has no run folder"):
         datasheet.datasheet(run_folder(tmp_path / "a", benches={k: v for k, v in BENCHES.items() if k != "seq_flow"}))
     partial = dict(BENCHES, model=("command.log", {"gain_error_db": 0.01}))
-    with pytest.raises(GrenloError, match="printed no gain_error_signed_db"):
+    with pytest.raises(GrenloError, match="printed no held_gain_error_db, gain_error_signed_db"):
         datasheet.datasheet(run_folder(tmp_path / "b", benches=partial))
 
 

@@ -25,7 +25,7 @@ are summarised in `design/bias_notes.md`, the LNA's in `design/lna_notes.md`.
 | B14 | Drawn generator: DRC M1.b/M2.b on short, narrow and two-finger devices | the generator's gate-contact via sat 0.12 um corner to corner from its drain and source vias | those cells are drawn without the generator's vias and wired in Metal1 to vias beyond the device |
 | B15 | Drawn generator: DRC LU.a/LU.b | stacked 10 um rows put devices more than 20 um from a tap | a tap strip in every routing channel |
 | B16 | Drawn generator: the start-up was slower extracted (0.29 against 0.19 us at tt, bench bias_wake) | the start-up node X carried 36 fF of strap to the east edge, charged by MSP's 0.36 uA | inner straps run over their own devices: X 25 fF, settle 0.25 us at tt (`signoff run signoff/grenlo_bias.toml`) |
-| B17 | The planted fault `generator_ignores_en` was no longer caught once the generator was judged extracted | its patch changes the schematic only; as a layout slip, with every EN gate tied to VDD, the EN port reaches no track and the layout script refuses the cell, and a variant that keeps MEN on EN is held off by MFS, MPD1 and MPD2 all the same | not fixed: the fault stays listed, uncaught, in `signoff/pending`; `no_startup` patches the layout script with the schematic and is caught extracted |
+| B17 | The planted fault `generator_ignores_en` was no longer caught once the generator was judged extracted | its patch changes the schematic only; as a layout slip, with every EN gate tied to VDD, the EN port reaches no track and the layout script refuses the cell, and a variant that keeps MEN on EN is held off by MFS, MPD1 and MPD2 all the same | replaced (design review W9): the schematic-only entry and its patch are gone, since a fault that never reaches the simulated netlist tests nothing; `tests/faults/pd_pullup_stuck_off.patch` ties the gate of MPD1, the pull-up of VBP in power-down, to VDD in the schematic and the layout script alike, and fails `pd_current` with 105 uA at ff_hot and 131 uA at tt, 85 C against 1 uA (`signoff sim signoff/grenlo.toml pd --corner ff_hot,tt` on a copy of the tree with the patch applied) |
 
 ## grenlo_lna and the top level
 

@@ -9,14 +9,16 @@ period); the gain is 20 log10 |Vmixg,1 / Vemf,1|, and the same over the first 12
 within SETTLED_DB (a run whose RF envelope still moves is not measured). Prints:
 
     p1db_dbm        input 1 dB compression point: the lowest available power at which the gain
-                    has fallen 1 dB below the small-signal gain (the lowest level's), interpolated
+                    has fallen 1 dB below the small-signal gain (the lowest level's, not the highest
+                    gain: the macro's gain rises before it falls, design review W7), interpolated
                     between the two levels that enclose it (compression_point)
     gain_ss_db      the small-signal gain, at the lowest level
     gain_drop_db    small-signal gain less the gain at -20 dBm (the largest 802.15.4 input)
     vds2_peak_v     M2's largest drain-source voltage at -20 dBm
     mixg_swing_vpp  the mixer gate's peak-to-peak swing at -20 dBm
 
-and exits 1, with no figure, if a file or vector is missing, a run is short or unsettled, the EMF
+and exits 1, with no figure, if a file or vector is missing, a vector it reads is not finite at
+some point (rawfile.Plot.finite, design review W1), a run is short or unsettled, the EMF
 is not the level its file names, the operating point is not the macro's (I(LNA) outside 1-5 mA, the
 mixer gate off its common mode), or the gain never falls 1 dB within the levels run.
 """
@@ -90,19 +92,46 @@ def level_gain(tran, p_dbm):
 
 def compression_point(levels, gains, drop=COMPRESSION_DB):
     """The lowest input level (dBm) at which the gain has fallen `drop` dB below the gain at the
-    lowest level. Between the two levels that enclose it, the gain as a ratio is interpolated
-    linearly in the input power in mW: exact for a cubic nonlinearity, whose fundamental gain is
-    a1 - (3/4) a3 A^2, a straight line in the power A^2. levels must rise; raises CheckError when
-    the gain never falls that far."""
+    lowest level (the small-signal gain; never the highest gain, which lies above it when the gain
+    expands first, design review W7). levels must rise; raises CheckError when the gain never falls
+    that far.
+
+    Between the two levels that enclose it, the gain as a ratio is taken as a quadratic in the
+    input power in mW through three levels: those two and the one below them (or, when the lower
+    of the two is the lowest level, the one above them). That is exact for an odd nonlinearity up
+    to the fifth order, whose fundamental gain a1 + (3/4) a3 A^2 - (5/8) a5 A^4 is a quadratic in
+    the power A^2, and so for a gain that rises before it falls; a line through the two levels, as
+    first written, is exact only for a cubic and read such a gain up to 0.15 dB off at 2 dB steps
+    (doc/failures.md Q3). With only two levels run, the line is all there is."""
     levels, gains = np.asarray(levels, dtype=float), np.asarray(gains, dtype=float)
     if len(levels) < 2 or np.any(np.diff(levels) <= 0):
         raise GrenloError("the levels must be at least two, rising")
+    if not np.all(np.isfinite(gains)):
+        raise GrenloError("a gain that is not finite")
     compression = gains[0] - gains
+    ratio = 10 ** (-compression / 20)
+    power = 10 ** (levels / 10)  # mW
+    target = 10 ** (-drop / 20)
     for i in range(1, len(levels)):
         if compression[i] >= drop:
-            r0, r1, target = (10 ** (-c / 20) for c in (compression[i - 1], compression[i], drop))
-            p0, p1 = (10 ** (level / 10) for level in levels[i - 1:i + 1])
-            return float(10 * math.log10(p0 + (target - r0) / (r1 - r0) * (p1 - p0)))
+            lo, hi = power[i - 1], power[i]
+            if len(levels) == 2:
+                return float(10 * math.log10(lo + (target - ratio[0]) / (ratio[1] - ratio[0]) * (hi - lo)))
+            near = [i - 2, i - 1, i] if i >= 2 else [0, 1, 2]
+            # the quadratic in the power, scaled to the enclosing interval for its conditioning
+            x = (power[near] - lo) / (hi - lo)
+            a, b, c = np.polyfit(x, ratio[near] - target, 2)
+            # its value is >= 0 at x = 0 and <= 0 at x = 1, so one root lies in [0, 1]; the stable
+            # form of the roots, q / a and c / q, keeps the one that matters exact when a is tiny
+            # (a cubic, whose ratio is a line in the power)
+            q = -0.5 * (b + math.copysign(math.sqrt(max(b * b - 4 * a * c, 0.0)), b))
+            roots = [c / q] if q != 0 else []
+            if a != 0:
+                roots.append(q / a)
+            inside = sorted(r for r in roots if -1e-9 <= r <= 1 + 1e-9)
+            if not inside:
+                raise GrenloError(f"no crossing of the quadratic between {levels[i - 1]:g} and {levels[i]:g} dBm")
+            return float(10 * math.log10(lo + min(max(inside[0], 0.0), 1.0) * (hi - lo)))
     raise CheckError("p1db", f"the gain falls only {compression.max():.3g} dB up to {levels[-1]:g} dBm: "
                              f"no {drop:g} dB compression point within the levels run")
 
@@ -125,14 +154,14 @@ def figures(folder):
         raise GrenloError(f"{folder}: levels {sorted(files)} run; at least two, {PROBE_DBM:g} dBm among them, are needed")
     gains = {}
     for level, path in files.items():
-        gain, early = level_gain(read_plot(path, "tran"), level)
+        gain, early = level_gain(read_plot(path, "tran").finite("time", "v(emf)", "v(mixg)"), level)
         if not abs(gain - early) <= SETTLED_DB:
             raise CheckError("settled", f"{level:g} dBm: the gain reads {early:.4f} dB early and {gain:.4f} dB "
                                         f"late in the kept stretch: not settled")
         gains[level] = gain
         print(f"note: {level:g} dBm: gain {gain:.3f} dB", file=sys.stderr)
     levels = list(gains)
-    probe = read_plot(files[PROBE_DBM], "tran")
+    probe = read_plot(files[PROBE_DBM], "tran").finite("time", "v(mixg)", "vds2")
     t = np.real(probe["time"])
     kept = t >= t[-1] - PERIODS / F0
     mixg = np.real(probe["v(mixg)"])[kept]

@@ -288,7 +288,7 @@ def model_gains(session, temp, count):
     raw.unlink(missing_ok=True)
     vectors = " ".join(f"v(emf{k}) v(mixg{k})" for k in range(count))
     session.run([f"option temp={temp:g}", f"ac lin 1 {rf.F0:g} {rf.F0:g}", f"write {raw.name} {vectors}", "destroy all"])
-    ac = read_plot(raw, "ac")
+    ac = read_plot(raw, "ac").finite("frequency", *[f"v({node}{k})" for k in range(count) for node in ("emf", "mixg")])
     return [rf.gain_db(rf.at_f0(ac["frequency"], ac[f"v(emf{k})"]), rf.at_f0(ac["frequency"], ac[f"v(mixg{k})"]))
             for k in range(count)]
 

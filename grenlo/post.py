@@ -1,8 +1,10 @@
 """Post-processing of one bench run: python3 -m grenlo.post BENCH.
 
 Reads the raw files that the bench's deck wrote in $SIGNOFF_DIR and prints its figures as
-`name = number`. Any failure (a missing, short or malformed raw file, a missing vector, a failed
-check) prints a message naming it on stderr, no figure, and exits 1.
+`name = number`. Any failure (a missing, short or malformed raw file, a missing vector, a vector
+that is not finite, a failed check) prints a message naming it on stderr, no figure, and exits 1.
+Every vector a post reads is taken through Plot.finite first (design review W1, W2): a NaN
+anywhere in it fails with the vector's name and its raw file, before any comparison sees it.
 """
 
 import math
@@ -41,10 +43,10 @@ def check_mixg_dc(offset, where):
 
 
 def op_value(path, name):
-    """The one value of vector name in the operating-point plot of path."""
-    data = read_plot(path, "op")[name]
-    if len(data) != 1 or not math.isfinite(data[0]):
-        raise GrenloError(f"{path}: {name} holds {len(data)} values, or is not finite; an operating point has one")
+    """The one value of vector name in the operating-point plot of path (finite, Plot.finite)."""
+    data = read_plot(path, "op").finite(name)[name]
+    if len(data) != 1:
+        raise GrenloError(f"{path}: {name} holds {len(data)} values; an operating point has one")
     return float(data[0])
 
 
@@ -150,7 +152,7 @@ def wake_figures(tran, op_path, last_edge=False):
 
 def bench_wake(folder, env, last_edge=False):
     """The wake figures (wake_figures) and the clamp's release (pchg_figures) of wake.raw."""
-    tran = read_plot(folder / "wake.raw", "tran")
+    tran = read_plot(folder / "wake.raw", "tran").finite("time", "ilna", "en", "pchg", "vgate", "vbias")
     return wake_figures(tran, folder / "wake_op.raw", last_edge) | pchg_figures(tran)
 
 
@@ -159,11 +161,11 @@ def bench_wake_nopchg(folder, env):
     (wake_nopchg.raw), wake_pchg_us with the pre-charge pulse (wake.raw), and ratio, their
     quotient, which the project row wake_pchg_ratio bounds (0.7 at every corner)."""
     op = folder / "wake_op.raw"
-    without = read_plot(folder / "wake_nopchg.raw", "tran")
+    without = read_plot(folder / "wake_nopchg.raw", "tran").finite("time", "ilna", "en", "pchg")
     if float(np.max(np.abs(without["pchg"]))) > 0.1:
         raise CheckError("pchg_low", "wake_nopchg.raw: PCHG is not held low")
     slow = wake_figures(without, op)["wake_us"]
-    fast = wake_figures(read_plot(folder / "wake.raw", "tran"), op)["wake_us"]
+    fast = wake_figures(read_plot(folder / "wake.raw", "tran").finite("time", "ilna", "en"), op)["wake_us"]
     if not slow > 0:
         raise CheckError("wake", "the wake without pre-charge reads zero: no ratio")
     return {"wake_us": slow, "wake_pchg_us": fast, "ratio": fast / slow}
@@ -177,7 +179,7 @@ def bench_ramp(folder, env):
     2 % bands (settled_ilna); startup_after_ramp_us, the same from the moment V(VDD) reaches its
     final value (design review R11: at most 2 us); ramp_us, that moment; ilna_ma, the final I(LNA).
     The run must last RAMP_SETTLE beyond the ramp's end."""
-    tran = read_plot(folder / "ramp.raw", "tran")
+    tran = read_plot(folder / "ramp.raw", "tran").finite("time", "v(vdd)", "ilna")
     vdd = env_number(env, "SIGNOFF_VDD")
     t = tran["time"]
     try:
@@ -194,7 +196,8 @@ def bench_stab(folder, env):
     20 GHz), and mu_min_ghz, where; mu_2g45, the mu-factor at F0. The operating point's I(LNA)
     must lie within 1-5 mA (a macro biased powered down is no test of stability, F9)."""
     check_ilna(op_value(folder / "stab_op.raw", "ilna"), "stab_op.raw")
-    one, two = read_plot(folder / "stab1.raw", "ac"), read_plot(folder / "stab2.raw", "ac")
+    one = read_plot(folder / "stab1.raw", "ac").finite("frequency", "v(rfin)", "i(v1)", "i(v2)")
+    two = read_plot(folder / "stab2.raw", "ac").finite("frequency", "v(out)", "i(v1)", "i(v2)")
     f = np.real(one["frequency"])
     if len(f) != len(two["frequency"]) or np.any(np.real(two["frequency"]) != f):
         raise GrenloError("stab1.raw and stab2.raw are not on the same frequencies")
@@ -218,7 +221,7 @@ def bench_bias_wake(folder, env):
     generator's supply current from the 2 % band around its final value (the mean of the last 2 us
     of the 8 us run: drift and a short run fail); igen_ua, that final current, which must show a
     started generator; and the outputs' final values vbias_mv, vcas_mv, vbp_mv."""
-    tran = read_plot(folder / "bias_wake.raw", "tran")
+    tran = read_plot(folder / "bias_wake.raw", "tran").finite("time", "igen", "en", "vbias", "vcas", "vbp")
     t, igen, en = tran["time"], tran["igen"], tran["en"]
     settle.check_run(t)
     t_edge = settle.rising_edge(t, en, 0.5 * float(np.max(en)))
@@ -234,7 +237,7 @@ def bench_bias_wake(folder, env):
 
 def bench_pd(folder, env):
     """ipd_ua, the mean current that VDD delivers over the last 2 us of an 8 us run."""
-    tran = read_plot(folder / "pd.raw", "tran")
+    tran = read_plot(folder / "pd.raw", "tran").finite("time", "i(vdd)")
     ipd = settle.final_value(tran["time"], -tran["i(vdd)"], settle.STOP, name="-I(VDD)")
     if ipd < 0:
         raise CheckError("sign", f"the supply takes in {-ipd * 1e6:.4g} uA: -i(vdd) must be positive (reversed sign, F7)")
@@ -243,7 +246,7 @@ def bench_pd(folder, env):
 
 def bench_power(folder, env):
     """pdc_mw, the mean of V(VDD) * -I(VDD) over the last 2 us of an 8 us run; ilna_ma there."""
-    tran = read_plot(folder / "power.raw", "tran")
+    tran = read_plot(folder / "power.raw", "tran").finite("time", "v(vdd)", "i(vdd)", "ilna")
     t = tran["time"]
     power = settle.final_value(t, tran["v(vdd)"] * -tran["i(vdd)"], settle.STOP, name="P(VDD)")
     if power < 0:

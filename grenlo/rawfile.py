@@ -73,6 +73,23 @@ class Plot:
     def __getitem__(self, name):
         return self.vector(name).data
 
+    def finite(self, *names):
+        """{name: data} of the named vectors, each checked finite at every point (design review
+        W1, W2): a NaN or an infinity anywhere raises RawFileError naming the vector and this
+        file. The posts read their vectors through this, so that no comparison, max() or
+        interpolation meets a NaN and reads it as a pass."""
+        found = {}
+        for name in names:
+            vector = self.vector(name)
+            bad = np.flatnonzero(~np.isfinite(vector.data))
+            if len(bad):
+                called = vector.name if vector.name == name else f"{vector.name} (read as {name!r})"
+                raise RawFileError(f"{self.path}: plot '{self.name}': vector {called} is not finite at "
+                                   f"{len(bad)} of its {len(vector.data)} points (first: point {bad[0]}, "
+                                   f"{vector.data[bad[0]]})")
+            found[name] = vector.data
+        return found
+
 
 class _Cursor:
     """Reads lines from the bytes of a raw file and knows whether each line was complete."""

@@ -264,7 +264,7 @@ class Session(Pipe):
         if not ilna >= ILNA_MIN:
             raise VrestoreError(f"I(LNA) = {ilna * 1e3:.4g} mA at {temp:g} C, {vdd:g} V, gate {vgate * 1e3:.2f} mV: "
                                 f"the LNA is not powered (F9)")
-        ac = read_plot(ac_raw, "ac")
+        ac = read_plot(ac_raw, "ac").finite("frequency", "v(emf)", "v(mixg)")
         v_emf = rf.at_f0(ac["frequency"], ac["v(emf)"])
         v_mixg = rf.at_f0(ac["frequency"], ac["v(mixg)"])
         return Point(rf.gain_db(v_emf, v_mixg), vbias_gen, ilna)

@@ -34,3 +34,25 @@ def write_raw(path, kind, vectors, binary=True, title="grenlo test"):
                 lines += [f" {p}\t{text[0]}"] + [f"\t{x}" for x in text[1:]] + [""]
             stream.write(("\n".join(lines) + "\n").encode())
     return path
+
+
+def place_nan(path, name, at=None):
+    """Rewrite the one-plot raw file at path (binary) with a NaN in its vector called name (found
+    as grenlo.rawfile finds it: 'ilna' finds i(ilna)): at index `at`, or by default in the middle of
+    the vector, or, with `at` a float and the plot a transient, at the first time at or after it.
+    Returns the vector's name as the file spells it."""
+    from grenlo.rawfile import KINDS as READ_KINDS, read
+
+    (plot,) = read(path)
+    kind = next(key for key, title in READ_KINDS.items() if plot.name.lower().startswith(title.lower()))
+    vector = plot.vector(name)
+    data = vector.data.copy()
+    if at is None:
+        index = len(data) // 2
+    elif isinstance(at, float):
+        index = int(np.searchsorted(np.real(plot.scale.data), at))
+    else:
+        index = at
+    data[index] = np.nan
+    write_raw(path, kind, {v.name: data if v is vector else v.data for v in plot.vectors}, title=plot.title)
+    return vector.name

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from grenlo import post
-from rawwrite import write_raw
+from rawwrite import place_nan, write_raw
 
 ROOT = Path(__file__).parents[1]
 TAU = 0.1e-6  # s, time constant of the synthetic wake
@@ -277,3 +277,97 @@ def test_wake_nopchg_ratio(tmp_path, capsys):
     write_raw(tmp_path / "wake_nopchg.raw", "tran", {"time": t, "ilna": ilna, "en": en, "pchg": en})
     code, printed, err = run(tmp_path, "wake_nopchg", capsys)
     assert code == 1 and "check pchg_low failed" in err
+
+
+# Design review W1, W2: every vector a post reads is checked finite first. A NaN placed in each of
+# them, inside the window that its figure reads (1.6 us: after PCHG's fall at 1.5 us, inside the
+# 300 ns release window and the settling of I(LNA)), fails the post with the vector's name and
+# its raw file; before the check, a NaN in I(LNA), EN, PCHG or the gate left the figures clean.
+WAKE_READS = [("wake.raw", "time"), ("wake.raw", "ilna"), ("wake.raw", "en"), ("wake.raw", "pchg"),
+              ("wake.raw", "vgate"), ("wake.raw", "vbias"), ("wake_op.raw", "ilna")]
+
+
+def nan_fails(folder, bench, capsys, raw, name, at=None):
+    """Place a NaN in vector name of raw (in folder) and run the post: it must fail, print no
+    figure, and name the vector and the file."""
+    spelt = place_nan(folder / raw, name, at)
+    code, printed, err = run(folder, bench, capsys)
+    assert code == 1 and not printed, err
+    assert raw in err and spelt in err and "not finite" in err, err
+
+
+@pytest.mark.parametrize("raw, name", WAKE_READS)
+@pytest.mark.parametrize("bench", ["wake", "wake_glitch"])
+def test_nan_in_each_wake_vector_fails(tmp_path, capsys, bench, raw, name):
+    folder = wake_files(tmp_path, glitch=bench == "wake_glitch")
+    code, printed, err = run(folder, bench, capsys)
+    assert code == 0, err  # the same files, clean, pass
+    nan_fails(folder, bench, capsys, raw, name, 1.6e-6 if raw == "wake.raw" else None)
+
+
+def nopchg_files(folder):
+    wake_files(folder)
+    t = times()
+    en = np.interp(t, [0, 1e-6, 1.001e-6, 8e-6], [0, 0, 1.2, 1.2])
+    ilna = np.where(t > 1e-6, 3e-3 * (1 - np.exp(-(t - 1e-6) / (2 * TAU))), 1e-9)
+    write_raw(folder / "wake_nopchg.raw", "tran", {"time": t, "ilna": ilna, "en": en, "pchg": np.zeros(t.shape)})
+    return folder
+
+
+@pytest.mark.parametrize("raw, name", [("wake_nopchg.raw", "time"), ("wake_nopchg.raw", "ilna"), ("wake_nopchg.raw", "en"),
+                                       ("wake_nopchg.raw", "pchg"), ("wake.raw", "time"), ("wake.raw", "ilna"),
+                                       ("wake.raw", "en"), ("wake_op.raw", "ilna")])
+def test_nan_in_each_wake_nopchg_vector_fails(tmp_path, capsys, raw, name):
+    folder = nopchg_files(tmp_path)
+    code, printed, err = run(folder, "wake_nopchg", capsys)
+    assert code == 0, err
+    nan_fails(folder, "wake_nopchg", capsys, raw, name, 1.2e-6 if raw != "wake_op.raw" else None)
+
+
+@pytest.mark.parametrize("raw, name", [("ramp.raw", "time"), ("ramp.raw", "v(vdd)"), ("ramp.raw", "ilna"),
+                                       ("ramp_op.raw", "ilna")])
+def test_nan_in_each_ramp_vector_fails(tmp_path, capsys, raw, name):
+    folder = flat_ramp_files(tmp_path, 20e-6, 1.2)
+    code, printed, err = run(folder, "ramp", capsys)
+    assert code == 0, err
+    nan_fails(folder, "ramp", capsys, raw, name, 12e-6 if raw == "ramp.raw" else None)
+
+
+@pytest.mark.parametrize("bench, name", [("pd", "time"), ("pd", "i(vdd)"), ("power", "time"), ("power", "v(vdd)"),
+                                         ("power", "i(vdd)"), ("power", "ilna")])
+def test_nan_in_each_supply_vector_fails(tmp_path, capsys, bench, name):
+    """pd and power: a NaN at 7 us, inside the final 2 us window, and one at 1 us, outside it."""
+    for at in (7e-6, 1e-6):
+        folder = supply_files(tmp_path, f"{bench}.raw", -0.3e-6 if bench == "pd" else -3.5e-3)
+        code, printed, err = run(folder, bench, capsys)
+        assert code == 0, err
+        nan_fails(folder, bench, capsys, f"{bench}.raw", name, at)
+
+
+def bias_wake_files(folder):
+    """A generator wake: EN rises at 0.5 us, the supply current reaches 250 uA by 1 us."""
+    t = np.linspace(0, 8e-6, 3001)
+    write_raw(folder / "bias_wake.raw", "tran", {
+        "time": t, "igen": np.interp(t, [0, 0.5e-6, 1e-6, 8e-6], [0, 0, 250e-6, 250e-6]),
+        "v(en)": np.interp(t, [0, 0.5e-6, 0.501e-6, 8e-6], [0, 0, 1.2, 1.2]), "v(vbias)": np.full_like(t, 0.4694),
+        "v(vcas)": np.full_like(t, 0.85), "v(vbp)": np.full_like(t, 0.674)})
+    return folder
+
+
+@pytest.mark.parametrize("name", ["time", "igen", "en", "vbias", "vcas", "vbp"])
+def test_nan_in_each_bias_wake_vector_fails(tmp_path, capsys, name):
+    folder = bias_wake_files(tmp_path)
+    code, printed, err = run(folder, "bias_wake", capsys)
+    assert code == 0, err
+    nan_fails(folder, "bias_wake", capsys, "bias_wake.raw", name, 7e-6)
+
+
+@pytest.mark.parametrize("raw, name", [("stab_op.raw", "ilna"), ("stab1.raw", "frequency"), ("stab1.raw", "v(rfin)"),
+                                       ("stab1.raw", "i(v1)"), ("stab1.raw", "i(v2)"), ("stab2.raw", "frequency"),
+                                       ("stab2.raw", "v(out)"), ("stab2.raw", "i(v1)"), ("stab2.raw", "i(v2)")])
+def test_nan_in_each_stab_vector_fails(ngspice, capsys, raw, name):
+    """The stab post on the 6 dB pad of tests/cases/stab_pad.sp, with a NaN placed in one vector."""
+    folder = ngspice("stab_pad.sp")
+    code, printed, err = run(folder, "stab", capsys)
+    assert code == 0, err
+    nan_fails(folder, "stab", capsys, raw, name)

@@ -9,6 +9,7 @@ import pytest
 from conftest import CASES
 from grenlo import GrenloError, post, rf
 from grenlo.rawfile import read_plot
+from rawwrite import place_nan, write_raw
 
 K = 1.380649e-23
 
@@ -133,3 +134,64 @@ def test_garbage_operating_point_fails(ngspice, capsys):
     assert run_post(folder, "rf", 27) == 1
     out = capsys.readouterr()
     assert out.out == "" and "check op failed" in out.err
+
+
+FREQUENCIES = np.linspace(2.35e9, 2.55e9, 5)  # Hz: 2.45 GHz is point 2
+
+
+def rf_files(folder):
+    """An rf run written from known values: EMF 1 V, V(rfin) 0.4 V (Zin = 0.4 / (0.6 / 50) = 33.3 ohm,
+    Gamma = -0.2, S11 = -13.98 dB), V(mixg) = 3 + 1j V (gain 10 dB), and an output noise that puts
+    F at 2 (3.01 dB) at 27 C: Sout = 4k 290 Rs |H|^2 + 4k 300.15 Rs |H|^2; I(LNA) 3 mA."""
+    h2 = 10.0
+    sout = 4 * K * 290 * 50 * h2 + 4 * K * 300.15 * 50 * h2
+    write_raw(folder / "rf_op.raw", "op", {"ilna": [3e-3], "vmixg_dc": [0.0]})
+    write_raw(folder / "rf_ac.raw", "ac", {"frequency": FREQUENCIES + 0j, "v(emf)": np.ones(5) + 0j,
+                                           "v(rfin)": np.full(5, 0.4 + 0j), "v(mixg)": np.full(5, 3 + 1j)})
+    write_raw(folder / "rf_noise.raw", "noise", {"frequency": FREQUENCIES, "onoise_spectrum": np.full(5, math.sqrt(sout))})
+    return folder
+
+
+RF_READS = [("rf_op.raw", "ilna"), ("rf_op.raw", "vmixg_dc"), ("rf_ac.raw", "frequency"), ("rf_ac.raw", "v(emf)"),
+            ("rf_ac.raw", "v(rfin)"), ("rf_ac.raw", "v(mixg)"), ("rf_noise.raw", "frequency"),
+            ("rf_noise.raw", "onoise_spectrum")]
+
+
+def test_written_rf_run_reads_its_values(tmp_path, capsys):
+    assert run_post(rf_files(tmp_path), "rf", 27) == 0
+    printed = {k: float(v) for k, v in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    assert printed["gain_db"] == pytest.approx(10.0, abs=1e-5)
+    assert printed["s11_db"] == pytest.approx(20 * math.log10(0.2), abs=1e-5)
+    assert printed["nf_db"] == pytest.approx(10 * math.log10(2), abs=1e-5)
+    assert printed["ilna_ma"] == pytest.approx(3.0, abs=1e-5)
+
+
+@pytest.mark.parametrize("at", [2, 0], ids=["at_f0", "away_from_f0"])
+@pytest.mark.parametrize("raw, name", RF_READS)
+@pytest.mark.parametrize("bench", ["rf", "rf_fixed"])
+def test_nan_in_each_rf_vector_fails(tmp_path, capsys, bench, raw, name, at):
+    """Design review W1: a NaN in any vector the rf post reads fails it with that vector's name
+    and raw file, at 2.45 GHz or at a point away from it; before the check, a NaN in v(rfin) or
+    v(emf) read as the -100 dB floor of a perfect match, and one in v(mixg) as a temperature unit."""
+    folder = rf_files(tmp_path)
+    spelt = place_nan(folder / raw, name, 0 if raw == "rf_op.raw" else at)
+    assert run_post(folder, bench, 27) == 1
+    out = capsys.readouterr()
+    assert out.out == ""
+    assert raw in out.err and spelt in out.err and "not finite" in out.err, out.err
+
+
+@pytest.mark.parametrize("v_emf, v_rfin", [(math.nan, 0.5), (1.0, math.nan), (complex(1, math.nan), 0.5), (math.inf, 0.5)])
+def test_s11_of_a_value_that_is_not_finite_fails(v_emf, v_rfin):
+    """Design review W1: no NaN falls into the exact-match floor."""
+    with pytest.raises(GrenloError, match="not finite"):
+        rf.s11_db(v_emf, v_rfin)
+
+
+def test_gain_and_nf_of_values_that_are_not_finite_fail():
+    with pytest.raises(GrenloError, match="not finite"):
+        rf.gain_db(1.0, complex(math.nan, 0))
+    with pytest.raises(GrenloError, match="not finite"):
+        rf.nf_db(math.nan, 3.0, 27.0)
+    with pytest.raises(GrenloError, match="not finite"):
+        rf.at_f0([2.4e9, 2.5e9], np.array([1.0, math.nan]))

@@ -1,4 +1,5 @@
-"""grenlo.vrestore's bisection and header handling, and the track bench's figures (F8)."""
+"""grenlo.vrestore's bisection and header handling, and the track bench's figures (F8); the track
+bench run whole on stub cells of closed-form gain (W4)."""
 
 import math
 
@@ -6,6 +7,7 @@ import pytest
 
 from grenlo import corners, track, vrestore
 from grenlo.vrestore import VrestoreError
+from test_vrestore import CELLS, ROOT, TEMPS, VDDS, gain_db, kit_header, restoring, target_db, vbias
 
 
 def test_bisection_finds_the_root_within_0_1_mv():
@@ -88,3 +90,43 @@ def test_track_with_a_broken_header_fails(tmp_path, capsys):
     assert track.main(env=env, root=tmp_path) == 1
     out, err = capsys.readouterr()
     assert out == "" and "model section" in err
+
+
+# Design review W4: the track bench run as signoff runs it, through a fake signoff environment on
+# the stub cells of tests/cases/vrestore, whose gain, VBIAS and I(LNA) are closed-form
+# (test_vrestore.py): its figures against the closed form and the typed bisection.
+
+
+def track_env(folder, mos, res, cap, temp, vdd):
+    """$SIGNOFF_* as signoff sets them for a command bench at one corner: a header of the kit's
+    model lines for its sections, temperature and supply, and the stub cells as the netlist."""
+    header = folder / "header.spice"
+    header.write_text(kit_header(mos, res, cap, temp, vdd))
+    return {"SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(CELLS),
+            "SIGNOFF_PROCESS": mos, "SIGNOFF_CORNER": f"{mos}_test", "SIGNOFF_TEMP": f"{temp:g}",
+            "SIGNOFF_VDD": f"{vdd:g}"}
+
+
+@pytest.mark.parametrize("mos, res, cap, temp, vdd", [("ss", "wcs", "wcs", -40, 1.08), ("ff", "bcs", "bcs", 85, 1.32)])
+def test_track_run_reads_the_closed_form(tmp_path, capsys, mos, res, cap, temp, vdd):
+    """At a slow and a fast corner: the target is the gain at tt, 27 C, 1.2 V with typical
+    passives and the generator's VBIAS there; the restoring voltage is bisected at the corner's
+    MOS section with typical passives, at -40/27/85 C (sent in deg C) x 1.08/1.2/1.32 V;
+    track_mv is the largest |VBIAS - Vrestore| and track_offset_mv that value signed;
+    passive_gain_db the gain with the corner's passives less the gain with typical ones at 27 C,
+    1.2 V and the nominal restoring voltage. Figures are printed to 7 digits."""
+    assert track.main(env=track_env(tmp_path, mos, res, cap, temp, vdd), root=ROOT) == 0, capsys.readouterr().err
+    printed = {k: float(v) for k, v in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    target = target_db()
+    points = {(t, v): restoring(t, v, mos, target) for t in TEMPS for v in VDDS}
+    offsets = {point: (vb - vr) * 1e3 for point, (vr, vb) in points.items()}
+    worst = max(offsets, key=lambda point: abs(offsets[point]))
+    vr_nominal, vb_nominal = points[(27.0, 1.2)]
+    assert abs(offsets[worst]) > 5  # mV: a sign or a point wrong shows
+    expected = {"track_mv": abs(offsets[worst]), "track_offset_mv": offsets[worst],
+                "passive_gain_db": gain_db(27.0, 1.2, vr_nominal, mos, res, cap) - gain_db(27.0, 1.2, vr_nominal, mos),
+                "vrestore_mv": vr_nominal * 1e3, "vbias_mv": vb_nominal * 1e3}
+    assert list(printed) == list(expected)
+    for name, value in expected.items():
+        assert printed[name] == pytest.approx(value, abs=2e-4), name
+    assert expected["vbias_mv"] == pytest.approx(vbias(27.0, 1.2, mos) * 1e3)

@@ -8,6 +8,9 @@ or into build/seq/bench when run alone, runs it with vvp (log in seq.log there) 
     failures          checks of the bench that failed (row seq_bench)
     unknown_outputs   samples of en, pchg or rdy at X or Z after the reset (row seq_reset)
 
+and echoes the bench's FAIL lines and its shortest high pulse of en, pchg and rdy (design review
+W11; each pulse under half a clock is a failure) as notes on stderr.
+
 It exits 1, with no figure, on a compile error, a crash or a non-zero exit of vvp (the bench
 ends a run that hangs with $fatal, by a limit of simulated time and of output events in one time
 step, never by seconds), or when either line is missing, repeated or not an integer count.
@@ -59,7 +62,7 @@ def run(env, root):
     done = subprocess.run(["vvp", "-n", str(image)], cwd=folder, capture_output=True, text=True)
     (folder / "seq.log").write_text(done.stdout + done.stderr)
     for line in done.stdout.splitlines():
-        if line.startswith("FAIL"):
+        if line.startswith(("FAIL", "shortest high pulse")):
             print(f"note: {line}", file=sys.stderr)
     if done.returncode != 0:
         print(done.stdout[-2000:] + done.stderr[-2000:], file=sys.stderr)

@@ -6,7 +6,8 @@ Runs flow/run.sh into $SIGNOFF_DIR/flow (or build/seq/flow when run alone; log i
 beside it) and reads the run's own reports:
 
     5_route_drc.rpt            the detailed router's DRC report (empty when clean)
-    5_2_route.json             the router's antenna check: violating nets and pins
+    5_2_route.json             the router's own count of DRC errors, which must equal the report's
+                               (design review W5), and its antenna check: violating nets and pins
     6_drc.lyrdb                KLayout's DRC of the final GDS with the kit's sg13g2_minimal deck
     grenlo_seq_signoff.log     flow/report.tcl: worst slack of each path group, setup and hold, at
                                the slow and fast corners; unconstrained endpoints; electrical rules
@@ -22,7 +23,9 @@ and prints
     density_rules, electrical, cells, area_um2, die_um2
 
 It exits 1, with no figure, when the flow fails, or a report is missing, incomplete or unparsed,
-or report.tcl finds an unconstrained or unclocked endpoint.
+or report.tcl finds an unconstrained or unclocked endpoint; when the router's report and its JSON
+count disagree or the count is missing (W5); and when a timing section holds any line but its
+header and one slack for each of the groups clk and asynchronous (W13).
 """
 
 import json
@@ -40,6 +43,11 @@ from .post import emit
 FALLBACK = Path("build/seq/flow")
 RUN = "ihp-sg13g2/grenlo_seq/base"
 CHECKS = [(check, corner) for corner in ("slow", "fast") for check in ("setup", "hold")]
+# The path groups of every timing section: the clock's, and OpenSTA's group of the asynchronous
+# clears' recovery and removal checks (every register's clear, from rst_n and rx_on)
+GROUPS = ("asynchronous", "clk")
+ROUTE_DRC_COUNT = "detailedroute__route__drc_errors"  # the router's own count in 5_2_route.json
+NUMBER = r"-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 
 # The deck's rules under its densityRules switch: the whole chip's density and its fill coverage
 # over 800 x 800 um tiles. On this 115 um block alone they read the block's own density (Activ and
@@ -56,6 +64,28 @@ def parse_route_drc(text):
     if text.strip() and count == 0:
         raise GrenloError("5_route_drc.rpt: text but no 'violation type' line")
     return count
+
+
+def parse_route_drc_count(text):
+    """The detailed router's own count of DRC errors in its metrics (5_2_route.json, design review W5)."""
+    try:
+        count = json.loads(text)[ROUTE_DRC_COUNT]
+    except (ValueError, KeyError, TypeError) as error:
+        raise GrenloError(f"5_2_route.json: no route DRC count {ROUTE_DRC_COUNT} ({error})") from None
+    if isinstance(count, bool) or not isinstance(count, int) or count < 0:
+        raise GrenloError(f"5_2_route.json: {ROUTE_DRC_COUNT} is {count!r}, not a count")
+    return count
+
+
+def route_drc(report, metrics):
+    """The router's DRC violations, read twice (design review W5): the report's 'violation type'
+    lines and the route JSON's count. Either missing or unreadable, or the two apart, fails: an empty
+    report is clean only when the router counted no error either."""
+    listed, counted = parse_route_drc(report), parse_route_drc_count(metrics)
+    if listed != counted:
+        raise GrenloError(f"5_route_drc.rpt lists {listed} violations but 5_2_route.json counts {counted} "
+                          f"({ROUTE_DRC_COUNT}): the router's reports disagree")
+    return listed
 
 
 def parse_antenna(text):
@@ -100,6 +130,27 @@ def sections(text):
     return found
 
 
+def group_slacks(name, lines):
+    """{group: slack} of one timing section of report_checks -format slack_only: exactly its header
+    ('Group Slack' and a rule) first, then one line for each of GROUPS in any order (design review
+    W13). A missing, repeated, unknown or garbled line fails: a section read in part gives a slack
+    that is not the worst."""
+    where = f"grenlo_seq_signoff.log, section '{name}'"
+    if len(lines) < 2 or not re.fullmatch(r"Group\s+Slack", lines[0]) or not re.fullmatch(r"-+", lines[1]):
+        raise GrenloError(f"{where}: does not open with the 'Group Slack' header and its rule")
+    slacks = {}
+    for line in lines[2:]:
+        if (m := re.fullmatch(rf"(\S+)\s+({NUMBER})", line)) and m[1] in GROUPS:
+            if m[1] in slacks:
+                raise GrenloError(f"{where}: group {m[1]} twice")
+            slacks[m[1]] = float(m[2])
+        else:
+            raise GrenloError(f"{where}: unexpected line {line[:60]!r}")
+    if missing := [group for group in GROUPS if group not in slacks]:
+        raise GrenloError(f"{where}: no slack for the group {', '.join(missing)}")
+    return slacks
+
+
 def parse_sta(text):
     """{'setup_slow_ns': worst slack, ...} and the count of electrical violators."""
     found = sections(text)
@@ -108,11 +159,7 @@ def parse_sta(text):
         lines = found.get(f"{check} {corner}")
         if lines is None:
             raise GrenloError(f"grenlo_seq_signoff.log: no '{check} {corner}' section")
-        values = [float(m.group(1)) for line in lines
-                  if (m := re.fullmatch(r"\S+\s+(-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)", line))]
-        if not values:
-            raise GrenloError(f"grenlo_seq_signoff.log: no group slack under '{check} {corner}'")
-        slacks[f"{check}_{corner}_ns"] = min(values)
+        slacks[f"{check}_{corner}_ns"] = min(group_slacks(f"{check} {corner}", lines).values())
     if "check_setup" not in found or "electrical" not in found:
         raise GrenloError("grenlo_seq_signoff.log: no check_setup or electrical section")
     if found["check_setup"]:
@@ -140,15 +187,16 @@ def read(logs, reports):
             raise GrenloError(f"missing report {path}")
         return path.read_text(errors="replace")
 
-    route_drc = parse_route_drc(text(reports, "5_route_drc.rpt"))
-    antenna = parse_antenna(text(logs, "5_2_route.json"))
+    route = text(logs, "5_2_route.json")
+    drc = route_drc(text(reports, "5_route_drc.rpt"), route)
+    antenna = parse_antenna(route)
     klayout, density, rules = parse_klayout(text(reports, "6_drc.lyrdb"))
     slacks, electrical = parse_sta(text(reports, "grenlo_seq_signoff.log"))
     for name, n in sorted(rules.items()):
         kind = "chip density, not counted" if name in CHIP_DENSITY else "counted"
         print(f"note: KLayout {name}: {n} ({kind})", file=sys.stderr)
-    return ({"violations": route_drc + antenna + klayout + electrical, "slack_ns": min(slacks.values())}
-            | slacks | {"route_drc": route_drc, "antenna": antenna, "klayout_drc": klayout,
+    return ({"violations": drc + antenna + klayout + electrical, "slack_ns": min(slacks.values())}
+            | slacks | {"route_drc": drc, "antenna": antenna, "klayout_drc": klayout,
                         "density_rules": density, "electrical": electrical}
             | parse_size(text(logs, "6_report.json")))
 

@@ -11,11 +11,21 @@
 // rdy and the counter), and the release of that clear is synchronised to clk by two flops,
 // so a clock stopped while rx_on is low leaves nothing behind: the next wake starts from the
 // idle state on the first clocks after the restart (second review of the plan, case 1).
-// From rx_on's rise, en rises on the third clock edge (two for the release, one for en_q).
+//
+// Every register runs on the clock's falling edge (design review W11, W12). rx_on comes from
+// a flop of the radio on the rising edge, so it changes only just after a rising edge, half a
+// clock away from every edge of this block:
+//   - en_q, pchg_q and rdy rise half a clock before rx_on can fall, so the shortest high pulse
+//     of en, pchg or rdy is half a clock (31.25 ns). Launched on the rising edge, en_q rose on
+//     the same edge as a radio flop that dropped rx_on, and the pins saw a 50 ps runt;
+//   - the release of the clear (rx_on or rst_n rising) reaches the registers half a clock
+//     before their edge, so recovery and removal hold whatever the radio flop's delay.
+// From rx_on's rise, en rises on the third falling edge (two for the release, one for en_q).
 
 module grenlo_seq #(
     parameter int PCHG_CYCLES = 8,   // 500 ns: the generator's slowest start is 0.30 us (ss_cold)
-    parameter int RDY_CYCLES  = 32   // 2 us: the specification's wake-up limit
+    parameter int RDY_CYCLES  = 32   // 2 us: the specification's wake-up limit; the benches
+                                     // seq and wake_seq check both defaults, not overrides
 ) (
     input  logic clk,     // 16 MHz, may stop while rx_on is low
     input  logic rst_n,   // asynchronous, active low
@@ -36,7 +46,8 @@ module grenlo_seq #(
     assign clr_n = rst_n & rx_on;
     assign run   = sync[1];
 
-    always_ff @(posedge clk or negedge clr_n) begin
+    // the falling edge: half a clock from every change of rx_on (the header)
+    always_ff @(negedge clk or negedge clr_n) begin
         if (!clr_n) begin
             sync   <= '0;
             en_q   <= 1'b0;

@@ -1,21 +1,35 @@
 // grenlo_seq_tb: self-checking Icarus bench of the wake sequencer grenlo_seq (command bench seq,
 // run by grenlo/seq.py). It prints `failures = N` and `unknown_outputs = N` and finishes.
 //
+// The design is instanced with no parameter overrides (design review W10): the bench judges the
+// RTL's own defaults, the ones the flow hardens and wake_seq co-simulates, against its own
+// expected values EXPECT_PCHG_CYCLES = 8 and EXPECT_RDY_CYCLES = 32 (the architecture's).
+//
 // Reference model, from the architecture's words and doc/grenlo_seq.md, not from the RTL: the
-// sequencer is released while rst_n and rx_on are both high; counting the clock's rising edges
-// after the release as k = 1, 2, ..., en is high from k = 3 (two edges for the synchronised
-// release, one for en_q), pchg from k = 3 for PCHG_CYCLES clocks, rdy from RDY_CYCLES clocks
-// after en. Out of release every output is low, clock or no clock. A release that falls on a
-// clock edge may count that edge or not (the synchroniser's one-clock uncertainty): either
-// count is accepted.
+// sequencer is released while rst_n and rx_on are both high; counting the clock's falling edges
+// (the sequencer's launch edge, design review W11) after the release as k = 1, 2, ..., en is
+// high from k = 3 (two edges for the synchronised release, one for en_q), pchg from k = 3 for
+// 8 clocks, rdy from 32 clocks after en. Out of release every output is low, clock or no clock.
+// A release that falls on a falling clock edge may count that edge or not (the synchroniser's
+// one-clock uncertainty): either count is accepted.
 //
 // Checks:
 //   - a sampler every 0.5 ns compares en, pchg, rdy with the model wherever no stimulus or clock
 //     edge lies in the last 1 ns (the outputs' allowance); a run of wrong samples counts once;
 //   - en, pchg and rdy low 1 ns after every fall of rx_on or rst_n (design review F6);
-//   - measured on the outputs alone: pchg rises with en and lasts exactly PCHG_CYCLES clock
-//     edges unless rx_on or rst_n cuts it; rdy rises RDY_CYCLES edges after en;
+//   - measured on the outputs alone: pchg rises with en and lasts exactly 8 clock edges unless
+//     rx_on or rst_n cuts it; rdy rises 32 edges after en;
 //   - each case's count of en rises, full pchg pulses and rdy rises;
+//   - minimum pulse width (design review W11): every high pulse of en, pchg and rdy lasts at
+//     least half a clock, 31.25 ns. The outputs change only on the falling edge, and rx_on from
+//     the radio's flop only just after a rising edge, so nothing shorter can reach the pins but
+//     a race between the two; such a runt (50 ps with a rising-edge launch) reaches the macro's
+//     EN and PCHG through the buffers as a partial pulse, a generator or a clamp neither on nor
+//     off. In every other case rx_on or rst_n falls clocks after the output it cuts rose, or
+//     before it could rise, so the check holds over the whole run. The windows from the radio's
+//     flop put rx_on high for exactly 2, 3, 4, 10, 11, 34 and 35 rising edges, changing it 0.05
+//     to 30 ns after the edge (the radio flop's delay; the SDC allows 0.1 to 12.5 ns): each cuts
+//     en, pchg or rdy half a clock after its rise, or just before it could rise;
 //   - unknown_outputs: samples of an output at X or Z from 1 ns after the first reset on.
 // Every stimulus time lies on a 50 ps grid and the sampler 13 ps off it, so no sample races
 // an event. A limit of simulated time and a limit of output events in one time step end a
@@ -26,17 +40,19 @@ module grenlo_seq_tb;
     localparam realtime T        = 62.5;   // 16 MHz
     localparam realtime HALF     = T / 2;
     localparam realtime SETTLE   = 1.0;    // outputs follow their cause within 1 ns (F6)
-    localparam int      PCHG_CYCLES = 8;   // architecture: pchg for 8 clocks from en's edge
-    localparam int      RDY_CYCLES  = 32;  // architecture: rdy 32 clocks after en's edge
-    localparam int      EN_EDGE     = 3;   // en on the third edge after the release
-    localparam realtime SIM_LIMIT   = 1_000_000.0;  // ns simulated; a whole run takes 167 us (python3 -m grenlo.seq)
+    localparam realtime MIN_PULSE = HALF;  // shortest high pulse of en, pchg, rdy (W11)
+    // the bench's expectations (the architecture's), never passed to the design (W10)
+    localparam int      EXPECT_PCHG_CYCLES = 8;   // pchg for 8 clocks from en's edge
+    localparam int      EXPECT_RDY_CYCLES  = 32;  // rdy 32 clocks after en's edge
+    localparam int      EXPECT_EN_EDGE     = 3;   // en on the third falling edge after the release
+    localparam realtime SIM_LIMIT   = 1_000_000.0;  // ns simulated; a whole run takes 215 us (python3 -m grenlo.seq)
     localparam int      STEP_EVENTS = 1000;       // output events in one time step
 
     logic clk = 1'b0, rst_n = 1'b1, rx_on = 1'bx;
     logic clk_run = 1'b0;   // the radio's clock runs
     wire  en, pchg, rdy;
 
-    grenlo_seq #(.PCHG_CYCLES(PCHG_CYCLES), .RDY_CYCLES(RDY_CYCLES)) dut (
+    grenlo_seq dut (  // no overrides: the RTL's defaults are what is judged (W10)
         .clk(clk), .rst_n(rst_n), .rx_on(rx_on), .en(en), .pchg(pchg), .rdy(rdy));
 
     // The clock: a toggle every half period while clk_run; stopped, it holds its level.
@@ -58,10 +74,10 @@ module grenlo_seq_tb;
     // ---- reference model ----
     bit      released = 0;
     realtime release_t = -1.0, last_edge_t = -1.0;
-    int      k = 0;          // rising edges after the release
+    int      k = 0;          // falling edges after the release
     bit      either = 0;     // an edge fell on the release: k or k + 1
 
-    always @(posedge clk) begin
+    always @(negedge clk) begin
         last_edge_t = $realtime;
         if (released) begin
             if ($realtime == release_t) either = 1;
@@ -83,8 +99,8 @@ module grenlo_seq_tb;
 
     function automatic logic [2:0] model(input int edges, input bit on);  // {en, pchg, rdy}
         if (!on) return 3'b000;
-        return {edges >= EN_EDGE, edges >= EN_EDGE && edges < EN_EDGE + PCHG_CYCLES,
-                edges >= EN_EDGE + RDY_CYCLES};
+        return {edges >= EXPECT_EN_EDGE, edges >= EXPECT_EN_EDGE && edges < EXPECT_EN_EDGE + EXPECT_PCHG_CYCLES,
+                edges >= EXPECT_EN_EDGE + EXPECT_RDY_CYCLES};
     endfunction
 
     // ---- sampler ----
@@ -134,14 +150,32 @@ module grenlo_seq_tb;
     end
     always @(negedge pchg)
         if (rx_on === 1'b1 && rst_n === 1'b1) begin
-            if (since_en == PCHG_CYCLES) full_pchg++;
-            else fail($sformatf("pchg lasted %0d clock edges, not %0d", since_en, PCHG_CYCLES));
+            if (since_en == EXPECT_PCHG_CYCLES) full_pchg++;
+            else fail($sformatf("pchg lasted %0d clock edges, not %0d", since_en, EXPECT_PCHG_CYCLES));
         end
     always @(posedge rdy) begin
         rdy_rises++;
-        if (en !== 1'b1 || since_en != RDY_CYCLES)
-            fail($sformatf("rdy rose %0d clock edges after en (en = %b), not %0d", since_en, en, RDY_CYCLES));
+        if (en !== 1'b1 || since_en != EXPECT_RDY_CYCLES)
+            fail($sformatf("rdy rose %0d clock edges after en (en = %b), not %0d", since_en, en, EXPECT_RDY_CYCLES));
     end
+
+    // ---- minimum pulse width of en, pchg and rdy (W11) ----
+    // up: when the output last rose, -1 while it is low (X to 0 at the reset is no pulse)
+    realtime en_up = -1.0, pchg_up = -1.0, rdy_up = -1.0;
+    realtime shortest = 1.0e9;   // the run's shortest high pulse, printed at the end
+    task automatic pulse(input string name, inout realtime up, input logic level);
+        if (level === 1'b1) begin
+            up = $realtime;
+        end else if (up >= 0.0) begin
+            if ($realtime - up < shortest) shortest = $realtime - up;
+            if ($realtime - up < MIN_PULSE)
+                fail($sformatf("%s high for %0.3f ns, less than half a clock", name, $realtime - up));
+            up = -1.0;
+        end
+    endtask
+    always @(en)   pulse("en", en_up, en);
+    always @(pchg) pulse("pchg", pchg_up, pchg);
+    always @(rdy)  pulse("rdy", rdy_up, rdy);
 
     // ---- hang guards ----
     realtime step_t = -1.0;
@@ -169,6 +203,9 @@ module grenlo_seq_tb;
     task automatic clocks(input int n);
         repeat (n) @(posedge clk);
     endtask
+    task automatic falls(input int n);   // the sequencer's own edge
+        repeat (n) @(negedge clk);
+    endtask
     task automatic at_phase(input realtime offset);   // offset after the next rising edge
         @(posedge clk);
         #(offset);
@@ -176,6 +213,13 @@ module grenlo_seq_tb;
     task automatic expect_out(input logic [2:0] want, input string what);
         if ({en, pchg, rdy} !== want)
             fail($sformatf("%s: en pchg rdy = %b, expected %b", what, {en, pchg, rdy}, want));
+    endtask
+    // rx_on from the radio's flop, d after a rising edge, high for exactly n rising edges (W11)
+    task automatic flop_window(input int n, input realtime d);
+        at_phase(d); rx_on = 1'b1;
+        clocks(n - 1);
+        at_phase(d); rx_on = 1'b0;   // d after the n-th edge
+        clocks(3);
     endtask
     // a full wake from rx_on's rise at a phase, held for `hold` clocks, dropped at another phase
     task automatic wake(input realtime rise_phase, input int hold, input realtime fall_phase);
@@ -186,6 +230,11 @@ module grenlo_seq_tb;
         rx_on = 1'b0;
         clocks(2);
     endtask
+
+    // the radio flop's delay after the rising edge, ns, and the windows' lengths in rising edges:
+    // en rises on the third falling edge, pchg falls on the eleventh, rdy rises on the 35th (W11)
+    realtime flop_delays[6] = '{0.05, 1.0, 5.0, 12.5, 20.0, 30.0};
+    int      window_edges[7] = '{2, 3, 4, 10, 11, 34, 35};
 
     localparam int N_PHASES = 14;
     realtime phases[N_PHASES] = '{0.0, 0.05, 1.0, 7.8, 15.6, 23.45, 31.2, 31.25, 31.3, 39.05,
@@ -211,7 +260,7 @@ module grenlo_seq_tb;
         // ---- rx_on dropped during PCHG, for 5 clocks, then a full wake ----
         begin_case("rx_on dropped during pchg");
         at_phase(10.0); rx_on = 1'b1;
-        clocks(EN_EDGE + 3);
+        clocks(EXPECT_EN_EDGE + 3);
         at_phase(30.0); rx_on = 1'b0;
         clocks(5);
         wake(50.0, 40, 5.0);
@@ -220,7 +269,7 @@ module grenlo_seq_tb;
         // ---- EN dropped for one clock during PCHG (F5): rx_on low for one period ----
         begin_case("en dropped for one clock");
         at_phase(15.0); rx_on = 1'b1;
-        clocks(EN_EDGE + 2);
+        clocks(EXPECT_EN_EDGE + 2);
         at_phase(25.5); rx_on = 1'b0;
         #(T) rx_on = 1'b1;
         clocks(40);
@@ -247,7 +296,7 @@ module grenlo_seq_tb;
         // ---- the clock stops inside PCHG; rx_on falls, then rises, before it restarts ----
         begin_case("clock stops inside pchg");
         at_phase(12.0); rx_on = 1'b1;
-        clocks(EN_EDGE + 3);
+        clocks(EXPECT_EN_EDGE + 3);
         at_phase(7.0); clk_run = 1'b0;
         #(500.0);
         expect_out(3'b110, "clock stopped inside pchg");
@@ -275,10 +324,11 @@ module grenlo_seq_tb;
             #(1000.0);
             expect_out(3'b000, "asleep, rx_on high, clock stopped");
             clk_run = 1'b1;
-            clocks(EN_EDGE + RDY_CYCLES - 1);
+            falls(EXPECT_EN_EDGE + EXPECT_RDY_CYCLES - 1);
             #(HALF);
             expect_out(3'b100, "one clock before rdy after the restart");
-            clocks(5);
+            falls(5);
+            #(HALF);
             expect_out(3'b101, "after the restart");
             at_phase(20.0); rx_on = 1'b0;
             clocks(2);
@@ -288,7 +338,7 @@ module grenlo_seq_tb;
         // ---- rst_n pulsed during PCHG: a full sequence after its release ----
         begin_case("reset during pchg");
         at_phase(5.0); rx_on = 1'b1;
-        clocks(EN_EDGE + 4);
+        clocks(EXPECT_EN_EDGE + 4);
         at_phase(17.5); rst_n = 1'b0;
         clocks(2);
         at_phase(44.0); rst_n = 1'b1;
@@ -324,8 +374,19 @@ module grenlo_seq_tb;
             end_case(2, 2, 2);
         end
 
+        // ---- windows from the radio's flop (W11): each output is cut by rx_on's fall half a
+        // clock after it rose at the shortest, or rx_on falls before it could rise ----
+        foreach (flop_delays[j]) foreach (window_edges[m]) begin
+            begin_case($sformatf("rx_on high for %0d edges from the radio's flop, %.2f ns after the edge",
+                                 window_edges[m], flop_delays[j]));
+            flop_window(window_edges[m], flop_delays[j]);
+            end_case(window_edges[m] >= EXPECT_EN_EDGE, window_edges[m] >= EXPECT_EN_EDGE + EXPECT_PCHG_CYCLES,
+                     window_edges[m] >= EXPECT_EN_EDGE + EXPECT_RDY_CYCLES);
+        end
+
         case_name = "end";
         clocks(4);
+        $display("shortest high pulse of en, pchg and rdy: %0.3f ns (at least %0.3f ns)", shortest, MIN_PULSE);
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish;

@@ -51,3 +51,39 @@ def test_compile_error_prints_no_figure(tmp_path, capsys):
 def test_bench_passes_on_the_rtl(tmp_path, capsys):
     assert seq.main({"SIGNOFF_DIR": str(tmp_path)}, ROOT) == 0
     assert capsys.readouterr().out.split("\n")[:2] == ["failures = 0", "unknown_outputs = 0"]
+
+
+def copy_rtl(tmp_path):
+    """A copy of the project's RTL under tmp_path/tree, for a planted bug."""
+    tree = tmp_path / "tree"
+    shutil.copytree(ROOT / "rtl", tree / "rtl")
+    return tree
+
+
+def test_rdy_default_slip_fails_the_bench(tmp_path, capsys):
+    """tests/faults/seq_rdy_default_slip.patch (RDY_CYCLES' default 32 -> 31) applied to a copy: the
+    bench, which takes the RTL's defaults and expects 32 clocks, counts failures (design review W10)."""
+    import subprocess
+
+    tree = copy_rtl(tmp_path)
+    patch = (ROOT / "tests/faults/seq_rdy_default_slip.patch").read_text()
+    subprocess.run(["patch", "-p1", "--fuzz=0"], input=patch, text=True, cwd=tree, check=True, capture_output=True)
+    assert seq.main({"SIGNOFF_DIR": str(tmp_path / "run")}, tree) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert int(printed["failures"]) > 0
+    assert "rdy rose 31 clock edges after en" in (tmp_path / "run/seq.log").read_text()
+
+
+def test_rising_edge_launch_gives_runts(tmp_path, capsys):
+    """Deliberate test bug, applied to a copy of the RTL only: the registers back on the rising edge,
+    as before design review W11. rx_on from the radio's flop then cuts en, pchg and rdy on the edge
+    that raises them, and the bench's minimum pulse width check reads runts of 0.05 to 30 ns."""
+    tree = copy_rtl(tmp_path)
+    source = tree / "rtl/grenlo_seq.sv"
+    text = source.read_text()
+    assert text.count("always_ff @(negedge clk or negedge clr_n)") == 1
+    source.write_text(text.replace("always_ff @(negedge clk or negedge clr_n)", "always_ff @(posedge clk or negedge clr_n)"))
+    assert seq.main({"SIGNOFF_DIR": str(tmp_path / "run")}, tree) == 0
+    assert int(capsys.readouterr().out.split("\n")[0].split(" = ")[1]) > 0
+    log = (tmp_path / "run/seq.log").read_text()
+    assert "shortest high pulse of en, pchg and rdy: 0.050 ns" in log

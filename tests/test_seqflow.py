@@ -43,7 +43,39 @@ def test_unparsed_report_fails(run, name):
 
 def test_router_violations_are_counted(run):
     shutil.copy(CASES / "5_route_drc_two.rpt", run / "5_route_drc.rpt")
-    assert seqflow.read(run, run)["violations"] == 2
+    shutil.copy(CASES / "5_2_route_two.json", run / "5_2_route.json")
+    got = seqflow.read(run, run)
+    assert (got["route_drc"], got["violations"]) == (2, 2)
+
+
+def test_empty_router_report_against_errors_counted_fails(run):
+    """An empty 5_route_drc.rpt while the router's JSON counts 2 errors (design review W5): not clean."""
+    (run / "5_route_drc.rpt").write_text("")
+    shutil.copy(CASES / "5_2_route_two.json", run / "5_2_route.json")
+    with pytest.raises(GrenloError, match="lists 0 violations but 5_2_route.json counts 2"):
+        seqflow.read(run, run)
+
+
+def test_router_report_against_no_errors_counted_fails(run):
+    """Two violations in the report while the JSON counts none: the two disagree, which fails."""
+    shutil.copy(CASES / "5_route_drc_two.rpt", run / "5_route_drc.rpt")
+    with pytest.raises(GrenloError, match="lists 2 violations but 5_2_route.json counts 0"):
+        seqflow.read(run, run)
+
+
+def test_missing_router_count_fails(run):
+    """A route JSON with no detailedroute__route__drc_errors: the report alone is not trusted (W5)."""
+    shutil.copy(CASES / "5_2_route_no_count.json", run / "5_2_route.json")
+    with pytest.raises(GrenloError, match="no route DRC count"):
+        seqflow.read(run, run)
+
+
+@pytest.mark.parametrize("count", ["-1", "2.5", "true", "null", '"0"'])
+def test_router_count_that_is_not_a_count_fails(run, count):
+    route = run / "5_2_route.json"
+    route.write_text(route.read_text().replace('"detailedroute__route__drc_errors": 0', f'"detailedroute__route__drc_errors": {count}'))
+    with pytest.raises(GrenloError, match="not a count"):
+        seqflow.read(run, run)
 
 
 def test_klayout_spacing_counts_density_does_not(run):
@@ -56,6 +88,30 @@ def test_negative_slack_is_the_figure(run):
     log = run / "grenlo_seq_signoff.log"
     log.write_text(log.read_text().replace("0.156", "-0.042"))
     assert seqflow.read(run, run)["slack_ns"] == pytest.approx(-0.042)
+
+
+@pytest.mark.parametrize("case", ["grenlo_seq_signoff_no_clk.log", "grenlo_seq_signoff_garbled.log"])
+def test_removed_or_garbled_group_line_fails(run, case):
+    """The clk line of the hold fast section removed or garbled (design review W13): read in part,
+    the section gave the asynchronous group's 12.1 ns as its worst hold slack instead of 0.156 ns."""
+    shutil.copy(CASES / case, run / "grenlo_seq_signoff.log")
+    with pytest.raises(GrenloError, match="section 'hold fast'"):
+        seqflow.read(run, run)
+
+
+@pytest.mark.parametrize("edit", [
+    ("asynchronous                           12.101\n", "asynchronous                           12.101\n" * 2),  # repeated
+    ("clk                                     0.156\n", "clk                                     0.156\nreg2out 0.01\n"),  # unknown group
+    ("Group                                   Slack\n", ""),  # no header
+    ("clk                                     0.156\n", "clk                                     0.156\nNo paths found.\n"),
+])
+def test_any_other_line_in_a_timing_section_fails(run, edit):
+    log = run / "grenlo_seq_signoff.log"
+    text = log.read_text()
+    head, sep, tail = text.partition("== hold fast\n")
+    log.write_text(head + sep + tail.replace(*edit, 1))
+    with pytest.raises(GrenloError, match="section 'hold fast'"):
+        seqflow.read(run, run)
 
 
 def test_missing_corner_section_fails(run):

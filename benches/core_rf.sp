@@ -1,9 +1,8 @@
 * Grenlo core_rf bench: the LNA core alone (grenlo_core: grenlo_lna with its coils Lg, Ls, Ld
 * and the 0 V probe VLNA), its bias pins held by sources at the generator's typical values,
 * gain at 2.45 GHz from the 50 ohm source's EMF to the mixer gate.
-* Sign-off supplies the models, .param vdd, .temp and the netlists (grenlo_lna, extracted
-* when drawn; grenlo_mixload through [spice] include of signoff/grenlo_lna.toml, since the mixer
-* load is the bench's and never drawn); python3 -m grenlo.post rf_fixed reads the raw files: the
+* Sign-off supplies the models, .param vdd, .temp and the netlists (grenlo_lna and the mixer load
+* grenlo_mixload, both extracted from their layouts); python3 -m grenlo.post rf_fixed reads the raw files: the
 * rf post with its I(LNA) check for a fixed gate bias (powered, >= 0.1 mA), since the gate
 * voltage is held at its typical value at every corner by design.
 .include spice/grenlo.spice

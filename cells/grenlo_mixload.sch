@@ -4,56 +4,90 @@ K {}
 V {}
 S {}
 E {}
-T {grenlo_mixload: the LNA's load, a transistor copy of the mixer's input pair (simulated, never drawn)} 0 -140 0 0 0.35 0.35 {}
-C {ipin.sym} -500 0 0 0 {name=p1 lab=IN}
-C {ipin.sym} -500 40 0 0 {name=p2 lab=VCM}
-C {iopin.sym} -500 80 0 0 {name=p3 lab=VDD}
-C {iopin.sym} -500 120 0 0 {name=p4 lab=VSS}
+T {grenlo_mixload: the LNA's load, a transistor copy of the mixer's input pair, with its own tail
+(drawn: layout/grenlo_mixload.tcl; sizing in design/mixload_notes.md)} -560 -420 0 0 0.4 0.4 {}
+T {Signal path: IN - MA gate; MA and MB share TAIL; MB's gate INB held by CB.
+Bias path: VDD - RR - NB (MD diode) - MT gate; MT sinks the pair's current from TAIL.} -560 -340 0 0 0.25 0.25 {}
+C {ipin.sym} -400 0 0 0 {name=p1 lab=IN}
+C {ipin.sym} -400 -160 0 0 {name=p2 lab=VCM}
+C {iopin.sym} -400 -260 0 1 {name=p3 lab=VDD}
+C {iopin.sym} -400 360 0 1 {name=p4 lab=VSS}
+C {lab_pin.sym} -400 -260 0 1 {name=l1 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -400 360 0 1 {name=l2 sig_type=std_logic lab=VSS}
+N -400 0 -200 0 {lab=IN}
+N -200 0 -20 0 {lab=IN}
+N -400 -160 -200 -160 {lab=VCM}
+N -200 -160 300 -160 {lab=VCM}
+N -200 -160 -200 -90 {lab=VCM}
+N 300 -160 300 -90 {lab=VCM}
+C {sg13g2_pr/rppd.sym} -200 -60 0 0 {name=RA w=0.5e-6 l=38.31e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+N -200 -30 -200 0 {lab=IN}
+T {RA rppd 0.5 x 38.31 um = 19.6 kohm (the kit's least width, Rppd.a): VCM to MA's gate;
+its body capacitance is part of Cin, so it is drawn narrow: a quarter of 1 x 76 um's body
+(l set for 1 x 76 um's 19.6 kohm at typ, wcs and bcs within 0.05 %, ngspice)} -380 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MA l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 20 -30 20 -50 {lab=VDD}
-C {lab_pin.sym} 20 -50 0 1 {name=l5 sig_type=std_logic lab=VDD}
-N -20 0 -40 0 {lab=IN}
-C {lab_pin.sym} -40 0 0 0 {name=l6 sig_type=std_logic lab=IN}
-N 20 30 20 50 {lab=TAIL}
-C {lab_pin.sym} 20 50 0 1 {name=l7 sig_type=std_logic lab=TAIL}
 N 20 0 40 0 {lab=VSS}
-C {lab_pin.sym} 40 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 40 0 0 1 {name=l3 sig_type=std_logic lab=VSS}
 T {MA: the mixer's input device, 16/0.13 um as 8 fingers of 2 um (architecture);
-drain to VDD stands for the switching quad's low impedance} 70 -45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MB l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 820 -30 820 -50 {lab=VDD}
-C {lab_pin.sym} 820 -50 0 1 {name=l9 sig_type=std_logic lab=VDD}
-N 780 0 760 0 {lab=INB}
-C {lab_pin.sym} 760 0 0 0 {name=l10 sig_type=std_logic lab=INB}
-N 820 30 820 50 {lab=TAIL}
-C {lab_pin.sym} 820 50 0 1 {name=l11 sig_type=std_logic lab=TAIL}
-N 820 0 840 0 {lab=VSS}
-C {lab_pin.sym} 840 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {MB: the pair's other half, same size; its gate is AC-grounded by CB} 870 -45 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 360 0 0 {name=RA w=1e-6 l=76e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-N 0 330 0 310 {lab=VCM}
-C {lab_pin.sym} 0 310 0 0 {name=l13 sig_type=std_logic lab=VCM}
-N 0 390 0 410 {lab=IN}
-C {lab_pin.sym} 0 410 0 0 {name=l14 sig_type=std_logic lab=IN}
-T {RA rppd 1 x 76 um = 19.6 kohm (20 kohm): VCM to the IN gate} 70 315 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 360 0 0 {name=RB w=1e-6 l=76e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-N 800 330 800 310 {lab=VCM}
-C {lab_pin.sym} 800 310 0 0 {name=l15 sig_type=std_logic lab=VCM}
-N 800 390 800 410 {lab=INB}
-C {lab_pin.sym} 800 410 0 0 {name=l16 sig_type=std_logic lab=INB}
-T {RB rppd 1 x 76 um = 19.6 kohm: VCM to the other gate} 870 315 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 360 0 0 {name=CB model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-N 1600 330 1600 310 {lab=INB}
-C {lab_pin.sym} 1600 310 0 0 {name=l17 sig_type=std_logic lab=INB}
-N 1600 390 1600 410 {lab=VSS}
-C {lab_pin.sym} 1600 410 0 0 {name=l18 sig_type=std_logic lab=VSS}
+drain to VDD stands for the switching quad's low impedance} -140 -260 0 0 0.2 0.2 {}
+N 20 -30 20 -60 {lab=VDD}
+N 20 -60 100 -60 {lab=VDD}
+N 100 -60 180 -60 {lab=VDD}
+N 180 -60 180 -30 {lab=VDD}
+N 100 -60 100 -90 {lab=VDD}
+C {lab_pin.sym} 100 -90 3 0 {name=l4 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 1 {name=MB l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 180 0 160 0 {lab=VSS}
+C {lab_pin.sym} 160 0 0 0 {name=l5 sig_type=std_logic lab=VSS}
+T {MB: the pair's other half, same size, common-centroid with MA (B A A B in the layout);
+its gate INB is AC-grounded by CB} 80 -230 0 0 0.2 0.2 {}
+N 220 0 300 0 {lab=INB}
+N 300 0 360 0 {lab=INB}
+N 360 0 420 0 {lab=INB}
+C {lab_pin.sym} 360 0 3 0 {name=l6 sig_type=std_logic lab=INB}
+C {sg13g2_pr/rppd.sym} 300 -60 0 0 {name=RB w=0.5e-6 l=38.31e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+N 300 -30 300 0 {lab=INB}
+T {RB rppd 0.5 x 38.31 um = 19.6 kohm: VCM to MB's gate, RA's twin (matched)} 320 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 420 60 0 0 {name=CB model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+N 420 0 420 30 {lab=INB}
+N 420 90 420 120 {lab=VSS}
+C {lab_pin.sym} 420 120 0 1 {name=l7 sig_type=std_logic lab=VSS}
 T {CB 20 x 20 um cap_cmim = 0.60 pF: AC ground of MB's gate
-(30 x its gate capacitance)} 1670 315 0 0 0.2 0.2 {}
-C {isource.sym} 1600 0 0 0 {name=I0 value=0.5m}
-N 1600 -30 1600 -50 {lab=TAIL}
-C {lab_pin.sym} 1600 -50 0 0 {name=l19 sig_type=std_logic lab=TAIL}
-N 1600 30 1600 50 {lab=VSS}
-C {lab_pin.sym} 1600 50 0 0 {name=l20 sig_type=std_logic lab=VSS}
-T {I0 0.5 mA tail: an ideal current source (xschem devices isource.sym) is
-acceptable here because this load copy is simulated, never drawn;
-the mixer's own tail is its designer's} 1670 -45 0 0 0.2 0.2 {}
+(30 x its gate capacitance); top plate INB, bottom plate VSS} 460 40 0 0 0.2 0.2 {}
+N 20 30 20 60 {lab=TAIL}
+N 20 60 100 60 {lab=TAIL}
+N 100 60 180 60 {lab=TAIL}
+N 180 60 180 30 {lab=TAIL}
+N 100 60 100 120 {lab=TAIL}
+N 100 120 100 210 {lab=TAIL}
+C {lab_pin.sym} 100 120 0 1 {name=l8 sig_type=std_logic lab=TAIL}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 240 0 0 {name=MT l=0.5u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 100 240 120 240 {lab=VSS}
+C {lab_pin.sym} 120 240 0 1 {name=l9 sig_type=std_logic lab=VSS}
+N 100 270 100 300 {lab=VSS}
+C {lab_pin.sym} 100 300 0 1 {name=l10 sig_type=std_logic lab=VSS}
+T {MT tail, 120/0.5 um as 24 fingers of 5 um: 3 x MD, 116 uA at tt, 27 C, 1.2 V.
+VCM 0.6 V less the pair's VGS leaves TAIL only 0.14 V at tt (0.07 V at ss_cold):
+weak inversion (large W/L) for the lowest VDS,sat (0.12 V at tt); L 0.5 um for
+output resistance (ro 6 kohm, 20 x 1/2gm of the pair), no wider for TAIL's capacitance,
+which raises Cin. 0.5 mA does not fit under VCM 0.6 V (doc/failures.md X1)} 160 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -140 240 0 1 {name=MD l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -160 240 -180 240 {lab=VSS}
+C {lab_pin.sym} -180 240 0 0 {name=l11 sig_type=std_logic lab=VSS}
+N -160 270 -160 300 {lab=VSS}
+C {lab_pin.sym} -160 300 0 0 {name=l12 sig_type=std_logic lab=VSS}
+N -120 240 -100 240 {lab=NB}
+N -100 240 -20 240 {lab=NB}
+N -20 240 60 240 {lab=NB}
+N -160 210 -160 180 {lab=NB}
+N -160 180 -100 180 {lab=NB}
+N -100 180 -100 240 {lab=NB}
+C {lab_pin.sym} -20 240 3 0 {name=l13 sig_type=std_logic lab=NB}
+T {MD mirror diode, 40/0.5 um as 8 fingers of MT's 5/0.5 um unit, interleaved with MT
+in one row (same orientation): 46 uA from RR at tt} -560 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -160 120 0 0 {name=RR w=1e-6 l=76e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+N -160 150 -160 180 {lab=NB}
+N -160 90 -160 60 {lab=VDD}
+C {lab_pin.sym} -160 60 3 0 {name=l14 sig_type=std_logic lab=VDD}
+T {RR rppd 1 x 76 um = 19.6 kohm (off the signal path, so not narrowed): (VDD - VGS(MD)) / RR sets the bias,
+46 / 33 / 61 uA at tt / ss_cold / ff_hot, so the tail falls where TAIL falls} -560 60 0 0 0.2 0.2 {}

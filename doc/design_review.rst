@@ -4,12 +4,12 @@ Grenlo design review table
 Each finding of the design reviews of Grenlo, with its failing case, its severity, the fix or
 the reason for none, the test or run that covers it, and its state. The findings are those of
 the review of the architecture (F1-F10), the second review of the plan (cases 1 and 2), the
-review of the first cut (R1-R12) and the review of the stage 2 and 3 plan (P1-P3), and those
-found in the runs of the drawn and the whole macro (E1-E6).
+review of the first cut (R1-R12), the review of the stage 2 and 3 plan (P1-P3), those found in
+the runs of the drawn and the whole macro (E1-E6), and the review of the whole macro (W1-W13).
 
 Figures are from the sign-off run ``signoff run signoff/grenlo.toml`` (``make``) of this
-commit's sources, on the extracted netlists of the drawn leaves with the coils and route loads
-and the mixer load's schematic, unless a row names another run; ``make table`` prints the
+commit's sources, on the extracted netlists of the three drawn leaves (generator, core, mixer
+load) with the coils and route loads, unless a row names another run; ``make table`` prints the
 per-corner supply figures from that run. "Met" means that the named run or test was run in full
 and gave that result; "open" rows stand in ``signoff/pending`` with their best figure.
 
@@ -87,7 +87,7 @@ or the documents.
        a low clock level, "clock stops inside pchg", en and pchg low 1 ns after every fall of rx_on;
        bench ``wake_seq``: a clock stopped during receive powers the macro down; planted fault
        ``tests/faults/seq_no_async_clear.patch`` fails ``seq_bench``
-     - met (``seq``: 0 failures; the fault reads 133)
+     - met (``seq``: 0 failures; the fault reads 146 on the falling-edge sequencer of W11)
    * - F7
      - pd, power and wake could read wrong numbers
      - a failed operating point, a short mean, a reversed sign, a shared supply, no I(M1) in an
@@ -375,16 +375,17 @@ or the documents.
        extracted generator; ``generator_ignores_en`` has no layout version yet (the EN port then
        reaches no track)
      - ``[[fault]]`` entries of ``signoff/grenlo.toml``
-     - ``no_startup`` caught; **``generator_ignores_en`` not caught: open** (pending)
+     - ``no_startup`` caught; ``generator_ignores_en`` removed and replaced by a slip in both
+       (W9)
    * - E4
      - The core's own row reads "on the schematic"
      - the bench's mixer load, never drawn, has no layout, so signoff reads ``core_gain`` as met
        on the schematic although grenlo_lna is simulated extracted
      - low
-     - none in the design: the load is part of the bench; the row stands in ``signoff/pending``
-       as a 'tool:' row with its extracted figures
+     - first none (a 'tool:' row); then the load drawn (W6), so the row is judged with both the
+       core and the load extracted
      - ``signoff run signoff/grenlo_lna.toml``, bench ``core_rf``
-     - **open** (pending, tool)
+     - met (W6); the 'tool:' row left ``signoff/pending``
    * - E5
      - A planted logic fault read as a crash of the co-simulated wake, not as a failed row
      - with ``tests/faults/seq_no_async_clear.patch`` the ``wake_seq`` post stopped at RDY still
@@ -394,7 +395,8 @@ or the documents.
        that never comes as the whole sleep; only an unreadable run fails it (``doc/failures.md`` S5)
      - row ``wake_seq_sequence`` (0); ``[[fault]]`` ``seq_no_async_clear_cosim``;
        ``tests/test_wakeseq.py``
-     - met; the fault reads 4 sequence errors and RDY's fall as the whole 2 us sleep
+     - met; on the falling-edge sequencer of W11 the fault reads 1 sequence error (a clock edge
+       reaches the sequencer while RDY is still high)
    * - E6
      - The flow's KLayout DRC reports chip-level density rules on the block alone
      - 15 items of the kit deck's density and fill-coverage rules (Activ, GatPoly, Metal1-5,
@@ -405,3 +407,190 @@ or the documents.
        ``seq_flow.density_rules`` and not counted in ``violations``
      - bench ``seq_flow``
      - **left out: open** (pending ``seq_flow_density``)
+
+.. list-table:: Review of the whole macro
+   :header-rows: 1
+   :widths: 4 16 20 6 22 18 14
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - State
+   * - W1
+     - A NaN S11 reads as a perfect match
+     - NaN in v(rfin) or v(emf): ``s11_db`` fell into the floor branch and the rf post printed
+       -100 dB, exit 0
+     - high
+     - every vector a post reads goes through ``rawfile.Plot.finite``, which fails naming the
+       vector, the raw file and the first bad point; ``rf.at_f0``, ``s11_db``, ``gain_db`` and
+       ``nf_db`` refuse values that are not finite; the command benches (``track``, ``model``)
+       read their ac vectors the same way (``doc/failures.md`` Q1)
+     - ``tests/test_rf.py`` (``test_nan_in_each_rf_vector_fails``), ``tests/test_post.py``
+       (``test_nan_in_each_stab_vector_fails``, ``test_nan_in_each_supply_vector_fails``)
+     - met (``make test``)
+   * - W2
+     - The wake posts ignore NaN
+     - NaN in I(LNA), EN, RDY, PCHG or the gate inside a window left ``ilna_off_ua``,
+       ``release_error_mv`` and ``sequence_errors`` clean
+     - high
+     - as W1, in ``post`` (wake, wake_glitch, wake_nopchg, ramp, pd, power, bias_wake,
+       large_signal) and in ``wakeseq`` (``doc/failures.md`` Q2)
+     - ``tests/test_post.py`` (``test_nan_in_each_wake_vector_fails`` and the ramp, wake_nopchg
+       and bias_wake cases), ``tests/test_largesignal.py``
+       (``test_nan_in_each_vector_read_fails``), ``tests/test_wakeseq.py`` (``test_nan_in_any_vector_fails_with_its_name``, each of its 8 vectors inside and outside
+       the windows)
+     - met (``make test``)
+   * - W3
+     - The model does not run the mismatch spread
+     - ``model_mismatch_3sigma`` was 3 |dG/dVBIAS| sigma(VBIAS) from the transistor core,
+       credited to the model; the corner's own point was called held out but is a fitted one
+     - medium
+     - the model takes a gate-bias offset ``dvb`` (an instance parameter) through ``gb1``,
+       ``gb2``, fitted at the corner's point from the core with its gate forced 4 and 8 mV either
+       side of VBIAS; the bench runs one model instance for each of its 30 generators' draws and
+       prints 3 sigma of their gains (``mismatch_gain_3sigma_db``); it prints the held-out points'
+       error apart (``held_gain_error_db``), and its docstring, the configuration and the
+       datasheet say which judged point is fitted
+     - ``model`` bench at every corner, row ``model_mismatch_3sigma`` (printed, beside
+       ``gain_mc_sigma`` in the datasheet); ``tests/test_model.py``
+       (``test_the_model_runs_each_draw_and_a_slope_that_moves_moves_the_spread``: gb1 doubled
+       doubles the spread through the compiled model)
+     - met
+   * - W4
+     - The simulating paths of track, vrestore and model are untested
+     - 21 slips there passed pytest: the fit using the held-out points, the sign of
+       ``track_offset_mv``, the temperature sent in kelvin, dG/dVBIAS x2 or with its sides swapped
+     - medium
+     - ``tests/cases/vrestore/``: stand-in cells of resistors with temperature coefficients and
+       controlled sources whose gain against the forced gate, temperature and supply is known in
+       closed form, run through ``vrestore.Session``, its bisection and ``track.run`` in a
+       made-up signoff environment; the model bench's steps split into ``transistor_fit``,
+       ``bias_slope`` and ``model_gains``, run on stand-ins with analytic answers and through the
+       compiled model
+     - ``tests/test_vrestore.py``, ``tests/test_track.py``
+       (``test_track_run_reads_the_closed_form``), ``tests/test_model.py``
+       (``test_the_fit_takes_the_grid_alone_and_the_held_out_points_are_run``,
+       ``test_the_gate_bias_slope_is_fitted_about_the_generators_vbias``); slips planted on
+       scratch copies: 29 of 29 in track and vrestore caught, and in the model bench the fit
+       over the judged points, gb1 x2, the sides swapped, the offsets' sign and the temperature
+       in kelvin (6 of 6) caught
+     - met
+   * - W5
+     - An empty router report reads as clean
+     - ``parse_route_drc`` returned 0 for an empty ``5_route_drc.rpt``; the route JSON's own
+       error count was never read
+     - medium
+     - ``seqflow`` reads the router's report and the route JSON's
+       ``detailedroute__route__drc_errors``; a missing count or a disagreement fails
+     - ``tests/test_seqflow.py`` (``test_empty_router_report_against_errors_counted_fails``,
+       ``test_router_report_against_no_errors_counted_fails``, ``test_missing_router_count_fails``)
+     - met (``make test``)
+   * - W6
+     - The core's 'tool:' row is not a tool fault
+     - ``grenlo_mixload`` was undrawn, with an ideal 0.5 mA tail
+     - medium
+     - ``grenlo_mixload`` drawn (``layout/grenlo_mixload.tcl``): MA and MB a common-centroid pair
+       (D B A A B D) with dummies, the tail MT mirrored 3:1 from its own bias branch (RR into the
+       diode MD, matched units side by side), a ptap guard ring; RA and RB narrowed to the kit's
+       least rppd width at the same resistance and IN's wiring shortened, so the drawn load's Cin
+       is 19.42 / 19.87 / 19.25 fF at tt / ss_cold / ff_hot against the ideal-tail load's 18.84 /
+       19.08 / 18.73 fF, within 5 % (three attempts, ``doc/failures.md`` X2), and IN's DC stays
+       600.0 mV. The tail carries 116 uA at tt, not 0.5 mA: with VCM at 0.6 V the pair's common
+       source sits at 49 mV under an ideal 0.5 mA, where no transistor tail is in saturation
+       (``doc/failures.md`` X1, ``design/mixload_notes.md``)
+     - ``signoff run signoff/grenlo_mixload.toml`` (DRC, LVS, extraction, rows ``cin``,
+       ``vin_dc``); ``signoff run signoff/grenlo_lna.toml`` (``core_gain`` extracted); every row
+       of ``signoff/grenlo.toml`` with the load extracted
+     - met: Cin and the common mode within 5 %, ``core_gain`` judged extracted (the 'tool:' row
+       left ``signoff/pending``); **the 0.5 mA tail of the architecture not met: open** (pending
+       ``mixload_tail_current``)
+   * - W7
+     - The compression test cannot see an expanding gain
+     - the test cubic only compressed, so compression measured from the highest gain passed
+     - medium
+     - ``tests/cases/expand.sp``, a gain a1 x + a3 x^3 - a5 x^5 that rises before it falls (0.29 dB,
+       and 0.04 dB at -20 dBm as the macro's), with its analytic 1 dB point; the post's
+       interpolation between levels was a line in power, exact for a cubic only, and read such a
+       gain up to 0.15 dB off: it is now a quadratic in power through three levels, exact to the
+       fifth order (``doc/failures.md`` Q3)
+     - ``tests/test_largesignal.py``
+       (``test_compression_is_measured_from_the_small_signal_gain_not_the_highest``,
+       ``test_expanding_gain_through_ngspice_reads_its_analytic_compression_point``,
+       ``test_expanding_gain_written_samples_read_the_same``)
+     - met
+   * - W8
+     - M2 above its rating at the largest input
+     - M2's peak VDS 1.44 V at ff_hot at -20 dBm (R2)
+     - high
+     - a low-gain mode for the radio's gain control: the issue that follows this one
+     - ``large_signal`` in both modes (to come)
+     - **open** (pending ``large_signal_vds2``)
+   * - W9
+     - One circuit fault no longer reaches what is simulated
+     - ``generator_ignores_en`` patched the schematic alone
+     - medium
+     - the entry and its patch are gone (``doc/failures.md`` B17);
+       ``tests/faults/pd_pullup_stuck_off.patch`` ties the gate of MPD1, VBP's pull-up in
+       power-down, to VDD in ``cells/grenlo_bias.sch`` and ``layout/grenlo_bias.tcl`` alike
+     - ``[[fault]]`` ``pd_pullup_stuck_off`` (fails ``pd_current``: 105 uA at ff_hot, 131 uA at tt,
+       85 C, on a scratch copy with the patch)
+     - met
+
+A second reviewer read the sequencer, its bench, its flow and the co-simulation.
+
+.. list-table:: Review of the whole macro: the sequencer
+   :header-rows: 1
+   :widths: 4 16 20 6 22 18 14
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - State
+   * - W10
+     - The bench checks its own parameters, not the RTL's
+     - the bench set PCHG_CYCLES and RDY_CYCLES on the instance; RDY_CYCLES 8 in the defaults
+       passed ``seq`` and every ``wake_seq`` row
+     - high
+     - the bench instances ``grenlo_seq`` with no overrides and keeps 8 and 32 clocks as its own
+       expected values; ``wake_seq`` prints RDY's time from EN's rise at the pins, ``rdy_us``, and
+       the row ``wake_seq_rdy_time`` holds it at 2.0 us within half a clock (``doc/failures.md`` S7)
+     - ``seq``; ``wake_seq`` (1.9997 us at tt); ``[[fault]]`` ``seq_rdy_default_slip`` (RDY_CYCLES
+       32 -> 31 in the RTL's default: 136 failures in ``seq``) and ``seq_rdy_default_slip_cosim``
+       (``rdy_us`` 1.937 us)
+     - met
+   * - W11
+     - EN and PCHG can glitch at the pins
+     - rx_on high for exactly three edges from the radio's flop: 50 ps pulses on EN and PCHG
+     - high
+     - every register of the sequencer runs on the falling clock edge, half a clock from the
+       rising edge on which the radio's flop changes rx_on, so no output changes near an rx_on
+       change and the shortest EN, PCHG or RDY pulse is half a clock. EN now rises 2.5 clocks after
+       rx_on (was 3); setup slack falls to 17.4 ns (``doc/failures.md`` S6)
+     - ``seq``: windows of rx_on high for exactly 2, 3, 4, 10, 11, 34 and 35 rising edges at six
+       phases after the edge, and a minimum pulse width of half a clock (31.25 ns) on every high
+       pulse of en, pchg and rdy (shortest 31.30 ns); ``wake_seq`` (wake 0.431 us, PCHG 500 ns at
+       tt, as before)
+     - met
+   * - W12
+     - The removal check cannot fail
+     - one input delay, 12.5 ns, as both minimum and maximum on rst_n and rx_on
+     - medium
+     - ``flow/grenlo_seq.sdc``: minimum 0.1 ns (the kit's fastest flop's clock-to-Q at the fast
+       corner, no route, no skew), maximum 12.5 ns; with the registers on the falling edge removal
+       holds with no false path (``doc/failures.md`` S8)
+     - ``seq_flow``: removal slack 31.09 / 30.93 ns at slow / fast, 0 violations
+     - met
+   * - W13
+     - A garbled timing section passes
+     - with the clk line of the hold section removed, hold read 12.1 ns instead of 0.156 ns
+     - medium
+     - ``parse_sta`` takes exactly a header, a rule and one line each for the clk and the
+       asynchronous group in each section, and fails on anything else
+     - ``tests/test_seqflow.py`` (``test_removed_or_garbled_group_line_fails``)
+     - met

@@ -73,7 +73,7 @@ BLOCKS = [
     ("grenlo_coil", "SPICE (spice/coil.spice)", "A B", "lumped coil, L in series with 2 pi F0 L / Q, Q = 10"),
     ("grenlo", "SPICE (spice/grenlo.spice)", "VDD VSS EN PCHG RFIN OUT",
      "the macro: generator, core, Lg 4.0 nH, Ls 1.83 nH, Ld 9.0 nH, route loads, the I(LNA) probe"),
-    ("grenlo_mixload", "xschem leaf, not drawn", "IN VCM VDD VSS", "the load: a transistor copy of the mixer's input pair"),
+    ("grenlo_mixload", "xschem leaf, drawn", "IN VCM VDD VSS", "the load: a transistor copy of the mixer's input pair, with its own tail"),
     ("grenlo_seq", "SystemVerilog (rtl/grenlo_seq.sv)", "clk rst_n rx_on en pchg rdy", "wake sequencer, 16 MHz"),
     ("grenlo_lna_model", "Verilog-A (model/grenlo_lna.va)", "RFIN OUT VDD VSS",
      "gain, noise figure and supply current against temperature, supply and corner"),
@@ -267,10 +267,11 @@ def datasheet(run, leaves=()):
     lines += ["", f"Run A simulates the drawn leaves ({', '.join(drawn) or 'none'}) from their extracted layouts "
               "(capacitance), with the coils, the route loads of spice/grenlo.spice and the kit's buffer cell on EN "
               "and PCHG as SPICE. A row's Source says what its bench simulated: 'extracted leaves' the drawn leaves "
-              "alone; 'extracted leaves, schematic load' the drawn leaves with the mixer load grenlo_mixload, a "
-              "transistor copy of the mixer's input pair that is never drawn (signoff's own table calls these "
-              "'schematic'); 'model against ...' the Verilog-A model judged against those transistors; 'RTL' the "
-              "sequencer's SystemVerilog, simulated, hardened or co-simulated.", "",
+              "(the generator, the core and the mixer load grenlo_mixload, a transistor copy of the mixer's input "
+              "pair); 'extracted leaves, kit buffer cell' the same with the kit's buffer sg13g2_buf_1 on EN and PCHG "
+              "from the kit's transistor netlist (signoff's own table calls these 'schematic'); 'model against ...' "
+              "the Verilog-A model judged against those transistors; 'RTL' the sequencer's SystemVerilog, simulated, "
+              "hardened or co-simulated.", "",
               f"## {next(n)}. Rows", "",
               "Every row of the specification and the project, with its lowest, typical (tt, 27 C, 1.2 V) and highest "
               "figure over every corner, point and sample, and where the worst lies:", "",
@@ -337,6 +338,7 @@ def datasheet(run, leaves=()):
         for leaf in leaves:
             lines += leaf_lines(leaf) + [""]
         lines += ["![grenlo_bias layout](grenlo_bias_layout.png)", "", "![grenlo_lna layout](grenlo_lna_layout.png)", "",
+                  "![grenlo_mixload layout](grenlo_mixload_layout.png)", "",
                   "The sequencer as the stock flow routes it (`make seq-png`, from the run of `make seq-flow`):", "",
                   "![grenlo_seq routed by the stock OpenROAD flow](grenlo_seq_layout.png)", ""]
     lines += [f"## {next(n)}. Open items", "",
@@ -362,14 +364,18 @@ cards, and instance `NLNA rfin out vdd vss grenlo_lna_tt` (or another corner's c
 gate-bias offset)."""
 
 SEQ_TEXT = """\
-On the rise of rx_on, after a release synchronised to clk by two flops, en rises; pchg is high for
-8 clocks (500 ns) from the same edge, and rdy rises 32 clocks (2 us) after it. rx_on low, like
+Every register runs on the falling edge of clk, half a clock from the rising edge on which the radio
+changes rx_on, so no output can change near an rx_on edge and no pulse at the pins is shorter than
+half a clock (design review W11). On the rise of rx_on, after a release synchronised by two flops, en
+rises on the third falling edge (2.5 clocks after rx_on); pchg is high for 8 clocks (500 ns) from the
+same edge, and rdy rises 32 clocks (2 us) after it (row wake_seq_rdy_time, W10). rx_on low, like
 rst_n low, clears every register at once, and en = en_q & rx_on, pchg = pchg_q & rx_on, so the macro
 powers down with no clock edge (design review F6). PCHG's length is set by the generator's slowest
 start, 0.30 us at ss_cold (row bias_settle, run B)."""
 
 WAKE_SEQ_FIGURES = {"wake_us": ("wake (us)", ".3f"), "pchg_ns": ("PCHG (ns)", ".1f"),
-                    "release_error_mv": ("gate error after release (mV)", ".2f"), "rdy_margin_us": ("RDY after wake (us)", ".3f"),
+                    "release_error_mv": ("gate error after release (mV)", ".2f"), "rdy_us": ("RDY after EN (us)", ".4f"),
+                    "rdy_margin_us": ("RDY after wake (us)", ".3f"),
                     "en_fall_ns": ("EN fall, clock stopped (ns)", ".2f"), "pchg_fall_ns": ("PCHG fall, clock stopped (ns)", ".2f"),
                     "ilna_end_ua": ("I(LNA) asleep (uA)", ".3g"), "sequence_errors": ("sequence errors", ".0f")}
 FLOW_FIGURES = {"violations": ("violations", ".0f"), "slack_ns": ("worst slack (ns)", ".3f"),

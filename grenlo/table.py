@@ -28,10 +28,11 @@ NOMINAL = {"temp": 27.0, "vdd": 1.2}
 DEFAULT_LIMITS = ["signoff/grenlo.limits.toml", "signoff/grenlo.toml"]
 # What each netlist word of values.csv means, for the tables' Source column. signoff writes
 # "schematic" when any cell a bench simulates is a schematic; in a run with drawn leaves (their GDS
-# among the run's inputs, drawn_leaves) that cell is the never-drawn mixer load, while the drawn
-# leaves are simulated extracted: such rows read "extracted leaves, schematic load".
+# among the run's inputs, drawn_leaves) every leaf of the project is drawn and simulated extracted,
+# and the schematic cell is the kit's buffer sg13g2_buf_1 (its transistor netlist from the kit's
+# standard-cell SPICE), through which the wake benches drive EN and PCHG.
 SOURCES = {"schematic": "schematic", "configured": "extracted leaves", "layout": "extracted"}
-SOURCES_DRAWN = SOURCES | {"schematic": "extracted leaves, schematic load"}
+SOURCES_DRAWN = SOURCES | {"schematic": "extracted leaves, kit buffer cell"}
 # Benches whose figure is not the transistors' alone: the model against the transistors, and the
 # logic's benches, which simulate RTL (Icarus), harden it (OpenROAD) or co-simulate it with the
 # transistor macro. The netlist word then says what the transistors were.

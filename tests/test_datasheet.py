@@ -17,7 +17,7 @@ BENCHES = {
     "model": ("command.log", {"held_gain_error_db": 0.0071, "gain_error_db": 0.0085, "gain_error_signed_db": -0.0085,
                               "nf_error_db": 0.003, "idd_error_pct": 0.31, "temp_span_db": 0.17,
                               "dgain_dvbias_db_per_mv": 0.0277, "sigma_vbias_mv": 3.77, "mismatch_gain_3sigma_db": 0.31}),
-    "wake_seq": ("post.log", {"wake_us": 0.431, "pchg_ns": 500.0, "release_error_mv": 0.86, "rdy_margin_us": 1.57,
+    "wake_seq": ("post.log", {"wake_us": 0.431, "pchg_ns": 500.0, "release_error_mv": 0.86, "rdy_us": 1.9997, "rdy_margin_us": 1.57,
                               "en_fall_ns": 2.9, "pchg_fall_ns": 3.0, "ilna_end_ua": 0.0056, "sequence_errors": 0}),
     "seq": ("command.log", {"failures": 0, "unknown_outputs": 0}),
     "seq_flow": ("command.log", {"violations": 0, "slack_ns": 0.156, "setup_slow_ns": 36.57, "hold_fast_ns": 0.156,

@@ -83,7 +83,7 @@ def test_supply_spread_is_the_largest_over_temperature(tmp_path):
 
 def test_source_words_with_drawn_leaves(tmp_path):
     """signoff writes 'schematic' for a bench with any schematic cell: in a run whose inputs hold the
-    drawn leaves' GDS, such a row reads 'extracted leaves, schematic load'; 'configured' reads
+    drawn leaves' GDS, such a row reads 'extracted leaves, kit buffer cell'; 'configured' reads
     'extracted leaves' either way."""
     report = {"inputs": {"build/gds/grenlo_bias.gds": "x", "build/gds/grenlo_lna.gds": "y", "benches/rf.sp": "z"}}
     assert table.drawn_leaves(report) == ["grenlo_bias", "grenlo_lna"]
@@ -97,12 +97,12 @@ def test_source_words_with_drawn_leaves(tmp_path):
     values = table.read_values(path)
     limits = {"gain": table.Limit(10, None, "rf"), "bias_loop_gain": table.Limit(None, 0.6, "bias_loop")}
     drawn = table.table(values, limits, table.drawn_leaves(report))
-    assert "| rf | extracted leaves, schematic load | A |" in drawn
+    assert "| rf | extracted leaves, kit buffer cell | A |" in drawn
     assert "| bias_loop | extracted leaves | A |" in drawn
     assert "| rf | schematic | A |" in table.table(values, limits)
 
 
 def test_source_words_of_the_model_and_the_logic():
-    assert table.source_text("model", ["schematic"], drawn=["grenlo_lna"]) == "model against extracted leaves, schematic load"
+    assert table.source_text("model", ["configured"], drawn=["grenlo_lna"]) == "model against extracted leaves"
     assert table.source_text("seq", ["schematic"]) == "RTL (Icarus)"
     assert table.source_text("wake_seq", ["configured"], drawn=["grenlo_lna"]) == "RTL (Icarus, d_cosim) driving extracted leaves"

@@ -80,3 +80,31 @@ are summarised in `design/bias_notes.md`, the LNA's in `design/lna_notes.md`.
 | D1 | The first slips of the triode device NM3 planted for the model's fault (L 2.5, 4.5, 6.5 and 7 um against 5.5) made the model bench exit with no figure: I(LNA) at -40 C, 1.08 V read 13.9, 5.4, 0.86 and 0.61 mA at tt, outside 1-5 mA | the generator's loop gain (about 0.78) multiplies NM3's W/L into the bias current, most of all when cold; signoff counts a crash as no catch | a slip to 6.25 um: every point stays in range, and the temperature span is what moves (0.51 / 0.46 / 0.54 dB at tt / ss_cold / fs against the row's 0.4 dB; 0.17 / 0.09 / 0.17 dB without it: `signoff sim signoff/grenlo.toml model` at each corner, on a copy of the tree with the patch applied) |
 | D2 | A slip to 6 um moved the span to only 0.39-0.52 dB on the schematic | the gain's temperature curve bends slowly while the current collapses at the cold end | 6.25 um (D1); the row's limit comes from the budget's temperature line, not from the fault |
 | D3 | A test of the fit claimed that the leave-one-out residual isolates a point that is off at the middle supply | on the 3 x 3 grid the fit is a line in supply at each temperature, so the two end points then read 2 dB | the test and `grenlo/fit.py` say that the check finds the temperature, and that an end point that is off reads its own error exactly |
+
+## Mixer load
+
+| # | What failed | Cause | Fix |
+|---|---|---|---|
+| X1 | Design review W6: no transistor tail gives 0.5 mA in saturation with TAIL within 5 % of the ideal tail's 49 mV at tt (-37 mV at ss_cold); scratch tails near 0.5 mA sat in triode and raised Cin 7-17 % (20.1-22.0 fF against 18.84 at tt) | VCM is 0.6 V in every bench and the 16/0.13 um pair needs VGS 0.55 V at 0.25 mA each (0.64 V at ss_cold): the common source is left below any tail's VDS,sat, and a triode tail's conductance shunts it | the tail carries 116 uA at tt (MT:MD = 24:8 units of 5/0.5 um, RR 19.6 kohm): TAIL 143 mV against VDS,sat 124 mV, Cin 18.81 fF on the schematic (design/mixload_notes.md sections 2-4). Not met: 0.5 mA, TAIL's 49 mV, and saturation at ss_cold (TAIL 72 mV, 98 uA; the current falls 5 % for 23 mV less VCM). A 0.5 mA tail needs a higher VCM in the benches |
+| X2 | Drawn load: Cin 24.63-25.26 fF extracted against the ideal-tail load's 18.84 fF +-5 % (first layout 27.14-27.77 fF; `signoff run signoff/grenlo_mixload.toml`) | RA's and RB's bodies (rppd 1 x 76 um: 3.5 fF of Cin on the schematic) and IN's wiring: its Metal3 track across the pair and a 12 um Metal4 strap to RA, 4.7 fF of coupling capacitors on IN (7.3 fF in the first layout, its strap 0.9 um from INB's) | three attempts, each a full `signoff run` (design/mixload_notes.md section 6), Cin at tt / ss_cold / ff_hot: 1. RA, RB rppd 0.5 x 38.31 um (the kit's least width, same 19.6 kohm): 21.20 / 21.65 / 21.02 fF; 2. the pair drawn B A A B, IN's track one unit pitch long and its strap straight from the pair's centre to RA: 19.57 / 20.02 / 19.39; 3. the pair's row at the bottom and RA south of the ring, IN's strap about 5 um: 19.42 / 19.87 / 19.25 fF, kept; all three within today's +-5 % (rows `cin`, `cin_ss_cold`, `cin_ff_hot`, one band a corner). Left: 2.9 fF on IN, 1.5 fF of it inside MA's generator cells; the ss_cold margin is 0.16 fF |
+| X3 | `mixload_cin` read Cin in steps of 0.12-0.25 fF | a 1 F coupling capacitor: its admittance (1.5e10 S) left the branch current to the last digits of V(src) - V(IN) | 1 nF; Y_in is I / V(IN), so the coupling capacitor drops out |
+
+## Measurement repairs
+
+Met while writing the tests of design review W1, W2, W4 and W7: each figure below is what the
+committed code (07aea01) read when the new test's files were given to it, in a scratch copy.
+
+| # | What failed | Cause | Fix |
+|---|---|---|---|
+| Q1 | Design review W1: the rf post, given `tests/test_rf.py`'s written run (S11 -13.98 dB) with a NaN in v(rfin) at 2.45 GHz, printed `s11_db = -100` and exited 0; a NaN in v(emf) or v(mixg) there failed as "noise factor nan is below 1 (a temperature in the wrong unit)"; a NaN in v(emf), v(rfin), v(mixg) or onoise_spectrum away from 2.45 GHz, or in either frequency vector at 2.45 GHz, passed unseen | the post read its vectors unchecked: `gamma > 0` is false for a NaN and fell into the exact-match floor, and `not f >= 1` named a NaN as a unit error | every vector a post reads goes through `rawfile.Plot.finite`, which fails with the vector's name, the raw file and the first bad point; `rf.at_f0`, `s11_db`, `gain_db` and `nf_db` refuse values that are not finite (`test_nan_in_each_rf_vector_fails`, 32 cases) |
+| Q2 | Design review W2: the wake post, given `tests/test_post.py`'s written wake with a NaN in V(gate) or VBIAS at 1.6 us, inside the 300 ns release window, printed `release_error_mv = 5` and exited 0; a NaN in I(LNA) failed without naming its file, one in EN or PCHG as "never goes high" | `max()` and `np.interp` carry or drop a NaN without a word | as Q1, for wake, wake_glitch, wake_nopchg, ramp, pd, power, stab, bias_wake and large_signal (`tests/test_post.py`, `tests/test_largesignal.py`: a NaN in each vector read fails with its name and file). `grenlo/wakeseq.py`, another helper's, is not covered here |
+| Q3 | Design review W7: the large-signal post read a gain that rises 0.29 dB before it falls (`tests/cases/expand.sp`) at -11.80 dBm against its analytic P1dB of -11.65 dBm, and one that rises 0.04 dB at -20 dBm, as the macro's, at -11.83 against -11.70 dBm | the 1 dB crossing was interpolated as a line in the input power between the two enclosing levels, exact for a cubic only; an expansion adds a fifth-order term, which bends the gain ratio against the power | a quadratic in the power through the two enclosing levels and the one below them, exact to the fifth order: -11.6453 and -11.7036 dBm against -11.6455 and -11.7038 (`test_expanding_gain_through_ngspice_reads_its_analytic_compression_point`); the compression is taken from the lowest level's gain, and one taken from the highest gain fails that test by 0.33 and 0.06 dB. The large_signal figures of the macro move with it; they were not rerun here |
+
+## Sequencer repairs
+
+| # | What failed | Cause | Fix |
+|---|---|---|---|
+| S6 | EN, PCHG and RDY could leave runts at the pins (design review W11): `rx_on` high for exactly 3 (or 35) rising edges from the radio's flop cut `en_q` (or `rdy`) on the edge that raised it. The bench's new windows on the rising-edge RTL (build/h2/old_rtl): 18 pulses under half a clock, the shortest 0.05 ns | every register ran on the rising edge, the edge on which the radio's flop changes `rx_on`, so `en_q`, `pchg_q` and `rdy` raced the clear from `rx_on` | every register on the falling edge (`rtl/grenlo_seq.sv`): outputs change half a clock from any change of `rx_on`; the bench checks every high pulse of en, pchg and rdy at least 31.25 ns, with windows of 2-35 edges at 6 flop delays (`seq`: 0 failures, shortest 31.30 ns, build/h2/seq) |
+| S7 | The bench judged its own parameters, not the RTL's (W10): a slip in the RTL's defaults passed `seq` | `grenlo_seq_tb.sv` set PCHG_CYCLES and RDY_CYCLES on the instance, while the flow and the co-simulation take the defaults | the bench instances the design with no overrides and keeps EXPECT_PCHG_CYCLES = 8 and EXPECT_RDY_CYCLES = 32 as its own; planted slip `tests/faults/seq_rdy_default_slip.patch` (32 -> 31): `failures = 136` (build/h2/slipcopy), and `wake_seq` reads `rdy_us = 1.9372` (build/h2/copy_seq_rdy_default_slip) |
+| S8 | The removal check could not fail (W12): `rst_n` and `rx_on` had one input delay, 12.5 ns, as both minimum and maximum; the review read -0.199 ns of removal slack at fast with a 0.2 ns minimum | a release of the clears just after the rising edge met rising-edge registers 0.2 ns later, closer than their removal time | with the registers on the falling edge and a minimum input delay of 0.1 ns (the kit's fastest flop's clock to Q at fast), removal reads 30.93 ns and recovery 17.42 ns at the worst corner (`seq_flow`, build/h2/sf); no repair and no false path |
+| S9 | With the falling-edge RTL, the `wake_seq` post of before read the clean run and the run with `tests/faults/seq_no_async_clear.patch` alike: 2 sequence errors each, both "EN rises ... not just after the third" (build/h2/oldpost on build/h2/ws and build/h2/copy_seq_no_async_clear) | the post counted rising clock edges only, and the deck's clock gate, shutting 1 ns after `rx_on` falls while the clock is high, gives the sequencer one falling edge, on which the faulty sequencer clears its RDY | the post counts falling edges for EN's rise and checks each power-down on the sequencer's VCD against clock edges of either sense, less d_cosim's 1 ns delay: the fault reads 1 sequence error, "a clock edge reaches the sequencer at 11.0077 us before its rdy fell", the clean run 0 (`tests/test_wakeseq.py`) |

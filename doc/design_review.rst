@@ -56,7 +56,7 @@ or the documents.
        1.9 mV over 1.08-1.32 V at tt, extracted). The 0.3 dB supply line is not met: the change
        is the LNA's own (I(LNA) rises about 4 % over the supply through M2's drain), see R3
      - ``rf`` at 1.08/1.2/1.32 V at every corner; ``make table`` prints the change per corner
-     - whole spread met (0.87 dB, goal ``gain_spread_db``); **supply line 0.34-0.50 dB against
+     - whole spread met (0.85 dB, goal ``gain_spread_db``); **supply line 0.34-0.51 dB against
        0.3: open** (pending ``supply_spread``)
    * - F4
      - The input network and gain formula did not close
@@ -195,7 +195,7 @@ or the documents.
        -20 dBm), ``large_signal_vds2`` (1.32 V), ``large_signal_mixg_swing``,
        ``large_signal_gain_drop``; its measurement tested on a cubic of analytic compression point
        (``tests/test_largesignal.py``)
-     - measured (figures in the datasheet): input P1dB -13.5 / -12.1 / -11.4 dBm at ss_cold / tt /
+     - measured (figures in the datasheet): input P1dB -13.8 / -12.4 / -11.5 dBm at ss_cold / tt /
        ff_hot, the mixer gate's swing 0.89-0.92 Vpp at -20 dBm; **M2's peak VDS 1.44 V at ff_hot
        (1.29 V at tt) against the 1.32 V stretch row: open** (pending ``large_signal_vds2``; three
        attempts in ``design/lna_notes.md`` section 16 move the stress to M1 or cost gain); the
@@ -316,7 +316,7 @@ or the documents.
        are their own line (``passive_gain_db`` of ``track``; ``make crossings``)
      - ``make sweep`` (``design/vrestore.csv``), bench ``track`` and row ``track_mv`` at every
        corner x 3 T x 3 V; ``make crossings`` (``design/crossings.csv``)
-     - process tracked within 1.4 mV at 27 C, 1.2 V (``make sweep``); **track_mv 12.4-13.8 mV against 8 on the
+     - process tracked within 1.4 mV at 27 C, 1.2 V (``make sweep``); **track_mv 12.5-14.4 mV against 8 on the
        extracted leaves (8.9 mV on the schematic core, ``make sweep``): open**, set by the supply
        (pending ``track_mv``)
    * - P2

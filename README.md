@@ -9,9 +9,10 @@ under 2 µs with a pre-charge clamp on the gate node, timed by a small wake sequ
 the radio's 16 MHz clock. It drives the mixer's input pair directly. A Verilog-A model
 gives its gain, noise figure and supply current for system simulation.
 
-The generator (`grenlo_bias`) and the core (`grenlo_lna`) are drawn in Magic, and every
-row of the specification is judged on their extracted netlists with the lumped coils, the
-estimated route loads and the mixer load, at every corner of the limits file, by `signoff`.
+The generator (`grenlo_bias`), the core (`grenlo_lna`) and the mixer load (`grenlo_mixload`,
+a transistor copy of the mixer's input pair with its own tail) are drawn in Magic, and every
+row of the specification is judged on their extracted netlists with the lumped coils and the
+estimated route loads, at every corner of the limits file, by `signoff`.
 The sequencer (`grenlo_seq`) is simulated in Icarus, hardened by the kit's stock OpenROAD
 flow and co-simulated with the transistor macro; the model is fitted and judged against
 the extracted macro at every corner.
@@ -49,42 +50,48 @@ the extracted macro at every corner.
 
 From one run of `make test` on a clean clone on 2026-12-22 (`signoff run` of each configuration
 in `signoff/`; the datasheet's section 3 names the runs by the digest of their inputs, run A
-7350e01c3212): `signoff run signoff/grenlo.toml` ends SIGNOFF OPEN, with every row of the
+77a0ee376b3f): `signoff run signoff/grenlo.toml` ends SIGNOFF OPEN, with every row of the
 specification met at every corner and point, and what is open on `signoff/pending`
-(below); `signoff/grenlo_bias.toml` ends SIGNOFF PASS; `signoff/grenlo_lna.toml` ends
-SIGNOFF OPEN on a tool-bound row. Min and max are over the five corners, and for the RF
-rows over -40/27/85 °C × 1.08/1.2/1.32 V at each; typical is tt, 27 °C, 1.2 V. Sources:
-"extracted" is the drawn generator and core from their layouts with the mixer load's
-schematic; the model rows compare the model with that. `doc/datasheet.md` has every row
-of the run with its source, run and worst point.
+(below); `signoff/grenlo_bias.toml`, `signoff/grenlo_lna.toml` and
+`signoff/grenlo_mixload.toml` end SIGNOFF PASS. Min and max are over the five corners, and for
+the RF rows over -40/27/85 °C × 1.08/1.2/1.32 V at each; typical is tt, 27 °C, 1.2 V. Sources:
+"extracted" is the three drawn leaves (generator, core, mixer load) from their layouts; the wake
+benches drive EN and PCHG through the kit's buffer cell from its transistor netlist; the model
+rows compare the model with the extracted macro. `doc/datasheet.md` has every row of the run
+with its source, run and worst point.
 
 | Row | Limit | Min | Typical | Max | Source |
 |---|---|---|---|---|---|
-| Gain at 2.45 GHz, EMF to mixer gate | ≥ 10 dB | 16.65 | 17.26 | 17.53 | extracted |
-| Gain spread, all corners, T and V | ≤ 3 dB (stretch 1.5) | | 0.87 over all | | extracted (5.01 with a constant gate bias) |
+| Gain at 2.45 GHz, EMF to mixer gate | ≥ 10 dB | 16.70 | 17.29 | 17.54 | extracted |
+| Gain spread, all corners, T and V | ≤ 3 dB (stretch 1.5) | | 0.85 over all | | extracted (5.03 with a constant gate bias) |
 | Noise figure | ≤ 5 dB | 1.78 | 2.15 | 2.54 | extracted |
-| S11 | ≤ -7 dB (stretch -10) | -27.2 | -25.4 | -21.8 | extracted |
+| S11 | ≤ -7 dB (stretch -10) | -27.3 | -25.5 | -21.8 | extracted |
 | Wake-up, PWL enable edge | ≤ 2 µs | 0.373 | 0.429 | 0.474 | extracted |
 | Wake-up, sequencer co-simulated | ≤ 2 µs | 0.374 | 0.431 | 0.476 | RTL (d_cosim) driving extracted |
+| RDY after EN, sequencer co-simulated | 2.0 µs ± 31.25 ns | 1.9996 | 1.9997 | 1.9998 | RTL (d_cosim) driving extracted |
 | Power-down current at 85 °C | ≤ 1 µA | 0.018 | 0.109 (tt, 85 °C) | 0.457 | extracted |
 | Active power, tt | ≤ 6 mW | | 3.37 | | extracted |
-| Stability, smallest µ over 0.1-20 GHz | > 1 | 1.0047 | 1.0051 | 1.0056 | extracted |
+| Stability, smallest µ over 0.1-20 GHz | > 1 | 1.005 | 1.005 | 1.006 | extracted |
 | Start-up from a 10 µs supply ramp | ≤ 12 µs | 8.56 | 8.90 | 9.65 | extracted |
-| Model against transistors, gain | ≤ 0.5 dB | 0.0068 | 0.0085 | 0.016 | model against extracted |
+| Model against transistors, gain | ≤ 0.5 dB | 0.0069 | 0.0085 | 0.016 | model against extracted |
 | Sequencer RTL bench, reset test | 0 failures, 0 unknown | | 0, 0 | | RTL (Icarus) |
 | Sequencer flow: violations, worst slack (slow/fast, 5 % derate) | 0, ≥ 0 ns | | 0, 0.156 ns | | RTL through OpenROAD |
 | Generator settling alone (grenlo_bias.toml) | ≤ 2 µs | 0.19 | 0.25 | 0.30 | extracted |
-| Core gain alone (grenlo_lna.toml) | ≥ 10 dB | 13.11 | 18.03 | 19.05 | extracted core |
+| Core gain alone (grenlo_lna.toml) | ≥ 10 dB | 13.13 | 18.06 | 19.08 | extracted core and load |
+| Mixer load's input capacitance (grenlo_mixload.toml) | ideal-tail load's ± 5 % a corner | 19.25 (ff_hot) | 19.42 | 19.87 (ss_cold) | extracted load |
 
-Beyond the rows: input P1dB -13.5 / -12.1 / -11.4 dBm at ss_cold / tt / ff_hot; σ(VBIAS)
-3.48 mV over 30 mismatch seeds at tt, σ(gain) 0.11 dB; the model's gain varies by 0.09-0.20 dB
-from -40 to 85 °C at each corner's supply. Open in `signoff/pending`, each with its best
-figure and attempts: the generator's loop gain (0.75-0.80 against the review's 0.6), the
-tracking of the restoring voltage (12.4-13.8 mV against 8 mV, set by the supply), the gain
-change over supply at one temperature (0.34-0.50 dB against a 0.3 dB budget line), the
-power-down budget (0.46 µA against 0.3 µA; the 1 µA limit is met), M2's peak VDS at -20 dBm
-at ff_hot (1.44 V against the 1.32 V stretch row), the flow's chip-level density rules, the
-core's tool-bound row, and a planted fault that no longer reaches the extracted generator.
+Beyond the rows: input P1dB -13.8 / -12.4 / -11.5 dBm at ss_cold / tt / ff_hot; σ(VBIAS)
+3.48 mV over 30 mismatch seeds at tt, σ(gain) 0.109 dB over 30 transistor samples, and the
+model, run once for each of 30 generators' mismatch draws, gives a gain spread (3σ) of 0.32 dB
+at tt (0.19-0.53 dB over the corners); the model's gain varies by 0.10-0.19 dB from -40 to
+85 °C at each corner's supply. Open in `signoff/pending`, each with its best figure and
+attempts: the generator's loop gain (0.75-0.80 against the review's 0.6), the tracking of the
+restoring voltage (12.5-14.4 mV against 8 mV, set by the supply), the gain change over supply
+at one temperature (0.34-0.51 dB against a 0.3 dB budget line), the power-down budget
+(0.46 µA against 0.3 µA; the 1 µA limit is met), M2's peak VDS at -20 dBm at ff_hot (1.44 V
+against the 1.32 V stretch row; the low-gain mode that answers it is not built), the flow's
+chip-level density rules, and the mixer load's tail current (116 µA at tt against the
+architecture's 0.5 mA, which no transistor tail can sink in saturation at a 0.6 V common mode).
 
 ![Gain, S11 and NF at tt](doc/rf_tt.png)
 ![Gain over corners, generator and constant bias](doc/gain_corners.png)
@@ -118,8 +125,10 @@ Each bench runs alone with `signoff sim signoff/grenlo.toml BENCH --corner tt`.
 | OUT | RF output | to the mixer's input pair, through Cout |
 
 The sequencer `grenlo_seq`: `clk` (16 MHz, may stop while `rx_on` is low), `rst_n`
-(asynchronous, active low), `rx_on` (from a flop of the radio), `en` and `pchg` (to EN and
-PCHG through buffer cells), `rdy` (high 32 clocks after `en`).
+(asynchronous, active low), `rx_on` (from a flop of the radio on the rising edge), `en` and
+`pchg` (to EN and PCHG through buffer cells), `rdy` (high 32 clocks after `en`). Its registers
+run on the falling edge, half a clock from every change of `rx_on`: `en` rises 2.5 clocks after
+`rx_on`, and no pulse on `en`, `pchg` or `rdy` is shorter than half a clock.
 
 ## Tools
 
@@ -128,8 +137,9 @@ KLayout, Icarus Verilog, OpenVAF, OpenROAD-flow-scripts with Yosys under `$FLOW_
 IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with numpy (pytest for the tests, matplotlib
 for the plots), and `signoff`, the project's sign-off command. `signoff run
 signoff/grenlo.toml` simulates every row of the specification at every corner and prints its
-verdict on its last line; `signoff run signoff/grenlo_bias.toml` and
-`signoff/grenlo_lna.toml` check each drawn leaf (DRC, LVS, extraction and its own row). Only
+verdict on its last line; `signoff run signoff/grenlo_bias.toml`,
+`signoff/grenlo_lna.toml` and `signoff/grenlo_mixload.toml` check each drawn leaf (DRC, LVS,
+extraction and its own rows). Only
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the
 pending list `signoff/pending`; it is not a sign-off.
 

@@ -5,8 +5,10 @@
 * The macro, its mixer load and the supplies are those of the PWL wake bench (benches/fixture.spice).
 *
 * Timeline (the clock rises at n * 62.5 ns, and reaches the sequencer 1 ns later through its gate;
-* rx_on changes 5 ns after an edge, as from one of the radio's flops; the gate shuts with rx_on and
-* opens in the clock's low phase):
+* rx_on changes 5 ns after an edge, as from one of the radio's flops; the gate shuts with rx_on, in
+* the clock's high phase, and holds the clock high, so that a stopped clock gives the sequencer no
+* edge at all, not even the falling edge on which its registers run; it opens in the clock's low
+* phase, and that falling edge is the first of the restarted clock):
 *   0         the transient's initial operating point, with EN held high by HOLD and PCHG low:
 *             the post compares the awake I(LNA) with it (second review of the plan, case 2: a
 *             generator that never starts must not read as a fast wake; ngspice can run one
@@ -29,10 +31,10 @@
 VDD vdd 0 {vdd}
 
 * The radio: its 16 MHz clock, a digital source (high for the first half period, so that it rises
-* at n * 62.5 ns), and the clock gate's enable, which stops it
+* at n * 62.5 ns), and the clock gate's stop, high while the clock is stopped
 ACLKF 0 d_clkf clock_16m
 .model clock_16m d_osc cntl_array=[-1 1] freq_array=[16meg 16meg] init_phase=180
-VRUN clk_run 0 PWL(0 {vdd} 11.005u {vdd} 11.006u 0 13.1u 0 13.101u {vdd} 13.505u {vdd} 13.506u 0)
+VSTOP clk_stop 0 PWL(0 0 11.005u 0 11.006u {vdd} 13.1u {vdd} 13.101u 0 13.505u 0 13.506u {vdd})
 VRSTN rst_n 0 PWL(0 0 0.2u 0 0.201u {vdd})
 VRXON rx_on 0 PWL(0 0 3.005u 0 3.006u {vdd} 11.005u {vdd} 11.006u 0
 + 13.005u 0 13.006u {vdd} 13.505u {vdd} 13.506u 0)
@@ -40,11 +42,12 @@ VRXON rx_on 0 PWL(0 0 3.005u 0 3.006u {vdd} 11.005u {vdd} 11.006u 0
 VHOLD hold 0 PWL(0 1 0.1u 1 0.101u 0)
 
 * Analog to digital at half the supply (the bridges' default 1 ns delay)
-AIN [clk_run rst_n rx_on] [d_run d_rst_n d_rx_on] to_logic
+AIN [clk_stop rst_n rx_on] [d_stop d_rst_n d_rx_on] to_logic
 .model to_logic adc_bridge in_low={vdd / 2} in_high={vdd / 2}
-* The clock gate: the sequencer sees no edge while d_run is low
-AGATE [d_clkf d_run] d_clk clock_gate
-.model clock_gate d_and
+* The clock gate: the sequencer's clock is held high, and sees no edge, while d_stop is high (it
+* shuts while the clock is high)
+AGATE [d_clkf d_stop] d_clk clock_gate
+.model clock_gate d_or
 
 * The sequencer: one input vector {clk, rst_n, rx_on}, one output vector {en, pchg, rdy}
 ASEQ [d_clk d_rst_n d_rx_on] [d_en d_pchg d_rdy] seq_rtl

@@ -395,8 +395,9 @@ or the documents.
        that never comes as the whole sleep; only an unreadable run fails it (``doc/failures.md`` S5)
      - row ``wake_seq_sequence`` (0); ``[[fault]]`` ``seq_no_async_clear_cosim``;
        ``tests/test_wakeseq.py``
-     - met; on the falling-edge sequencer of W11 the fault reads 1 sequence error (a clock edge
-       reaches the sequencer while RDY is still high)
+     - met; on the falling-edge sequencer of W11, with the deck's stopped clock held high, the
+       fault reads 4 sequence errors and RDY's fall as the whole 2 us sleep (``wake_seq`` at tt on
+       a copy with the patch)
    * - E6
      - The flow's KLayout DRC reports chip-level density rules on the block alone
      - 15 items of the kit deck's density and fill-coverage rules (Activ, GatPoly, Metal1-5,

@@ -204,8 +204,9 @@ def test_rdy_one_clock_early_reads_its_time(tmp_path, capsys):
 
 
 def test_rdy_that_waits_for_the_gates_edge_is_a_sequence_error(tmp_path, capsys):
-    """A falling-edge sequencer that rx_on clears only on a clock edge: the clock's gate, shutting
-    while the clock is high, gives it one falling edge 1 ns after rx_on's fall, and RDY falls on it.
+    """A falling-edge sequencer that rx_on clears only on a clock edge, behind a clock gate that lets
+    the clock fall as it shuts while the clock is high (an AND gate; the deck's gate holds a stopped
+    clock high instead): one falling edge 1 ns after rx_on's fall, and RDY falls on it.
     At the pin RDY still falls within 4 ns; the sequencer's VCD shows the edge came first (F6)."""
     code, printed, err = run(write_run(tmp_path, rdy_waits_for_gate=True), capsys)
     assert code == 0, err

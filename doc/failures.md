@@ -107,4 +107,4 @@ committed code (07aea01) read when the new test's files were given to it, in a s
 | S6 | EN, PCHG and RDY could leave runts at the pins (design review W11): `rx_on` high for exactly 3 (or 35) rising edges from the radio's flop cut `en_q` (or `rdy`) on the edge that raised it. The bench's new windows on the rising-edge RTL (build/h2/old_rtl): 18 pulses under half a clock, the shortest 0.05 ns | every register ran on the rising edge, the edge on which the radio's flop changes `rx_on`, so `en_q`, `pchg_q` and `rdy` raced the clear from `rx_on` | every register on the falling edge (`rtl/grenlo_seq.sv`): outputs change half a clock from any change of `rx_on`; the bench checks every high pulse of en, pchg and rdy at least 31.25 ns, with windows of 2-35 edges at 6 flop delays (`seq`: 0 failures, shortest 31.30 ns, build/h2/seq) |
 | S7 | The bench judged its own parameters, not the RTL's (W10): a slip in the RTL's defaults passed `seq` | `grenlo_seq_tb.sv` set PCHG_CYCLES and RDY_CYCLES on the instance, while the flow and the co-simulation take the defaults | the bench instances the design with no overrides and keeps EXPECT_PCHG_CYCLES = 8 and EXPECT_RDY_CYCLES = 32 as its own; planted slip `tests/faults/seq_rdy_default_slip.patch` (32 -> 31): `failures = 136` (build/h2/slipcopy), and `wake_seq` reads `rdy_us = 1.9372` (build/h2/copy_seq_rdy_default_slip) |
 | S8 | The removal check could not fail (W12): `rst_n` and `rx_on` had one input delay, 12.5 ns, as both minimum and maximum; the review read -0.199 ns of removal slack at fast with a 0.2 ns minimum | a release of the clears just after the rising edge met rising-edge registers 0.2 ns later, closer than their removal time | with the registers on the falling edge and a minimum input delay of 0.1 ns (the kit's fastest flop's clock to Q at fast), removal reads 30.93 ns and recovery 17.42 ns at the worst corner (`seq_flow`, build/h2/sf); no repair and no false path |
-| S9 | With the falling-edge RTL, the `wake_seq` post of before read the clean run and the run with `tests/faults/seq_no_async_clear.patch` alike: 2 sequence errors each, both "EN rises ... not just after the third" (build/h2/oldpost on build/h2/ws and build/h2/copy_seq_no_async_clear) | the post counted rising clock edges only, and the deck's clock gate, shutting 1 ns after `rx_on` falls while the clock is high, gives the sequencer one falling edge, on which the faulty sequencer clears its RDY | the post counts falling edges for EN's rise and checks each power-down on the sequencer's VCD against clock edges of either sense, less d_cosim's 1 ns delay: the fault reads 1 sequence error, "a clock edge reaches the sequencer at 11.0077 us before its rdy fell", the clean run 0 (`tests/test_wakeseq.py`) |
+| S9 | With the falling-edge RTL, the `wake_seq` post of before read the clean run and the run with `tests/faults/seq_no_async_clear.patch` alike: 2 sequence errors each, both "EN rises ... not just after the third" (build/h2/oldpost on build/h2/ws and build/h2/copy_seq_no_async_clear) | the post counted rising clock edges only, and the deck's clock gate, shutting 1 ns after `rx_on` falls while the clock is high, gives the sequencer one falling edge, on which the faulty sequencer clears its RDY | the post counts falling edges for EN's rise and checks each power-down on the sequencer's VCD against clock edges of either sense, less d_cosim's 1 ns delay: the fault reads 1 sequence error, "a clock edge reaches the sequencer at 11.0077 us before its rdy fell", the clean run 0 (`tests/test_wakeseq.py`); then the deck's gate was made to hold the stopped clock high (an OR gate), so that no edge at all reaches the sequencer: the fault reads 4 sequence errors and RDY's fall as the whole 2 us sleep, the clean run 0 (`signoff sim signoff/grenlo.toml wake_seq --corner tt`, on a copy with the patch and on the tree) |

@@ -148,8 +148,13 @@ with `patch -p1` to a copy of the RTL and run by `grenlo.seq.main` there:
 (the launch edge), and checks each power-down on the sequencer's own VCD: EN, PCHG and RDY must
 fall before any clock edge of either sense reaches the sequencer after `rx_on`'s fall there, less
 d_cosim's 1 ns delay. The deck's clock gate shuts 1 ns after `rx_on` falls, while the clock is
-high, and so gives the sequencer one falling edge; the real sequencer has cleared by then, and a
-sequencer that rx_on clears only on an edge is caught falling on it (below). RDY's time from EN's
+high, and holds the clock high while it is stopped, so the sequencer sees no edge at all until the
+restart, not even a falling one: a sequencer that rx_on clears only on an edge keeps RDY high
+through the sleep and raises EN at once in the next wake, 4 sequence errors at tt (`signoff sim
+signoff/grenlo.toml wake_seq --corner tt` on a copy with tests/faults/seq_no_async_clear.patch).
+A gate that let the clock fall as it shut (an AND gate, the deck's first) gave the sequencer one
+falling edge 1 ns after `rx_on`'s fall, on which such a sequencer cleared: the post still reads
+that edge as a sequence error (`tests/test_wakeseq.py`), but the stopped clock is the deck's case. RDY's time from EN's
 rise is `rdy_us` (32 clocks, 2.0 us; `rdy_error_ns` its departure), for a row of 2.0 us within half
 a clock (W10). Every vector of the raw file is checked finite at every point before use (W2).
 

@@ -50,7 +50,7 @@ the extracted macro at every corner.
 
 From one run of `make test` on a clean clone on 2026-12-22 (`signoff run` of each configuration
 in `signoff/`; the datasheet's section 3 names the runs by the digest of their inputs, run A
-77a0ee376b3f): `signoff run signoff/grenlo.toml` ends SIGNOFF OPEN, with every row of the
+1cbf9a4b6789): `signoff run signoff/grenlo.toml` ends SIGNOFF OPEN, with every row of the
 specification met at every corner and point, and what is open on `signoff/pending`
 (below); `signoff/grenlo_bias.toml`, `signoff/grenlo_lna.toml` and
 `signoff/grenlo_mixload.toml` end SIGNOFF PASS. Min and max are over the five corners, and for

@@ -81,7 +81,7 @@ The figures come from these runs; each is named by a digest of the source files 
 
 | Run | Command | Digest | Verdict |
 |---|---|---|---|
-| A | `signoff run signoff/grenlo.toml` | 77a0ee376b3f | OPEN |
+| A | `signoff run signoff/grenlo.toml` | 1cbf9a4b6789 | OPEN |
 | B | `signoff run signoff/grenlo_bias.toml` | d2de1ca56601 | PASS |
 | C | `signoff run signoff/grenlo_lna.toml` | e3f21d4661c5 | PASS |
 | D | `signoff run signoff/grenlo_mixload.toml` | 82bd41f8496d | PASS |
@@ -132,13 +132,13 @@ Every row of the specification and the project, with its lowest, typical (tt, 27
 | release_error_mc | <= 20 | 0.767 | — | 3.27 | tt sample 26 | mV | wake | extracted leaves, kit buffer cell | A |
 | track_mv | <= 8 | 12.52 | 14.23 | 14.43 | ss_cold | mV | track | extracted leaves | A |
 | wake_seq_pchg | >= 480 <= 520 | 500 | 500 | 500 | ss_cold | ns | wake_seq | RTL (Icarus, d_cosim) driving extracted leaves, kit buffer cell | A |
-| wake_seq_release | <= 20 | 0.7554 | 0.8612 | 1.845 | ff_hot | mV | wake_seq | RTL (Icarus, d_cosim) driving extracted leaves, kit buffer cell | A |
-| wake_seq_overshoot | <= 5 | 1.316e-08 | 3.213e-05 | 0.0007147 | ss_cold | % | wake_seq | RTL (Icarus, d_cosim) driving extracted leaves, kit buffer cell | A |
+| wake_seq_release | <= 20 | 0.7551 | 0.8612 | 1.845 | ff_hot | mV | wake_seq | RTL (Icarus, d_cosim) driving extracted leaves, kit buffer cell | A |
+| wake_seq_overshoot | <= 5 | 1.813e-08 | 3.179e-05 | 0.000715 | ss_cold | % | wake_seq | RTL (Icarus, d_cosim) driving extracted leaves, kit buffer cell | A |
 | wake_seq_rdy | >= 0 | 1.524 | 1.568 | 1.626 | ss_cold | us | wake_seq | RTL (Icarus, d_cosim) driving extracted leaves, kit buffer cell | A |
 | wake_seq_en_fall | <= 10 | 2.871 | 2.948 | 3.121 | ss_cold | ns | wake_seq | RTL (Icarus, d_cosim) driving extracted leaves, kit buffer cell | A |
-| wake_seq_pchg_fall | <= 10 | 2.953 | 3.048 | 3.268 | ss_cold | ns | wake_seq | RTL (Icarus, d_cosim) driving extracted leaves, kit buffer cell | A |
+| wake_seq_pchg_fall | <= 10 | 2.943 | 2.943 | 3.268 | ss_cold | ns | wake_seq | RTL (Icarus, d_cosim) driving extracted leaves, kit buffer cell | A |
 | wake_seq_rdy_fall | <= 10 | 2.7 | 2.7 | 2.7 | ff_hot | ns | wake_seq | RTL (Icarus, d_cosim) driving extracted leaves, kit buffer cell | A |
-| wake_seq_off | <= 1 | 0.0008326 | 0.004894 | 0.3832 | ff_hot | uA | wake_seq | RTL (Icarus, d_cosim) driving extracted leaves, kit buffer cell | A |
+| wake_seq_off | <= 1 | 0.001569 | 0.007168 | 0.3832 | ff_hot | uA | wake_seq | RTL (Icarus, d_cosim) driving extracted leaves, kit buffer cell | A |
 | wake_seq_off_sleep | <= 1 | 8.006e-06 | 0.0117 | 0.3832 | ff_hot | uA | wake_seq | RTL (Icarus, d_cosim) driving extracted leaves, kit buffer cell | A |
 | wake_seq_sequence | <= 0 | 0 | 0 | 0 | ff_hot | count | wake_seq | RTL (Icarus, d_cosim) driving extracted leaves, kit buffer cell | A |
 | wake_seq_rdy_time | >= 1.96875 <= 2.03125 | 2 | 2 | 2 | ss_cold | us | wake_seq | RTL (Icarus, d_cosim) driving extracted leaves, kit buffer cell | A |
@@ -238,11 +238,11 @@ The wake with the sequencer co-simulated at each corner (run A, bench wake_seq: 
 
 | Corner | wake (us) | PCHG (ns) | gate error after release (mV) | RDY after EN (us) | RDY after wake (us) | EN fall, clock stopped (ns) | PCHG fall, clock stopped (ns) | I(LNA) asleep (uA) | sequence errors |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.431 | 500.0 | 0.86 | 1.9997 | 1.568 | 2.95 | 3.05 | 0.00489 | 0 |
-| ss_cold | 0.476 | 500.0 | 1.73 | 1.9996 | 1.524 | 3.12 | 3.27 | 0.00255 | 0 |
+| tt | 0.431 | 500.0 | 0.86 | 1.9997 | 1.568 | 2.95 | 2.94 | 0.00717 | 0 |
+| ss_cold | 0.476 | 500.0 | 1.73 | 1.9996 | 1.524 | 3.12 | 3.27 | 0.00157 | 0 |
 | ff_hot | 0.374 | 500.0 | 1.85 | 1.9998 | 1.626 | 2.87 | 2.95 | 0.383 | 0 |
-| sf | 0.443 | 500.0 | 0.97 | 1.9997 | 1.556 | 2.93 | 3.04 | 0.000833 | 0 |
-| fs | 0.420 | 500.0 | 0.76 | 1.9998 | 1.580 | 2.97 | 3.06 | 0.0146 | 0 |
+| sf | 0.443 | 500.0 | 0.97 | 1.9997 | 1.556 | 2.93 | 3.04 | 0.00197 | 0 |
+| fs | 0.420 | 500.0 | 0.76 | 1.9998 | 1.580 | 2.97 | 3.06 | 0.0157 | 0 |
 
 The sequencer's self-checking RTL bench in Icarus (run A, bench seq; doc/grenlo_seq.md lists its cases):
 

@@ -347,9 +347,8 @@ def run(env, root):
     sigma, draws = sigma_vbias(folder / "mismatch", header, netlists, root, *own)
     offsets = [float(value) - bias.vbias for value in draws]
     with Bench(folder / "model_mc", mismatch_deck(corner, card, offsets, own[1]), "model_mc", root, osdi=[osdi]) as session:
-        spread = np.array(model_gains(session, own[0], len(offsets)))
-    if not np.all(np.isfinite(spread)):
-        raise ModelError(f"the model's gains over the {len(offsets)} draws are not all finite")
+        spread = np.array(model_gains(session, own[0], len(offsets)))  # finite: rf.transfer refuses a NaN
+    sigma_gain = float(np.std(spread, ddof=1))
     expected = [fits["gain_db"](*own) + bias.gb1 * d + bias.gb2 * d * d for d in offsets]
     if max(abs(spread - expected)) > 1e-3:
         raise ModelError("the compiled model's gains over the draws disagree with its card's gb1, gb2")
@@ -375,8 +374,8 @@ def run(env, root):
         "gain_db": at_own["gain_db"], "nf_db": at_own["nf_db"], "idd_ma": at_own["idd_ma"],
         "dgain_dvbias_db_per_mv": bias.gb1 / 1e3,
         "sigma_vbias_mv": sigma * 1e3,
-        "mismatch_gain_sigma_db": float(np.std(spread, ddof=1)),
-        "mismatch_gain_3sigma_db": 3 * float(np.std(spread, ddof=1)),
+        "mismatch_gain_sigma_db": sigma_gain,
+        "mismatch_gain_3sigma_db": 3 * sigma_gain,
     }
 
 

@@ -5,6 +5,9 @@
 #   make layout     the drawn leaves' GDS into build/gds/ (one Magic script a leaf, layout/CELL.tcl)
 #   make sweep      the recorded restoring-voltage sweep, design/vrestore.csv
 #   make crossings  rf, wake, pd and bias_loop at the passive crossings, design/crossings.csv
+#   make rc         the core extracted with R and C (design/rc.toml), its rf figures beside the
+#                   capacitance-only ones and its wiring resistance, design/rc.csv
+#   make fingers    M1's and M2's finger count and width in the sign-off's extracted core
 #   make table | datasheet | plots | layout-png | model-cards   from the last sign-off run (made first if missing)
 
 SHELL       := bash
@@ -24,7 +27,7 @@ VALUES      := $(RUN)/spec/values.csv
 LEAF_RUNS   := $(DRAWN:%=build/signoff/%)
 SWEEP_RUN   := build/signoff/grenlo.sim.rf_sweep/spec/rf_sweep/tt/rf_sweep_ac.raw
 
-.PHONY: all netlists layout signoff table test pytest plots datasheet layout-png sweep crossings clean seq-flow seq-png model model-cards
+.PHONY: all netlists layout signoff table test pytest plots datasheet layout-png sweep crossings clean seq-flow seq-png model model-cards rc fingers
 
 all: netlists layout signoff table
 
@@ -95,6 +98,32 @@ sweep: netlists
 
 crossings: netlists layout
 	$(PYTHON) design/crossings.py
+
+# The RC record: each log's first line is the command that wrote it, which design/rc.csv quotes.
+# ss_cold at 85 C and 1.08 V is the worst NF point. The sign-off itself stays capacitance only.
+RC          := build/rc
+RF_AT       := -j 1 --samples 0
+rc: netlists layout
+	@rm -rf $(RC); mkdir -p $(RC)
+	@set -e; \
+	run() { log=$(RC)/$$1.log; shift; echo "$$*" > $$log; "$$@" >> $$log 2>&1 || { tail -n 20 $$log; exit 1; }; }; \
+	run extract signoff extract design/rc.toml grenlo_lna; \
+	cp build/extracted/grenlo_lna.spice $(RC)/grenlo_lna_rc.spice; \
+	for corner in "tt --at temp=27 --at vdd=1.2" "ss_cold --at temp=85 --at vdd=1.08"; do \
+	  name=$${corner%% *}; \
+	  run rc_$$name signoff sim design/rc.toml rf $(RF_AT) --corner $$corner --out $(RC)/rc_$$name & rc=$$!; \
+	  run c_$$name signoff sim signoff/grenlo.toml rf $(RF_AT) --corner $$corner --out $(RC)/c_$$name & c=$$!; \
+	  wait $$rc; wait $$c; \
+	done
+	$(PYTHON) -m grenlo.rc record $(RC) > $(RC)/rc.csv
+	mv $(RC)/rc.csv design/rc.csv
+	@cat design/rc.csv
+
+# LVS merges parallel devices, so a finger count or width that differs from the schematic's still
+# matches: count them in the netlist that the sign-off run simulated.
+SIGNED_CORE := $(RUN)/netlists/grenlo_lna.spice
+fingers:
+	$(PYTHON) -m grenlo.rc fingers $(SIGNED_CORE)
 
 # The wake sequencer through the kit's stock OpenROAD flow alone (the seq_flow bench runs it too,
 # in its own run folder), and a small PNG of the routed block.

@@ -56,13 +56,13 @@ minimum L keeps its drain C low (tank) and the pole at D1 high;
 400 um would buy 17 mV of VDS for 13 % more power-down leakage} 160 100 0 0 0.25 0.25 {}
 N -600 160 -200 160 {lab=VCAS}
 N -200 160 -20 160 {lab=VCAS}
-C {sg13g2_pr/cap_cmim.sym} -200 260 0 0 {name=CDEC model=cap_cmim w=25e-6 l=25e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -200 260 0 0 {name=CDEC model=cap_cmim w=25e-6 l=25e-6 m=16 spiceprefix=X}
 N -200 160 -200 230 {lab=VCAS}
 C {lab_pin.sym} -200 290 0 0 {name=l5 sig_type=std_logic lab=VSS}
-T {CDEC 4 x (25 x 25 um) cmim = 3.76 pF, the area of 50 x 50 um: AC ground of M2's gate;
-M2's Cgd couples 8 V/V of drain swing into VCAS:
-1.95 pF left 0.5 V/V there (-1 dB), 3.76 pF halves it;
-more costs wake-up (the generator charges 3.2 pC)} -720 0 0 0 0.25 0.25 {}
+T {CDEC 16 x (25 x 25 um) cmim = 15.0 pF, the area of 100 x 100 um: AC ground of M2's gate;
+M2's Cgd couples 8 V/V of drain swing into VCAS: 3.76 pF (17 ohm at 2.45 GHz)
+cost 0.47 dB of gain at ss_cold against an ideal VCAS, 15 pF is 4.3 ohm;
+the generator's VCAS branch charges it at wake-up} -720 0 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} -320 500 0 0 {name=CEX model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
 N -320 400 -320 470 {lab=G}
 N -320 530 -320 600 {lab=SRC}

@@ -13,22 +13,29 @@
 #            (rppd 1 x 38.5 um, upright) with their G ends on one Metal5 strip to the bar.
 #   core     M1 below M2, each as two mirrored halves of 30 fingers (5 um) side by side. M1's
 #            fingers have their gates contacted at both ends (a Metal1 strip along the top and the
-#            bottom of the row, joined by Metal2 bars at the west end, the middle and the east end);
-#            G enters at the west bar. M2's gates, held by CDEC, are contacted at the D1 end only.
+#            bottom of the row), M2's at the D1 end only. Each strip carries a Via1-Via3 stack at
+#            every column whose own stub leaves at the other end, up to a Metal4 and Metal5 gate
+#            bus over the row: G reaches M1's bus on a 5 um Metal4 strap under CEX from the G bar,
+#            and M2's bus goes on up to a TopMetal1 plate that runs north to CDEC as VCAS.
 #            Between the rows runs D1 (Metal3, 1.4 um), as short as the rows are wide. Each
 #            diffusion column leaves by Metal2 from its end nearest its bus, so drain and source
-#            stubs never run side by side. SRC (Metal3) runs under M1, strapped through every via
-#            level to a TopMetal2 plate that is the SRC pad on the south edge; DRN (Metal3) runs
-#            over M2, strapped to TopMetal1. A ptap ring closes round the core.
-#   north    CDEC, 2 x 2 units of 25 um, over the core, fed from M2's west gate bar in TopMetal1.
+#            stubs never run side by side (M1's source stubs run on along most of the column).
+#            SRC (Metal3) runs under M1, strapped through every via level to a TopMetal2 plate
+#            that is the SRC pad on the south edge; DRN (Metal3) runs over M2, strapped to
+#            TopMetal1. A ptap ring closes round the core.
+#   south    the VSS pad (TopMetal2) beside SRC's, where Ls's return lands, on CT's bottom plate;
+#            a TopMetal2 strip runs north from it to CDEC's apron and west to CG's return.
+#   north    CDEC, 4 x 4 units of 25 um, 10.6 um over the core's ring; between them RSH and a
+#            Metal5 apron under CDEC's south edge, joined to the VSS strip by TopVia1 and TopVia2.
 #   east     CT (top plate DRN) and COUT (bottom plate DRN, top plate OUT, so that OUT carries no
-#            bottom plate to the substrate) on the DRN line, the OUT and DRN pads (TopMetal2) on the
-#            east edge; RSH north of the DRN line.
+#            bottom plate to the substrate) on the DRN line, the OUT, DRN and VDD pads (TopMetal2)
+#            on the east edge; RSH north of the DRN line, its VDD end on TopMetal1 to the VDD pad.
 #   northwest the pre-charge clamp and the three inverters in two rows (drawn as
 #            layout/grenlo_bias.tcl draws its rows: a channel of Metal3 tracks below and above each
 #            row, Metal4 straps; NMOS in a ptap ring, PMOS in an NWell with an ntap ring), MNR
 #            drawn exactly as the generator's NM5; CGC beside them on GC. Each net leaving the
-#            block has a strap at its east side; VSS, VDD and G leave in Metal5 over the straps.
+#            block has a strap at its east side; VSS, VDD and G leave in Metal5 over the straps
+#            (VSS to CDEC's bottom plate, VDD to RSH's VDD end).
 # Magic leaves EXTBlock (111/0) out of the resistors it writes; the script adds it to the GDS.
 
 set CELL grenlo_lna
@@ -38,7 +45,8 @@ set GDS  build/gds/grenlo_lna.gds
 set M1H {5 0.2 30}      ;# half of M1: 150/0.2 um in 30 fingers of 5 um (M1 is 300/0.2, ng 60)
 set M2H {5 0.13 30}     ;# half of M2: 150/0.13 um in 30 fingers (M2 is 300/0.13, ng 60)
 set CIN_A  23.67        ;# CIN unit side, 3 x 3 units (schematic m=9): the area of 71 x 71 um
-set CDEC_A 25.0         ;# CDEC unit side, 2 x 2 units (schematic m=4): the area of 50 x 50 um
+set CDEC_A 25.0         ;# CDEC unit side, 4 x 4 units (schematic m=16): the area of 100 x 100 um
+set CDEC_N 4
 set CEX_A  14.0
 set CT_A   12.0
 set COUT_A 12.0
@@ -113,6 +121,16 @@ proc vstack {lo hi x1 y1 x2 y2} {
     }
     for {set k $lo} {$k < $hi} {incr k} {rect via$k $x1 $y1 $x2 $y2}
 }
+# A gate stack: Via1 to Via3 on a gate strip centred at (x, y), its Metal2 and Metal3 pads grown
+# 0.3 um toward the row (dir +1 north, -1 south) for their minimum area.
+proc gstack {x y dir} {
+    set y1 [expr {$y - 0.13}]
+    set y2 [expr {$y + 0.13}]
+    set p1 [expr {$dir > 0 ? $y1 - 0.05 : $y1 - 0.35}]
+    set p2 [expr {$dir > 0 ? $y2 + 0.35 : $y2 + 0.05}]
+    foreach m {m2 m3} {rect $m [expr {$x - 0.15}] $p1 [expr {$x + 0.15}] $p2}
+    foreach v {via1 via2 via3} {rect $v [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2}
+}
 proc putcell {cell x y} {
     box values 0 0 0 0
     getcell $cell child 0 0 parent [g $x]um [g $y]um
@@ -165,7 +183,7 @@ proc res_cell {name w l} {
 mos_cell ${CELL}_m1h n {*}$M1H 1
 mos_cell ${CELL}_m2h n {*}$M2H 0
 cap_cell ${CELL}_cin  $CIN_A 3
-cap_cell ${CELL}_cdec $CDEC_A 2
+cap_cell ${CELL}_cdec $CDEC_A $CDEC_N
 foreach {c a} [list cex $CEX_A ct $CT_A cout $COUT_A cg $CG_A cgc $CGC_A] {cap_cell ${CELL}_$c $a 1}
 res_cell ${CELL}_rb {*}$RB
 res_cell ${CELL}_rsh {*}$RSH
@@ -251,7 +269,20 @@ foreach {cell spec yrow up dn strips yoff} [list ${CELL}_m1h $M1H $YM1 D1 SRC {1
                 rect via1 [expr {$x - 0.1}] [expr {$yrow - $hw + 0.3}] [expr {$x + 0.1}] [expr {$yrow - $hw + 0.9}]
                 rect m2 [expr {$x - 0.1}] [expr {$yv - 0.15}] [expr {$x + 0.1}] [expr {$yrow - $hw + 0.95}]
             }
-            via via2 $x $yv
+            if {$k % 2 == 1 && $dn == "SRC"} {
+                # M1's sources are Ls's return path, whose resistance degenerates M1: Via1 along most
+                # of the column and two Via2 cuts (SRC's stubs have no drain stub beside them there)
+                set yv [expr {[lindex $SRCB 1] - 0.4}]
+                rect via1 [expr {$x - 0.1}] [expr {$yrow - $hw + 0.3}] [expr {$x + 0.1}] [expr {$yrow + $hw - 1.6}]
+                rect m2 [expr {$x - 0.1}] [expr {$yv - 0.35}] [expr {$x + 0.1}] [expr {$yrow + $hw - 1.55}]
+                rect via2 [expr {$x - 0.1}] [expr {$yv - 0.3}] [expr {$x + 0.1}] [expr {$yv + 0.3}]
+            } else {
+                via via2 $x $yv
+            }
+            # a gate stack (Via1-Via3) on every strip where this column leaves none of its own
+            foreach st $strips {
+                if {($st > 0) == ($k % 2 == 1)} {gstack $x [expr {$yrow + $st * ($hw + 0.42)}] [expr {-$st}]}
+            }
         }
     }
     # gate strips (Metal1, widened outward) and the bars that join the two of M1 at its west end,
@@ -277,11 +308,23 @@ rect m7 [lindex $BUSX 0] 0 [lindex $BUSX 1] [lindex $SRCB 1]
 vstack 3 6 $XC [lindex $DRNB 0] [lindex $BUSX 1] [lindex $DRNB 1]
 set YDRN1 [expr {[lindex $DRNB 0] - 0.3}]
 set YDRN2 [expr {[lindex $DRNB 1] + 0.3}]
-# G into M1's west bar: Metal2 bar up to Metal4, which runs west to the G bar under CEX
+# Gate buses: Metal4 and Metal5 over each row, on the gate stacks, joined by a Via4 array. M2's
+# bus goes on up to a TopMetal1 plate, which is VCAS's way north to CDEC; it stops 1.64 um short
+# of DRN's TopMetal1.
 set XGW [lindex $GBAR 0]
-vstack 2 4 [expr {$XGW - 0.2}] [expr {$YM1 - 0.4}] [expr {$XGW + 0.2}] [expr {$YM1 + 0.4}]
-# VCAS out of M2's west bar, up to TopMetal1 and north to CDEC
-vstack 2 6 [expr {$XGW - 0.35}] [expr {$YM2 - 0.35}] [expr {$XGW + 0.35}] [expr {$YM2 + 0.35}]
+set GX1 [expr {[lindex $GBAR 0] - 0.3}]
+set GX2 [expr {[lindex $GBAR 2] + 0.3}]
+set hw [expr {[lindex $M1H 0] / 2.0}]
+set G1Y [list [expr {$YM1 - $hw - 0.75}] [expr {$YM1 + $hw + 0.75}]]
+set G2Y [list [expr {$YM2 - $hw - 0.75}] [expr {$YM2 + $hw + 0.05}]]
+foreach b [list $G1Y $G2Y] {
+    lassign $b y1 y2
+    rect m4 $GX1 $y1 $GX2 $y2
+    vstack 4 5 [expr {$GX1 + 0.3}] [expr {$y1 + 0.3}] [expr {$GX2 - 0.3}] [expr {$y2 - 0.3}]
+}
+set YV2 [expr {[lindex $DRNB 0] - 0.32 - 1.64}]
+rect m6 $GX1 [lindex $G2Y 0] $GX2 $YV2
+vstack 5 6 [expr {$GX1 + 0.4}] [expr {[lindex $G2Y 0] + 0.4}] [expr {$GX2 - 0.4}] [expr {$YV2 - 0.4}]
 
 # =====================================================================================
 # ---- CIN: three columns of three units; G bar on the east, RFG on the north and west
@@ -318,12 +361,19 @@ set YR2 [expr {$CINY2 + 3.0}]
 rect m6 0.5 $YR1 [expr {$CINX2 - 0.8}] $YR2
 rect m6 0.5 [expr {$cyc - 15}] 4.5 $YR2
 vstack 6 7 0.5 [expr {$cyc - 15}] 4.5 [expr {$cyc + 15}]
+# and a TopMetal2 strip from the pad over CIN's middle row, with TopVia2 onto each unit's top plate:
+# the TopMetal1 bar alone left 0.8 ohm in series with Lg
+rect m7 0.5 [expr {$cyc - 10.5}] [expr {$CINX2 - 1.5}] [expr {$cyc + 10.5}]
+for {set i 0} {$i < 3} {incr i} {
+    set x [expr {$CINX + $cu / 2.0 + $i * $cp}]
+    vstack 6 7 [expr {$x - 10}] [expr {$cyc - 10}] [expr {$x + 10}] [expr {$cyc + 10}]
+}
 
-# G feed to M1: via4 from the G bar, Metal4 east to the bar's stack
-set XGV [expr {$XG2 - 0.7}]
-gpad $YM1 0.6
-vstack 4 5 [expr {$XGV - 0.3}] [expr {$YM1 - 0.4}] [expr {$XGV + 0.3}] [expr {$YM1 + 0.4}]
-rect m4 [expr {$XGV - 0.35}] [expr {$YM1 - 0.5}] [expr {$XGW + 0.25}] [expr {$YM1 + 0.5}]
+# G feed to M1: a Via4 array on the G bar's pad, then a Metal4 strap under CEX to M1's bus; 5 um
+# wide, since its overlap with CEX's bottom plate adds to Cgs
+gpad $YM1 2.6
+vstack 4 5 [expr {$XG1 + 0.7}] [expr {$YM1 - 2.4}] [expr {$XG2 - 0.3}] [expr {$YM1 + 2.4}]
+rect m4 [expr {$XG1 + 0.6}] [expr {$YM1 - 2.5}] [expr {$GX1 + 0.5}] [expr {$YM1 + 2.5}]
 
 # =====================================================================================
 # ---- CEX (G-SRC), CG (G-VSS), RB (VBIAS-G), RC (G-GC)
@@ -349,6 +399,23 @@ rect m6 [expr {$XG2 - 1.35}] [expr {$ycg - 1.35}] [expr {$xcg - $CG_A / 2.0 + 1.
 set ycgv [expr {$ycg - [cap_box $CG_A] + 1.0}]
 rect m5 [expr {$xcg + [cap_box $CG_A] - 1.0}] [expr {$ycgv - 0.9}] [expr {$CRX1 + 0.6}] [expr {$ycgv + 0.9}]
 vstack 1 5 [expr {$CRX1 + 0.2}] [expr {$ycgv - 0.8}] [expr {$CRX1 + 0.4}] [expr {$ycgv + 0.8}]
+# and north from its corner to the VSS strip: Metal5 clear of RB's and RC's G strip, TopVia1, TopVia2
+set XCGR [expr {$XG2 + 10.7}]         ;# 1.2 um east of RC
+rect m5 $XCGR [expr {$ycg + [cap_box $CG_A] - 1.6}] [expr {$CRX1 + 1.0 - 1.82}] [expr {$ycg + [cap_box $CG_A] + 5.4}]
+vstack 5 7 [expr {$XCGR + 0.4}] [expr {$ycg + [cap_box $CG_A] + 1.5}] [expr {$CRX1 + 1.0 - 1.82 - 0.4}] \
+        [expr {$ycg + [cap_box $CG_A] + 5.0}]
+# and along its north edge, under RB's and RC's G strip, with TopVia1 into the same TopMetal1
+set ycgn [expr {$ycg + [cap_box $CG_A]}]
+rect m5 [expr {$xcg - [cap_box $CG_A]}] [expr {$ycgn - 1.6}] [expr {$CRX1 + 1.0 - 1.82}] [expr {$ycgn + 2.85}]
+rect m5 [expr {$xcg + [cap_box $CG_A]}] [expr {$ycg - [cap_box $CG_A]}] [expr {$CRX1 + 1.0 - 1.82}] $ycgn
+# Magic keeps a MIM's bottom plate only in the 0.6 um rim round the MIM: Metal5 round the rest too
+rect m5 [expr {$xcg - [cap_box $CG_A] - 1.5}] [expr {$ycg - [cap_box $CG_A] - 0.8}] \
+        [expr {$xcg - [cap_box $CG_A]}] [expr {$ycgn + 2.85}]
+rect m5 [expr {$xcg - [cap_box $CG_A] - 1.5}] [expr {$ycg - [cap_box $CG_A] - 0.8}] \
+        [expr {$CRX1 + 1.0 - 1.82}] [expr {$ycg - [cap_box $CG_A]}]
+vstack 5 6 [expr {$xcg - [cap_box $CG_A] + 0.4}] [expr {$ycgn + 1.42}] [expr {$XCGR + 1.0}] [expr {$ycgn + 2.52}]
+# TopVia2 cuts stand 1.96 um apart: a TopMetal1 pad over all of CG's width takes ten
+vstack 6 7 [expr {$xcg - [cap_box $CG_A] + 0.4}] [expr {$ycgn + 1.5}] [expr {$CRX1 + 1.0 - 1.82 - 0.4}] [expr {$ycgn + 6.0}]
 
 lassign $RB rw rl
 set rh [expr {$rl / 2.0 + 0.24}]     ;# head centre from the body's centre
@@ -370,32 +437,45 @@ vstack 2 4 [expr {$XRC - 0.15}] [expr {$YRT - 0.15}] [expr {$XRC + 0.15}] [expr 
 vstack 4 6 [expr {$XRC - 0.4}] [expr {$YRT - 0.4}] [expr {$XRC + 0.4}] [expr {$YRT + 0.4}]
 
 # =====================================================================================
-# ---- CDEC over the core, two columns of two units; VCAS from M2's west bar
+# ---- CDEC over the core, four columns of four units; VCAS from M2's bus in TopMetal1
+# CDEC stands 10.6 um above the ring, which leaves room under it for RSH and the VSS strip.
 set cu [expr {$CDEC_A + 1.2}]
 set cp [expr {$cu + 0.6}]
 set DX1 $CRX1
-set DY1 [expr {$CRY2 + 1.6}]
-set DY2 [expr {$DY1 + 2 * $cu + 0.6}]
+set DY1 [expr {$CRY2 + 10.6}]
+set DY2 [expr {$DY1 + $CDEC_N * $cu + ($CDEC_N - 1) * 0.6}]
 set dyc [expr {($DY1 + $DY2) / 2.0}]
-for {set i 0} {$i < 2} {incr i} {
+for {set i 0} {$i < $CDEC_N} {incr i} {
     set x [expr {$DX1 + $cu / 2.0 + $i * $cp}]
     putcell ${CELL}_cdec $x $dyc
+    if {$i == 0} continue
+    # plates joined across the gap: bottoms in Metal5, tops by TopMetal1 tabs at each unit
+    set xgap [expr {$x - $cp / 2.0}]
+    rect m5 [expr {$xgap - 0.35}] $DY1 [expr {$xgap + 0.35}] $DY2
+    for {set j 0} {$j < $CDEC_N} {incr j} {
+        set yu [expr {$DY1 + $cu / 2.0 + $j * $cp}]
+        rect m6 [expr {$xgap - 2.5}] [expr {$yu - 6}] [expr {$xgap + 2.5}] [expr {$yu + 6}]
+    }
 }
-set DX2 [expr {$DX1 + 2 * $cu + 0.6}]
-set xgap [expr {$DX1 + $cu + 0.3}]
-rect m5 [expr {$xgap - 0.35}] $DY1 [expr {$xgap + 0.35}] $DY2
-foreach yu [list [expr {$DY1 + $cu / 2.0}] [expr {$DY2 - $cu / 2.0}]] {
-    rect m6 [expr {$xgap - 2.5}] [expr {$yu - 6}] [expr {$xgap + 2.5}] [expr {$yu + 6}]
-}
+set DX2 [expr {$DX1 + $CDEC_N * $cu + ($CDEC_N - 1) * 0.6}]
+# VCAS: M2's TopMetal1 plate north into the first row of the west column, 16 um wide
 set XV1 [expr {$XGW - 0.82}]
-set XV2 [expr {$XGW + 0.82}]
+set XV2 [expr {$XV1 + 16.0}]
 rect m6 $XV1 [expr {$YM2 - 0.67}] $XV2 [expr {$DY1 + 3.0}]
-# bottom plates to the core ring's north side
+# CDEC's return: its bottom plates down to the ring's north side, and a Metal5 apron under their
+# south edge with TopVia1 to a TopMetal1 strip, which TopVia2 joins to the VSS strip (TopMetal2)
 set xdv1 [expr {$XC + 7.0}]
 set xdv2 [expr {$XC + 15.0}]
 vstack 1 4 $xdv1 [expr {$CRY2 - 0.45}] $xdv2 [expr {$CRY2 - 0.15}]
 rect m5 $xdv1 [expr {$CRY2 - 0.5}] $xdv2 [expr {$DY1 + 0.5}]
 vstack 4 5 $xdv1 [expr {$CRY2 - 0.45}] $xdv2 [expr {$CRY2 - 0.15}]
+set XA1 [expr {$XV2 + 2.0}]
+set XA2 [expr {$CRX2 + 4.0}]
+set YA1 [expr {[lindex $DRNB 1] + 0.32 + 1.64}]
+set YA2 [expr {$DY1 - 2.0}]
+rect m5 $XA1 [expr {$YA1 - 0.4}] $XA2 [expr {$DY1 + 0.6}]
+vstack 5 6 [expr {$XA1 + 0.4}] [expr {$YA1 + 0.32}] [expr {$XA2 - 0.4}] [expr {$YA2 - 0.32}]
+rect m6 $XA1 $YA1 $XA2 $YA2
 
 # =====================================================================================
 # ---- CT, COUT and RSH at DRN; DRN and OUT pads on the east edge
@@ -437,6 +517,30 @@ set YRSB [expr {$YRS + $sh}]   ;# the VDD end
 vstack 2 4 [expr {$XRS - 0.15}] [expr {$YRSB - 0.15}] [expr {$XRS + 0.15}] [expr {$YRSB + 0.15}]
 set XVD [expr {$XRS + 2.5}]
 rect m4 [expr {$XRS - 0.3}] [expr {$YRSB - 0.3}] [expr {$XVD + 0.5}] [expr {$YRSB + 0.3}]
+# VDD arrives on a TopMetal2 pad at the east edge, beside DRN's, where Ld's supply end lands;
+# TopMetal1 west to RSH's VDD end
+set YVP1 [expr {$YDRN2 + 4.5}]
+set YVP2 [expr {$YVP1 + 6.0}]
+vstack 4 6 [expr {$XRS - 0.4}] [expr {$YRSB - 0.4}] [expr {$XRS + 0.4}] [expr {$YRSB + 0.4}]
+rect m6 [expr {$XRS - 0.82}] [expr {$YRSB - 0.82}] $XE2 [expr {$YRSB + 0.82}]
+rect m6 $XP1 [expr {$YRSB - 0.82}] $XE2 $YVP2
+vstack 6 7 $XP1 $YVP1 $XE2 $YVP2
+set VDDPAD [list $XP1 $YVP1 $XE2 $YVP2]
+
+# =====================================================================================
+# ---- VSS: a TopMetal2 pad on the south edge beside SRC's, where Ls's return lands, and a
+# TopMetal2 strip north from it to CDEC's apron and west to CG
+set XS1 [expr {[lindex $BUSX 1] + 2.0}]
+set XS2 [expr {$XS1 + 4.0}]
+set XSP [expr {$xct + [cap_box $CT_A]}]
+set YSP [lindex $SRCB 1]
+rect m7 $XS1 0 $XSP $YSP
+# CT's bottom plate south into the pad: Metal5, TopVia1, TopMetal1, TopVia2
+rect m5 [expr {$xct - [cap_box $CT_A]}] 0.6 [expr {$xct + [cap_box $CT_A]}] [expr {$yct - $CT_A / 2.0}]
+vstack 5 7 [expr {$xct - [cap_box $CT_A] + 0.4}] 1.0 [expr {$xct + [cap_box $CT_A] - 0.4}] [expr {$YSP - 1.0}]
+rect m7 $XS1 0 $XS2 $YA2
+vstack 6 7 [expr {$XA1 + 0.2}] [expr {$YA1 + 0.2}] [expr {$XA2 - 0.2}] [expr {$YA2 - 0.2}]
+rect m7 [expr {$xcg - [cap_box $CG_A]}] $YA1 $XA2 $YA2
 
 # =====================================================================================
 # ---- The clamp and the inverters: rows and channels as in layout/grenlo_bias.tcl
@@ -634,12 +738,13 @@ foreach net $strapped {
 if {$XS(GC) + 0.6 > $XG1} {error "the clamp block reaches the G bar"}
 
 # ---- The clamp's exits (Metal5 over its straps, except GC)
-# VSS: its highest track east to CGC's bottom plate
+# VSS: its highest track east to CDEC's bottom plate
 set yv [lindex [lsort -real $SY(VSS)] end]
 vstack 4 5 [expr {$XS(VSS) - 0.1}] [expr {$yv - 0.1}] [expr {$XS(VSS) + 0.1}] [expr {$yv + 0.1}]
 set xcgc [expr {$XG2 + 0.6 + [cap_box $CGC_A]}]
 set ycgc [expr {$DY2 + 2.5 + [cap_box $CGC_A]}]
-rect m5 [expr {$XS(VSS) - 0.15}] [expr {$yv - 0.15}] [expr {$xcgc - [cap_box $CGC_A] + 0.5}] [expr {$yv + 0.15}]
+rect m5 [expr {$XS(VSS) - 0.15}] [expr {$yv - 0.15}] [expr {$DX1 + 1.0}] [expr {$yv + 0.15}]
+if {$yv < $DY1 + 1.0 || $yv > $DY2 - 1.0} {error "the clamp's VSS exit misses CDEC's bottom plate"}
 # G: its track east to the G bar, down the bar's line
 set yg [lindex $SY(G) 0]
 vstack 4 5 [expr {$XS(G) - 0.1}] [expr {$yg - 0.1}] [expr {$XS(G) + 0.1}] [expr {$yg + 0.1}]
@@ -654,7 +759,6 @@ rect m5 [expr {$XS(VDD) - 0.3}] [expr {$yd - 0.2}] [expr {$XS(VDD) + 0.3}] [expr
 rect m5 [expr {$XS(VDD) - 0.3}] $YVDD [expr {$XVD + 0.5}] [expr {$YVDD + 1.0}]
 vstack 4 5 [expr {$XVD - 0.3}] [expr {$YVDD + 0.2}] [expr {$XVD + 0.3}] [expr {$YVDD + 0.8}]
 rect m4 [expr {$XVD - 0.5}] [expr {$YRSB - 0.3}] [expr {$XVD + 0.5}] [expr {$YVDD + 1.0}]
-set VDDPAD [list [expr {$XS(VDD) - 0.3}] $YVDD [expr {$XS(VDD) + 5.0}] [expr {$YVDD + 1.0}]]
 # GC: its lowest track east in Metal4, down to RC's top
 set ygc [lindex [lsort -real $SY(GC)] 0]
 rect m4 [expr {$XS(GC) - 0.15}] [expr {$ygc - 0.15}] [expr {$XRC + 0.4}] [expr {$ygc + 0.15}]
@@ -668,8 +772,8 @@ rect m5 [expr {$DX1 + 1.0}] [expr {$DY2 - 0.5}] [expr {$xcgc + [cap_box $CGC_A] 
 
 # =====================================================================================
 # ---- Port labels on metal, and G
-portlabel VDD m5 {*}$VDDPAD
-portlabel VSS m1 [expr {$CRX1 + 5}] [expr {$CRY1 + 0.02}] [expr {$CRX1 + 10}] [expr {$CRY1 + 0.58}]
+portlabel VDD m7 {*}$VDDPAD
+portlabel VSS m7 $XS1 0 $XSP $YSP
 foreach net {EN PCHG VBP} {
     portlabel $net m4 [expr {$XS($net) - 0.15}] $SLO($net) [expr {$XS($net) + 0.15}] $SHI($net)
 }

@@ -135,9 +135,9 @@ def fingers(netlist, roles):
             continue
         drain, gate, source, _ = (net(n) for n in device.nodes)
         if gate == roles["gate"] and {drain, source} == ends:
-            fingers_here = int(value(device.params.get("ng", "1"))) * int(value(device.params.get("m", "1")))
-            width = value(device.params["w"]) / fingers_here
-            widths.extend([width] * fingers_here)
+            per_copy = int(value(device.params.get("ng", "1")))
+            copies = int(value(device.params.get("m", "1")))
+            widths.extend([value(device.params["w"]) / per_copy] * (per_copy * copies))
     return widths
 
 

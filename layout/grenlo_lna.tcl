@@ -15,8 +15,9 @@
 #            fingers have their gates contacted at both ends (a Metal1 strip along the top and the
 #            bottom of the row), M2's at the D1 end only. Each strip carries a Via1-Via3 stack at
 #            every column whose own stub leaves at the other end, up to a Metal4 and Metal5 gate
-#            bus over the row: G reaches M1's bus on a 5 um Metal4 strap under CEX from the G bar,
-#            and M2's bus goes on up to a TopMetal1 plate that runs north to CDEC as VCAS.
+#            bus (M1's over its row, M2's a band over its strip): G reaches M1's bus on a 5 um
+#            Metal4 strap under CEX from the G bar, and M2's goes on up to TopMetal1, which runs
+#            north to CDEC as VCAS.
 #            Between the rows runs D1 (Metal3, 1.4 um), as short as the rows are wide. Each
 #            diffusion column leaves by Metal2 from its end nearest its bus, so drain and source
 #            stubs never run side by side (M1's source stubs run on along most of the column).
@@ -301,30 +302,31 @@ foreach {cell spec yrow up dn strips yoff} [list ${CELL}_m1h $M1H $YM1 D1 SRC {1
 # buses
 foreach b [list $SRCB $D1B $DRNB] {rect m3 [lindex $BUSX 0] [lindex $b 0] [lindex $BUSX 1] [lindex $b 1]}
 # SRC: the bus strapped through every level to TopMetal2, which runs on to the south edge
-vstack 3 7 [lindex $BUSX 0] [lindex $SRCB 0] [lindex $BUSX 1] [lindex $SRCB 1]
-rect m6 [lindex $BUSX 0] 0 [lindex $BUSX 1] [lindex $SRCB 1]
+# (the stack stops 0.5 um short of the bus's north edge, away from M1's gate bus)
+vstack 3 6 [lindex $BUSX 0] [lindex $SRCB 0] [lindex $BUSX 1] [expr {[lindex $SRCB 1] - 0.5}]
+rect m6 [lindex $BUSX 0] 0 [lindex $BUSX 1] [expr {[lindex $SRCB 1] - 0.5}]
+vstack 6 7 [lindex $BUSX 0] 0.5 [lindex $BUSX 1] [expr {[lindex $SRCB 1] - 0.8}]
 rect m7 [lindex $BUSX 0] 0 [lindex $BUSX 1] [lindex $SRCB 1]
 # DRN: the bus's east half strapped to TopMetal1 (its west end leaves room for VCAS)
 vstack 3 6 $XC [lindex $DRNB 0] [lindex $BUSX 1] [lindex $DRNB 1]
 set YDRN1 [expr {[lindex $DRNB 0] - 0.3}]
 set YDRN2 [expr {[lindex $DRNB 1] + 0.3}]
-# Gate buses: Metal4 and Metal5 over each row, on the gate stacks, joined by a Via4 array. M2's
-# bus goes on up to a TopMetal1 plate, which is VCAS's way north to CDEC; it stops 1.64 um short
-# of DRN's TopMetal1.
+# Gate buses: Metal4 and Metal5 on the gate stacks, joined by a Via4 array; M1's covers its row.
+# M2's is a 2 um band over its gate strip, up to TopMetal1, and leaves M2's drain stubs uncovered:
+# over the whole row it coupled 8 fF more from DRN to VCAS, which lowered the drain tank.
 set XGW [lindex $GBAR 0]
 set GX1 [expr {[lindex $GBAR 0] - 0.3}]
 set GX2 [expr {[lindex $GBAR 2] + 0.3}]
 set hw [expr {[lindex $M1H 0] / 2.0}]
 set G1Y [list [expr {$YM1 - $hw - 0.75}] [expr {$YM1 + $hw + 0.75}]]
-set G2Y [list [expr {$YM2 - $hw - 0.75}] [expr {$YM2 + $hw + 0.05}]]
+set G2Y [list [expr {$YM2 - $hw - 0.75}] [expr {$YM2 - $hw + 1.25}]]
 foreach b [list $G1Y $G2Y] {
     lassign $b y1 y2
     rect m4 $GX1 $y1 $GX2 $y2
     vstack 4 5 [expr {$GX1 + 0.3}] [expr {$y1 + 0.3}] [expr {$GX2 - 0.3}] [expr {$y2 - 0.3}]
 }
-set YV2 [expr {[lindex $DRNB 0] - 0.32 - 1.64}]
-rect m6 $GX1 [lindex $G2Y 0] $GX2 $YV2
-vstack 5 6 [expr {$GX1 + 0.4}] [expr {[lindex $G2Y 0] + 0.4}] [expr {$GX2 - 0.4}] [expr {$YV2 - 0.4}]
+rect m6 $GX1 [lindex $G2Y 0] $GX2 [lindex $G2Y 1]
+vstack 5 6 [expr {$GX1 + 0.4}] [expr {[lindex $G2Y 0] + 0.32}] [expr {$GX2 - 0.4}] [expr {[lindex $G2Y 1] - 0.32}]
 
 # =====================================================================================
 # ---- CIN: three columns of three units; G bar on the east, RFG on the north and west
@@ -458,10 +460,12 @@ for {set i 0} {$i < $CDEC_N} {incr i} {
     }
 }
 set DX2 [expr {$DX1 + $CDEC_N * $cu + ($CDEC_N - 1) * 0.6}]
-# VCAS: M2's TopMetal1 plate north into the first row of the west column, 16 um wide
+# VCAS: M2's TopMetal1 band north into the first row of the west column, 3.3 um wide over the
+# core (wider, it coupled to DRN's stubs and bus) and 16 um beyond
 set XV1 [expr {$XGW - 0.82}]
 set XV2 [expr {$XV1 + 16.0}]
-rect m6 $XV1 [expr {$YM2 - 0.67}] $XV2 [expr {$DY1 + 3.0}]
+rect m6 $XV1 [lindex $G2Y 0] [expr {$XV1 + 3.3}] [expr {$CRY2 + 1.0}]
+rect m6 $XV1 [expr {$CRY2 + 1.0}] $XV2 [expr {$DY1 + 3.0}]
 # CDEC's return: its bottom plates down to the ring's north side, and a Metal5 apron under their
 # south edge with TopVia1 to a TopMetal1 strip, which TopVia2 joins to the VSS strip (TopMetal2)
 set xdv1 [expr {$XC + 7.0}]
@@ -471,7 +475,7 @@ rect m5 $xdv1 [expr {$CRY2 - 0.5}] $xdv2 [expr {$DY1 + 0.5}]
 vstack 4 5 $xdv1 [expr {$CRY2 - 0.45}] $xdv2 [expr {$CRY2 - 0.15}]
 set XA1 [expr {$XV2 + 2.0}]
 set XA2 [expr {$CRX2 + 4.0}]
-set YA1 [expr {[lindex $DRNB 1] + 0.32 + 1.64}]
+set YA1 [expr {[lindex $DRNB 1] + 0.32 + 2.8}]   ;# 1.2 um clear of TopMetal1's spacing: DRN's load
 set YA2 [expr {$DY1 - 2.0}]
 rect m5 $XA1 [expr {$YA1 - 0.4}] $XA2 [expr {$DY1 + 0.6}]
 vstack 5 6 [expr {$XA1 + 0.4}] [expr {$YA1 + 0.32}] [expr {$XA2 - 0.4}] [expr {$YA2 - 0.32}]

@@ -94,6 +94,10 @@ def test_one_device_of_sixty_fingers_counts_sixty(tmp_path):
     path.write_text(HEAD + "X0 d1 g SRC VSS sg13_lv_nmos w=300u l=0.2u ng=60\n"
                     "X1 DRN VCAS d1 VSS sg13_lv_nmos w=300u l=0.13u ng=60\n.ends grenlo_lna\n")
     assert rc.finger_check(rc.read(path)) == {"M1": 60, "M2": 60}
+    path.write_text(HEAD + "X0 d1 g SRC VSS sg13_lv_nmos w=150u l=0.2u ng=30 m=2\n"
+                    "X1 DRN VCAS d1 VSS sg13_lv_nmos w=300u l=0.13u ng=30 m=2\n.ends grenlo_lna\n")
+    with pytest.raises(GrenloError, match=r"M2 has fingers of \[10.0\] um"):
+        rc.finger_check(rc.read(path))
 
 
 @pytest.mark.parametrize("m1, m2, message", [

@@ -384,3 +384,96 @@ at both corners, so that the generator's tracking (section E of design/bias_note
 to be redone; a VCAS that follows VDD would hold M2's VDS but move M1's with the supply, against
 design review F3. A lower drain swing costs the gain the rows hold. The review's own repair, a
 low-gain mode for large inputs, is a feature beyond the specification and is not built.
+
+## 17. Gate feeds, returns and CDEC (design review D1, D2, C2)
+
+The core's wiring is judged on an extraction with R and C, kept beside the sign-off, which
+extracts capacitance only. `make rc` extracts the core with `design/rc.toml` (the macro of
+`signoff/grenlo.toml` with `parasitics = "rc"` on grenlo_lna), runs the rf bench on it and on
+`signoff/grenlo.toml` at tt (27 C, 1.2 V) and at ss_cold, 85 C, 1.08 V (the worst NF point), and
+writes `design/rc.csv`, each figure with the command that made it. The resistances come from the
+RC netlist's resistor network by `python3 -m grenlo.rc wiring` (a Laplacian solve): from a
+capacitor's plates to each finger's gate terminal, to all the gates joined, and from each return
+plate to its port.
+
+Wiring changes in `layout/grenlo_lna.tcl`:
+- Every gate strip carries a Via1-Via3 stack at each column whose own Metal2 stub leaves at the
+  other end (120 on M1, 60 on M2). M1's stacks land on a Metal4 and Metal5 bus over its row, which
+  a 5 um Metal4 strap under CEX joins to the G bar by a Via4 array. M2's land on a 2 um band over
+  its strip, up to TopMetal1, which runs north to CDEC as VCAS.
+- The VSS port is a TopMetal2 pad on the south edge beside SRC, so that Ls's return lands next to
+  SRC. CT's bottom plate drops into it, and a TopMetal2 strip runs north from it to a Metal5 apron
+  under CDEC's south edge and west to CG, each joined by TopVia1 and TopVia2 arrays.
+- VDD arrives on a TopMetal2 pad at the east edge beside DRN's, where Ld's supply end lands, and
+  TopMetal1 takes it to RSH.
+- A TopMetal2 strip from the RFG pad over CIN's middle row feeds each column's top plate.
+- M1's source stubs carry Via1 along most of the column and two Via2 cuts.
+
+The wiring record, before (the script of the previous commit, extracted the same way) and after
+(`make rc`, design/rc.csv):
+
+| Path | Before ohm | After ohm |
+|---|---|---|
+| CIN's plates to M1's gates joined | 20.75 | 1.37 |
+| CIN's plates to each M1 gate, worst / mean | 31.18 / 29.40 | 9.58 / 9.17 |
+| CDEC's plates to M2's gates joined | 20.31 | 1.56 |
+| CDEC's plates to each M2 gate, worst / mean | 40.85 / 37.49 | 17.79 / 17.14 |
+| CT's return to VSS | 10.22 | 0.20 |
+| CG's return to VSS | 10.34 | 0.40 |
+| CDEC's return to VSS | 2.96 | 0.23 |
+| CGC's return to VSS | 3.03 | 0.29 |
+| CEX's return to SRC (its bottom plate is SRC) | 0.89 | 0.94 |
+| RFG port to CIN's top plates | 0.82 | 0.11 |
+| SRC port to M1's sources joined | 0.94 | 0.69 |
+
+The joined figure is the gate feed's own resistance, the one in series with Lg, and the one that
+the design review's 21.4 and 21.5 ohm describe. The per-finger figure cannot reach 3 ohm with this
+kit's gate contacts. Magic extracts 15 ohm per poly contact, and each finger has one contact at
+each end (M1) or one at its D1 end (M2), so a single finger sees at least 7.5 or 15 ohm however
+the metal above is drawn. For noise that resistance counts once per finger, with the 60 in
+parallel (0.13 ohm for M1).
+
+RF with the core extracted with R and C against capacitance only (`make rc`):
+
+| Point | Gain dB, C / RC | NF dB, C / RC | S11 dB, C / RC | I(LNA) mA, C / RC |
+|---|---|---|---|---|
+| tt, 27 C, 1.2 V | 17.58 / 17.34 | 2.208 / 2.355 | -23.6 / -22.4 | 2.556 / 2.490 |
+| ss_cold, 85 C, 1.08 V | 17.14 / 16.82 | 2.610 / 2.779 | -24.6 / -23.3 | 2.820 / 2.748 |
+
+At tt the RC gain is 0.24 dB below and the NF 0.15 dB above the capacitance-only figures. With the
+previous commit's core the same two runs read 15.94 against 17.29 dB and 3.03 against 2.15 dB. Most of what remains is SRC's 0.69 ohm, which degenerates M1 at DC (I(LNA) 2.6 % lower),
+and the per-finger contacts.
+
+CDEC grows from 4 to 16 units of 25 x 25 um (3.76 to 15.0 pF, 17 to 4.3 ohm at 2.45 GHz), in the
+schematic and the layout. At ss_cold, -40 C, 1.08 V the extracted macro's gain moves from 17.01 to
+17.16 dB and its NF from 1.88 to 1.95 dB (`signoff sim signoff/grenlo.toml rf --corner ss_cold
+--samples 0 --at temp=-40 --at vdd=1.08`, the previous commit's core against this one), the new
+wiring's added gate capacitance taking part of what CDEC returns. The generator's VCAS branch
+(8-17 kohm) charges the larger CDEC at every wake. With the generator as it stands (`signoff sim
+signoff/grenlo.toml wake wake_nopchg --corner tt`), the wake reads 1.314 us and 1.308 us without
+the pre-charge (ratio 1.005, against at most 0.7 for row wake_pchg_ratio and 1 us for
+wake_budget), against 0.429 and 0.702 us (ratio 0.612) with the previous commit's core (`--samples
+0`). The pre-charge then buys nothing, since VCAS, not M1's gate, sets the wake, so the wake rows
+need the stronger VCAS branch.
+
+Extracted capacitance that the wiring adds, with capacitance only (`signoff extract
+signoff/grenlo_lna.toml`, before and after): G-SRC 13.7 to 34.6 fF (M1's bus beside SRC's stack
+and the strap under CEX), G-D1 9.1 to 19.2 fF (the gate stacks beside the drain stubs), DRN-VCAS
+5.5 to 7.5 fF, DRN-VSS 16.9 to 19.0 fF. M2's bus first covered its whole row and coupled 13.7 fF
+from DRN to VCAS, and the VCAS strap ran 16 um wide over the DRN bus. The band and a 3.3 um strap
+took that back. The drain tank's resonance (phase of Z(DRN) through zero, a scratch deck driving
+DRN with an AC current at tt) moves from 2.3614 to 2.3537 GHz (-7.7 MHz, CDEC included), within
+the 10 MHz that leaves CT as it is. The input network resonates at 2.456 GHz at tt (`signoff sim
+signoff/grenlo.toml input_match --corner tt`, row input_resonance 2.40-2.50 GHz), against
+2.435 GHz before.
+
+The core measures 206.2 x 176.3 um (grenlo_lna.area_um2 36344, was 23952), most of the growth
+CDEC. `signoff run signoff/grenlo_lna.toml`: DRC clean, LVS match, core_gain 12.70-18.92 dB over
+tt, ss_cold and ff_hot, wiring 627 fF (grenlo_lna.wiring_fF).
+
+LVS merges parallel devices, so M1 drawn as 30 fingers of 10 um would match the schematic's 60 of
+5 um. `make fingers` counts the fingers of M1 (gate G, channel D1-SRC) and M2 (gate VCAS, channel
+DRN-D1) and their widths in the netlist that the sign-off simulated
+(build/signoff/grenlo/netlists/grenlo_lna.spice) and fails on any count but 60 and 60 or any
+finger but 5 um. The core as drawn reads 60 and 60 of 5 um (`python3 -m grenlo.rc fingers
+build/signoff/grenlo_lna/netlists/grenlo_lna.spice`).

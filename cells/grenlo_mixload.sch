@@ -7,7 +7,7 @@ E {}
 T {grenlo_mixload: the LNA's load, a transistor copy of the mixer's input pair, with its own tail
 (drawn: layout/grenlo_mixload.tcl; sizing in design/mixload_notes.md)} -560 -420 0 0 0.4 0.4 {}
 T {Signal path: IN - MA gate; MA and MB share TAIL; MB's gate INB held by CB.
-Bias path: VDD - RR - NB (MD diode) - MT gate; MT sinks the pair's current from TAIL.} -560 -340 0 0 0.25 0.25 {}
+Bias path: VGS(MR) across RR sets the reference; MP1-MP3 copy it into MD; MT sinks 10 x MD from TAIL.} -560 -340 0 0 0.25 0.25 {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=IN}
 C {ipin.sym} -400 -160 0 0 {name=p2 lab=VCM}
 C {iopin.sym} -400 -260 0 1 {name=p3 lab=VDD}
@@ -61,17 +61,15 @@ N 180 60 180 30 {lab=TAIL}
 N 100 60 100 120 {lab=TAIL}
 N 100 120 100 210 {lab=TAIL}
 C {lab_pin.sym} 100 120 0 1 {name=l8 sig_type=std_logic lab=TAIL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 80 240 0 0 {name=MT l=0.5u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 240 0 0 {name=MT l=0.5u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 100 240 120 240 {lab=VSS}
 C {lab_pin.sym} 120 240 0 1 {name=l9 sig_type=std_logic lab=VSS}
 N 100 270 100 300 {lab=VSS}
 C {lab_pin.sym} 100 300 0 1 {name=l10 sig_type=std_logic lab=VSS}
-T {MT tail, 120/0.5 um as 24 fingers of 5 um: 3 x MD, 116 uA at tt, 27 C, 1.2 V.
-VCM 0.6 V less the pair's VGS leaves TAIL only 0.14 V at tt (0.07 V at ss_cold):
-weak inversion (large W/L) for the lowest VDS,sat (0.12 V at tt); L 0.5 um for
-output resistance (ro 6 kohm, 20 x 1/2gm of the pair), no wider for TAIL's capacitance,
-which raises Cin. 0.5 mA does not fit under VCM 0.6 V (doc/failures.md X1)} 160 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -140 240 0 1 {name=MD l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MT tail, 100/0.5 um as 20 fingers of 5 um: 10 x MD, 0.5 mA.
+Wide for a low VDS,sat (0.13 V at ss_cold), which VCM 0.9 V
+clears by 0.1 V; L 0.5 um keeps TAIL's capacitance down} 160 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -140 240 0 1 {name=MD l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -160 240 -180 240 {lab=VSS}
 C {lab_pin.sym} -180 240 0 0 {name=l11 sig_type=std_logic lab=VSS}
 N -160 270 -160 300 {lab=VSS}
@@ -83,11 +81,69 @@ N -160 210 -160 180 {lab=NB}
 N -160 180 -100 180 {lab=NB}
 N -100 180 -100 240 {lab=NB}
 C {lab_pin.sym} -20 240 3 0 {name=l13 sig_type=std_logic lab=NB}
-T {MD mirror diode, 40/0.5 um as 8 fingers of MT's 5/0.5 um unit, interleaved with MT
-in one row (same orientation): 46 uA from RR at tt} -560 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -160 120 0 0 {name=RR w=1e-6 l=76e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {MD mirror diode, MT's 5/0.5 um finger twice,
+at the centre of MT's row} -360 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -140 120 0 1 {name=MP3 l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -160 150 -160 180 {lab=NB}
 N -160 90 -160 60 {lab=VDD}
 C {lab_pin.sym} -160 60 3 0 {name=l14 sig_type=std_logic lab=VDD}
-T {RR rppd 1 x 76 um = 19.6 kohm (off the signal path, so not narrowed): (VDD - VGS(MD)) / RR sets the bias,
-46 / 33 / 61 uA at tt / ss_cold / ff_hot, so the tail falls where TAIL falls} -560 60 0 0 0.2 0.2 {}
+N -160 120 -180 120 {lab=VDD}
+C {lab_pin.sym} -180 120 0 0 {name=l15 sig_type=std_logic lab=VDD}
+N -120 120 -80 120 {lab=P}
+C {lab_pin.sym} -80 120 0 1 {name=l16 sig_type=std_logic lab=P}
+C {sg13g2_pr/sg13_lv_pmos.sym} -700 120 0 0 {name=MP1 l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -860 120 0 1 {name=MP2 l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MP1-MP3 unit mirror, 20/0.5 um each
+(interleaved, MP1 at the centre)} -1100 -20 0 0 0.2 0.2 {}
+N -880 90 -880 60 {lab=VDD}
+N -880 60 -780 60 {lab=VDD}
+N -780 60 -680 60 {lab=VDD}
+N -680 60 -680 90 {lab=VDD}
+C {lab_pin.sym} -780 60 3 0 {name=l17 sig_type=std_logic lab=VDD}
+N -680 120 -660 120 {lab=VDD}
+C {lab_pin.sym} -660 120 0 1 {name=l18 sig_type=std_logic lab=VDD}
+N -880 120 -900 120 {lab=VDD}
+C {lab_pin.sym} -900 120 0 0 {name=l19 sig_type=std_logic lab=VDD}
+N -840 120 -760 120 {lab=P}
+N -760 120 -720 120 {lab=P}
+N -760 120 -760 170 {lab=P}
+N -760 170 -680 170 {lab=P}
+N -680 150 -680 170 {lab=P}
+N -680 170 -680 200 {lab=P}
+C {lab_pin.sym} -760 120 3 0 {name=l20 sig_type=std_logic lab=P}
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 230 0 0 {name=MF l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -680 230 -660 230 {lab=VSS}
+C {lab_pin.sym} -660 230 0 1 {name=l21 sig_type=std_logic lab=VSS}
+T {MF follower: holds RR at VGS(MR); wide, so that
+MP1 + MF + RR fit under 1.08 V at ss_cold} -640 150 0 0 0.2 0.2 {}
+N -880 150 -880 230 {lab=X}
+N -880 230 -880 300 {lab=X}
+N -880 230 -720 230 {lab=X}
+C {lab_pin.sym} -800 230 3 0 {name=l22 sig_type=std_logic lab=X}
+N -680 260 -680 330 {lab=Y}
+N -840 330 -680 330 {lab=Y}
+N -680 330 -600 330 {lab=Y}
+C {lab_pin.sym} -760 330 3 0 {name=l23 sig_type=std_logic lab=Y}
+C {sg13g2_pr/sg13_lv_nmos.sym} -860 330 0 1 {name=MR l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -880 330 -900 330 {lab=VSS}
+C {lab_pin.sym} -900 330 0 0 {name=l24 sig_type=std_logic lab=VSS}
+N -880 360 -880 390 {lab=VSS}
+C {lab_pin.sym} -880 390 0 0 {name=l25 sig_type=std_logic lab=VSS}
+T {MR: its VGS, the reference voltage, at MD's density} -1100 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -600 360 0 0 {name=RR w=1e-6 l=27.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+N -600 390 -600 420 {lab=VSS}
+C {lab_pin.sym} -600 420 0 1 {name=l26 sig_type=std_logic lab=VSS}
+T {RR rppd 1 x 27.5 um = 7.2 kohm: I = VGS(MR) / RR = 51 uA.
+VT and the sheet resistance move together over the corners
+(ss_cold: VGS +18 %, RR +10 % wcs and cold), and VDD drops out} -560 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -980 200 0 0 {name=MS l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -960 170 -960 140 {lab=VDD}
+C {lab_pin.sym} -960 140 3 0 {name=l27 sig_type=std_logic lab=VDD}
+N -1000 200 -1020 200 {lab=VDD}
+C {lab_pin.sym} -1020 200 0 0 {name=l28 sig_type=std_logic lab=VDD}
+N -960 200 -940 200 {lab=VSS}
+C {lab_pin.sym} -940 200 3 0 {name=l29 sig_type=std_logic lab=VSS}
+N -960 230 -960 260 {lab=X}
+N -960 260 -880 260 {lab=X}
+T {MS start-up: lifts X from the zero-current state;
+off once X is up (0.3 uA at tt)} -1180 260 0 0 0.2 0.2 {}

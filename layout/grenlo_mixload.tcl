@@ -6,20 +6,26 @@
 # It writes build/gds/grenlo_mixload.gds and nothing else.
 #
 # Floorplan (x east, y north):
-#   ptap ring round two MOS rows, drawn as layout/grenlo_bias.tcl draws its rows (a channel of
-#   Metal3 tracks below and above each row: drain and source stubs up in Metal2 into the lower half,
-#   gate stubs down into the upper half; Metal4 straps join a net's tracks):
+#   three NMOS rows in a ptap ring and one PMOS row above them in an NWell with an ntap ring, drawn
+#   as layout/grenlo_bias.tcl draws its rows (a channel of Metal3 tracks below and above each row:
+#   drain and source stubs up in Metal2 into the lower half, gate stubs down into the upper half;
+#   Metal4 straps join a net's tracks; the ptap ring's north side and the ntap ring's south side
+#   run between the halves of the channel under the PMOS row):
 #     row 1  the pair, 4-finger units of 2/0.13 um: D B A A B D (A = MA, B = MB): common-centroid,
 #            at the bottom, so that its gate channel is the ring's south one
-#     row 2  the mirror, 4-finger units of 5/0.5 um: D T T M T T M T T D (T = MT, M = MD, D = dummy
-#            at VSS): both centroids on the row's centre, every unit in the same orientation
+#     row 2  the mirror, 2-finger units of 5/0.5 um: D T T T T T M T T T T T D (T = MT, M = MD,
+#            D = dummy at VSS): both centroids on the row's centre, every unit in the same orientation
+#     row 3  the reference: D F F R F F S D (F = MF, R = MR, S = MS, the start-up device)
+#     row 4  the PMOS mirror, single fingers of 5/0.5 um: D 3 3 2 2 1 1 1 1 2 2 3 3 D (MP1 at the
+#            centre, MP2 and MP3 about it, dummies at VDD)
 #   IN's strap leaves the pair's centre line (between MA's two units) straight south, out of the
 #   ring, to RA's west head. West of the rows, inside the ring, INB's strap runs south to RB's west
-#   head and VDD's north to RR's west head; the TAIL strap joins the two rows east of the pair
-#   (over the mirror), the NB strap east of the mirror runs north to RR's east head.
+#   head and VDD's north to the ntap ring; the TAIL strap joins the pair and the mirror east of the
+#   pair, and the NB, X, Y and P straps run east of the rows, Y's north to RR's east head. A VSS
+#   strap over the rings' west side takes RR's west head to the ptap ring.
 #   South of the ring, lying east-west: RA (IN - VCM) next to the ring and RB (INB - VCM) below it,
 #   side by side, their west heads west of IN's strap and their east heads VCM, joined in Metal2;
-#   RA and RB are 0.5 um wide (the kit's least). North of the ring: RR (VDD - NB), 1 um wide.
+#   RA and RB are 0.5 um wide (the kit's least). North of the NWell: RR (Y - VSS), 1 um wide.
 #   East of the ring: CB, its bottom plate (Metal5) on the ring (VSS), its top plate (TopMetal1)
 #   fed along the ring's south side from the INB strap. IN's wiring is kept short: every fF on IN
 #   adds to the load that the LNA's drain tank was centred with (design/mixload_notes.md).
@@ -30,28 +36,42 @@ set GDS  build/gds/grenlo_mixload.gds
 
 # ---- Devices (build/netlists/grenlo_mixload.spice): unit {n w_finger l nf}
 set UNITS {
-    pa {n 2 0.13 4}
-    pd {n 2 0.13 1}
-    mu {n 5 0.5 4}
-    md {n 5 0.5 1}
+    pa  {n 2   0.13 4}
+    pd  {n 2   0.13 1}
+    mu  {n 5   0.5  2}
+    md  {n 5   0.5  1}
+    ms  {n 0.5 10   1}
+    pu  {p 5   0.5  1}
 }
-# MA, MB 16/0.13 um ng 8: two pa units each; MT 120/0.5 um ng 24: six mu units; MD 40/0.5 um ng 8:
-# two mu units. Rows from the bottom, each device {unit drain gate source}.
+# MA, MB 16/0.13 um ng 8: two pa units each; MT 100/0.5 um ng 20: ten mu units; MD and MR 10/0.5 um
+# ng 2: one mu unit; MF 40/0.5 um ng 8: four mu units; MS 0.5/10 um; MP1-MP3 20/0.5 um ng 4: four
+# single-finger pu units each (the PMOS cell's box includes its NWell, so multi-finger columns would
+# be placed from the wrong edges). Rows from the bottom, each device {unit drain gate source}.
 set MT   {mu TAIL NB VSS}
 set MD   {mu NB NB VSS}
+set MF   {mu P X Y}
+set MR   {mu X Y VSS}
+set MS   {ms VDD VDD X}
+set MP1  {pu P P VDD}
+set MP2  {pu X P VDD}
+set MP3  {pu NB P VDD}
 set DUMM {md VSS VSS VSS}
 set DUMP {pd VSS VSS VSS}
+set DUMV {pu VDD VDD VDD}
 set ROWS [list \
     [list $DUMP {pa VDD INB TAIL} {pa VDD IN TAIL} {pa VDD IN TAIL} {pa VDD INB TAIL} $DUMP] \
-    [list $DUMM $MT $MT $MD $MT $MT $MD $MT $MT $DUMM]]
+    [list $DUMM $MT $MT $MT $MT $MT $MD $MT $MT $MT $MT $MT $DUMM] \
+    [list $DUMM $MF $MF $MR $MF $MF $MS $DUMM] \
+    [list $DUMV $MP3 $MP3 $MP2 $MP2 $MP1 $MP1 $MP1 $MP1 $MP2 $MP2 $MP3 $MP3 $DUMV]]
+set PROW 3              ;# the PMOS row: the channel under it holds the ptap and ntap ring sides
 # the pair as B A A B: MA's two units side by side at the row's centre, so IN's track spans one
 # unit pitch and its strap leaves from the row's centre; INB's track (the longer one) is held by CB.
 # Track order in every channel, from the bottom up: IN's gate track nearest the row (its stubs the
 # shortest, crossing no track), an empty slot (_) below it, since every fF on IN adds to the load
-set TRACKORDER {VSS NB TAIL _ INB _ IN VDD}
+set TRACKORDER {VSS Y X P NB TAIL _ INB _ IN VDD}
 set RES  {0.5 38.31}    ;# rppd w l: RA, RB (19.6 kohm at the kit's least width, Rppd.a: their body
                         ;# capacitance is part of the LNA's load)
-set RESR {1 76}         ;# rppd w l: RR (19.6 kohm; off the signal path)
+set RESR {1 27.5}       ;# rppd w l: RR (7.2 kohm, VGS(MR) / 51 uA)
 set CB_A 20.0           ;# cap_cmim side
 
 set PORTS {IN VCM VDD VSS}
@@ -65,6 +85,7 @@ set SPW   1.6    ;# pitch of the west straps (Metal4 0.3 wide; room for a via st
 set RING  0.6    ;# tap ring width
 set RCL   1.0    ;# ring to devices and tracks
 set RPITCH 3.0   ;# resistor pitch (RA to RB, south of the ring)
+set NWENC 0.6    ;# NWell over the ntap ring, and from the ptap ring
 
 proc g {x} {return [expr {round($x * 200) / 200.0}]}
 proc rect {layer x1 y1 x2 y2} {
@@ -103,13 +124,13 @@ proc putcell {cell x y {orient ""}} {
         getcell $cell $orient child 0 0 parent [g $x]um [g $y]um
     }
 }
-proc ring {x1 y1 x2 y2 w} {
-    # a ptap ring of width w, its contact strip and Metal1 along the middle
+proc ring {diff cont x1 y1 x2 y2 w} {
+    # a tap ring of width w, its contact strip and Metal1 along the middle
     foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + $w}] $x1 [expr {$y2 - $w}] $x2 $y2 \
                             $x1 $y1 [expr {$x1 + $w}] $y2 [expr {$x2 - $w}] $y1 $x2 $y2] {
-        rect psd $a $b $c $d
+        rect $diff $a $b $c $d
         rect m1 [expr {$a + 0.02}] [expr {$b + 0.02}] [expr {$c - 0.02}] [expr {$d - 0.02}]
-        rect psc [expr {$a + 0.07}] [expr {$b + 0.07}] [expr {$c - 0.07}] [expr {$d - 0.07}]
+        rect $cont [expr {$a + 0.07}] [expr {$b + 0.07}] [expr {$c - 0.07}] [expr {$d - 0.07}]
     }
 }
 proc portlabel {net layer x1 y1 x2 y2} {
@@ -131,7 +152,7 @@ foreach {u spec} $UNITS {
     lassign $spec kind w l nf
     load ${CELL}_$u
     set short [expr {$l < 0.42}]
-    sg13g2::sg13_lv_nmos_draw [dict merge [sg13g2::sg13_lv_nmos_defaults] \
+    sg13g2::sg13_lv_${kind}mos_draw [dict merge [sg13g2::sg13_lv_${kind}mos_defaults] \
         [list w $w l $l nf $nf m 1 topc 0 botc 1 guard 0 doports 0 conn_gates [expr {$nf > 1}] \
               viagate [expr {$short || $nf > 1 ? 0 : 100}] polycov 100 \
               viasrc [expr {$short ? 0 : 100}] viadrn [expr {$short ? 0 : 100}]]]
@@ -191,7 +212,14 @@ for {set c 0} {$c <= $nrows} {incr c} {
         if {$n ne "_"} {dict set tracks $c sd $n [g [expr {$y + $TW / 2}]]}
         set y [expr {$y + $TP}]
     }
-    set y [expr {$y + $TP}]
+    if {$c == $PROW} {
+        # the ptap ring's north side, the NWell's edge and the ntap ring's south side
+        set YN2 [expr {$y + $CLR - $TP + $TW + $RING}]
+        set YP1 [expr {$YN2 + 2 * $NWENC}]
+        set y [expr {$YP1 + $RING + $CLR}]
+    } else {
+        set y [expr {$y + $TP}]
+    }
     foreach n $upper {
         if {$n ne "_"} {dict set tracks $c g $n [g [expr {$y + $TW / 2}]]}
         set y [expr {$y + $TP}]
@@ -250,13 +278,19 @@ for {set r 0} {$r < $nrows} {incr r} {
     }
     lappend rowx2 [expr {$x - $GAP}]
 }
-# IN's strap on the pair's centre line (the gap between MA's units), TAIL's east of the pair, NB's
-# east of the mirror
+# IN's strap on the pair's centre line (the gap between MA's units), TAIL's east of the pair, the
+# others east of the widest row
 set XS(IN)   [g [expr {($x0 + [lindex $rowx2 0]) / 2.0}]]
 set XS(TAIL) [g [expr {[lindex $rowx2 0] + 1.0}]]
-set XS(NB)   [g [expr {[lindex $rowx2 1] + 1.0}]]
-set XR2 [expr {$XS(NB) + 1.0 + $RCL + $RING}]
-ring $XR1 0 $XR2 $YR2 $RING
+set xeast [expr {[tcl::mathfunc::max {*}$rowx2] + 1.0}]
+foreach net {NB X Y P} {
+    set XS($net) [g $xeast]
+    set xeast [expr {$xeast + $SPW}]
+}
+set XR2 [expr {$XS(P) + 1.0 + $RCL + $RING}]
+ring psd psc $XR1 0 $XR2 $YN2 $RING
+rect nwell [expr {$XR1 - $NWENC}] [expr {$YP1 - $NWENC}] [expr {$XR2 + $NWENC}] [expr {$YR2 + $NWENC}]
+ring nsd nsc $XR1 $YP1 $XR2 $YR2 $RING
 set xtie [expr {$XR1 + $RING / 2.0}]
 
 # ---- Stubs into tracks; tracks run to their net's strap (or, for VSS, to the ring's west side)
@@ -290,6 +324,7 @@ dict for {key v} $span {
     lassign $key c part net
     set yt [dict get $tracks $c $part $net]
     if {$net == "VSS"} {
+        if {$yt > $YN2} {error "a VSS track at $yt um lies in the NWell"}
         via via1 $xtie $yt
         via via2 $xtie $yt
         rect m2 [expr {$xtie - 0.22}] [expr {$yt - 0.22}] [expr {$xtie + 0.22}] [expr {$yt + 0.22}]
@@ -319,7 +354,7 @@ set XHR [expr {$XHW + 2 * $rhr}]            ;# RR's east head (NB)
 set YRA -1.3                                ;# RA next to the ring: IN's strap no longer than it must be
                                             ;# (EXTBlock 0.87 um from the ring's pSD, EXTB.c 0.31)
 set YRB [expr {$YRA - $RPITCH}]
-set YRR [expr {$YR2 + 1.3}]
+set YRR [expr {$YR2 + $NWENC + 1.5}]
 foreach yr [list $YRA $YRB] {putcell ${CELL}_res [expr {$XHA + $rh}] $yr 90}
 putcell ${CELL}_resr [expr {$XHW + $rhr}] $YRR 90
 # a head's Metal2 pad widened, a via2 on it
@@ -328,17 +363,27 @@ proc head {x y} {
     via via2 $x $y
 }
 # west heads: each strap runs north to its head's row, a Metal3 jog to the head
-foreach {net yr xh} [list IN $YRA $XHA INB $YRB $XHA VDD $YRR $XHW] {
+set XS(VSS) $xtie
+foreach {net yr xh} [list IN $YRA $XHA INB $YRB $XHA VSS $YRR $XHW] {
     head $xh $yr
     rect m3 [expr {min($xh, $XS($net)) - 0.15}] [expr {$yr - 0.15}] [expr {max($xh, $XS($net)) + 0.15}] [expr {$yr + 0.15}]
     via via3 $XS($net) $yr
     lappend SY($net) $yr
 }
-# RR's east head: NB, from its strap by a Metal3 jog east along RR
+# RR's east head: Y, from its strap by a Metal3 jog along RR
 head $XHR $YRR
-rect m3 [expr {$XS(NB) - 0.15}] [expr {$YRR - 0.15}] [expr {$XHR + 0.15}] [expr {$YRR + 0.15}]
-via via3 $XS(NB) $YRR
-lappend SY(NB) $YRR
+rect m3 [expr {min($XS(Y), $XHR) - 0.15}] [expr {$YRR - 0.15}] [expr {max($XS(Y), $XHR) + 0.15}] [expr {$YRR + 0.15}]
+via via3 $XS(Y) $YRR
+lappend SY(Y) $YRR
+# the VSS strap's foot on the ptap ring's west side, and VDD's strap onto the ntap ring's south side
+set YVT [expr {$RING + $RCL / 2.0}]
+foreach kind {via1 via2 via3} {via $kind $xtie $YVT}
+foreach layer {m2 m3} {rect $layer [expr {$xtie - 0.22}] [expr {$YVT - 0.22}] [expr {$xtie + 0.22}] [expr {$YVT + 0.22}]}
+lappend SY(VSS) $YVT
+set YDT [expr {$YP1 + $RING / 2.0}]
+foreach kind {via1 via2 via3} {via $kind $XS(VDD) $YDT}
+foreach layer {m2 m3} {rect $layer [expr {$XS(VDD) - 0.22}] [expr {$YDT - 0.22}] [expr {$XS(VDD) + 0.22}] [expr {$YDT + 0.22}]}
+lappend SY(VDD) $YDT
 # RA's and RB's east heads: VCM, joined in Metal2
 rect m2 [expr {$XHE - 0.2}] [expr {$YRB - 0.43}] [expr {$XHE + 0.2}] [expr {$YRA + 0.43}]
 
@@ -355,7 +400,7 @@ foreach net [array names SY] {
 set CBH [expr {$CB_A / 2.0 + 0.6}]          ;# half the bottom plate
 set XCB [expr {$XR2 + 1.0 + $CBH}]
 set YCB $CBH                                ;# its bottom plate level with the ring's south edge
-if {$YCB + $CBH > $YR2} {error "CB reaches past the ring's north side, into RR's row"}
+if {$YCB + $CBH > $YN2} {error "CB reaches past the ptap ring's north side"}
 putcell ${CELL}_cb $XCB $YCB
 rect m5 [expr {$XR2 - 0.6}] [expr {$YCB - 1.0}] [expr {$XCB - $CBH + 1.0}] [expr {$YCB + 1.0}]
 vstack 1 5 [expr {$XR2 - 0.4}] [expr {$YCB - 0.8}] [expr {$XR2 - 0.2}] [expr {$YCB + 0.8}]

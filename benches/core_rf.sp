@@ -23,9 +23,9 @@ VBP vbp 0 {0.6740 + 0}
 VSRC emf 0 dc 0 ac 1
 RSRC emf rfin 50
 XC vdd 0 en pchg rfin mixg vbias vcas vbp grenlo_core
-* the load: a transistor copy of the mixer's input pair, gates at 0.6 V at every corner
+* the load: a transistor copy of the mixer's input pair, gates at the mixer's common mode (benches/mixer_cm.spice)
 XLOAD mixg vcm vddm 0 grenlo_mixload
-VCM vcm 0 {0.6 + 0}
+.include benches/mixer_cm.spice
 
 .control
 set num_threads=1

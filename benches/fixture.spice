@@ -8,4 +8,4 @@ VSRC emf 0 0
 RSRC emf rfin 50
 XDUT vdd 0 en pchg rfin mixg grenlo
 XLOAD mixg vcm vddm 0 grenlo_mixload
-VCM vcm 0 {0.6 + 0}
+.include benches/mixer_cm.spice

@@ -14,7 +14,7 @@ VPCHG pchg 0 0
 VIN rfin 0 dc 0 ac 1
 XDUT vdd 0 en pchg rfin mixg grenlo
 XLOAD mixg vcm vddm 0 grenlo_mixload
-VCM vcm 0 {0.6 + 0}
+.include benches/mixer_cm.spice
 
 .control
 set num_threads=1

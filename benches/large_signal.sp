@@ -18,7 +18,7 @@ VSRC emf 0 dc 0 sin(0 1m 2.45g)
 RSRC emf rfin 50
 XDUT vdd 0 en pchg rfin mixg grenlo
 XLOAD mixg vcm vddm 0 grenlo_mixload
-VCM vcm 0 {0.6 + 0}
+.include benches/mixer_cm.spice
 
 .control
 set num_threads=1

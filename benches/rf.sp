@@ -14,9 +14,9 @@ VPCHG pchg 0 0
 VSRC emf 0 dc 0 ac 1
 RSRC emf rfin 50
 XDUT vdd 0 en pchg rfin mixg grenlo
-* the load: a transistor copy of the mixer's input pair, gates at 0.6 V at every corner
+* the load: a transistor copy of the mixer's input pair, gates at the mixer's common mode (benches/mixer_cm.spice)
 XLOAD mixg vcm vddm 0 grenlo_mixload
-VCM vcm 0 {0.6 + 0}
+.include benches/mixer_cm.spice
 
 .control
 set num_threads=1

@@ -19,7 +19,7 @@ XB vdd 0 en vbias_gen vcas vbp grenlo_bias
 VFIX vbias 0 {0.4694 + 0}
 XC vdd 0 en pchg rfin mixg vbias vcas vbp grenlo_core
 XLOAD mixg vcm vddm 0 grenlo_mixload
-VCM vcm 0 {0.6 + 0}
+.include benches/mixer_cm.spice
 
 .control
 set num_threads=1

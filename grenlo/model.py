@@ -75,11 +75,11 @@ MC_SEED = 1  # ngspice's seed of the mismatch deck (fixed)
 MC_SPREAD_MIN = 1e-6  # V: 30 draws closer than this drew no mismatch (the kit's mm_ok gate, P2)
 NOISE = "noise v(mixg) vsrc lin 3 2.44g 2.46g"  # as benches/rf.sp
 
-# The macro as benches/rf.sp runs it (supplies altered at each point).
+# The macro as benches/rf.sp runs it (supplies altered at each point), the mixer's common mode
+# included after it.
 MACRO = vrestore.SOURCES + """\
 XDUT vdd 0 en pchg rfin mixg grenlo
 XLOAD mixg vcm vddm 0 grenlo_mixload
-VCM vcm 0 0.6
 """
 
 # The model in the same test circuit: its OUT is an ideal source, so it needs no load.
@@ -308,7 +308,7 @@ def run(env, root):
     # 1 and 2
     deck = ["* model bench: the macro as benches/rf.sp runs it (grenlo.model)", models.rstrip(), ".temp 27",
             *[f".include {Path(path).resolve()}" for path in netlists], f".include {Path(root).resolve() / 'spice' / 'grenlo.spice'}",
-            MACRO, ".end"]
+            MACRO.rstrip(), f".include {Path(root).resolve() / vrestore.COMMON_MODE}", ".end"]
     with Bench(folder / "transistors", deck, "macro", root) as session:
         fits, measured, _ = transistor_fit(session, own)
 

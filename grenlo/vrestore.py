@@ -56,14 +56,15 @@ VSRC emf 0 dc 0 ac 1
 RSRC emf rfin 50
 """
 
-# The test circuit around the cells (their netlists and spice/grenlo.spice come before it).
+# The test circuit around the cells (their netlists and spice/grenlo.spice come before it, the
+# mixer's common mode after it).
 CIRCUIT = SOURCES + """\
 XB vdd 0 en vbias_gen vcas vbp grenlo_bias
 VFIX vbias 0 dc 0.45
 XC vdd 0 en pchg rfin mixg vbias vcas vbp grenlo_core
 XLOAD mixg vcm vddm 0 grenlo_mixload
-VCM vcm 0 0.6
 """
+COMMON_MODE = "benches/mixer_cm.spice"  # under the project's root: VCM, as every bench takes it
 
 
 class NgspiceError(GrenloError):
@@ -241,7 +242,8 @@ class Session(Pipe):
         root = Path(root).resolve()
         includes = [f".include {Path(path).resolve()}" for path in netlists]
         deck = [f"* {name}: the LNA core with its gate bias forced (grenlo.vrestore)", models.rstrip(),
-                ".temp 27", *includes, f".include {root / 'spice' / 'grenlo.spice'}", CIRCUIT, ".end"]
+                ".temp 27", *includes, f".include {root / 'spice' / 'grenlo.spice'}", CIRCUIT.rstrip(),
+                f".include {root / COMMON_MODE}", ".end"]
         super().__init__(folder, deck, name, root)
 
     def evaluate(self, temp, vdd, vgate):

@@ -83,7 +83,7 @@ N -100 180 -100 240 {lab=NB}
 C {lab_pin.sym} -20 240 3 0 {name=l13 sig_type=std_logic lab=NB}
 T {MD mirror diode, MT's 5/0.5 um finger twice,
 at the centre of MT's row} -360 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -140 120 0 1 {name=MP3 l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -140 120 0 1 {name=MP3 l=0.5u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -160 150 -160 180 {lab=NB}
 N -160 90 -160 60 {lab=VDD}
 C {lab_pin.sym} -160 60 3 0 {name=l14 sig_type=std_logic lab=VDD}
@@ -91,10 +91,10 @@ N -160 120 -180 120 {lab=VDD}
 C {lab_pin.sym} -180 120 0 0 {name=l15 sig_type=std_logic lab=VDD}
 N -120 120 -80 120 {lab=P}
 C {lab_pin.sym} -80 120 0 1 {name=l16 sig_type=std_logic lab=P}
-C {sg13g2_pr/sg13_lv_pmos.sym} -700 120 0 0 {name=MP1 l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -860 120 0 1 {name=MP2 l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MP1-MP3 unit mirror, 20/0.5 um each
-(interleaved, MP1 at the centre)} -1100 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -700 120 0 0 {name=MP1 l=0.5u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -860 120 0 1 {name=MP2 l=0.5u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MP1-MP3 unit mirror, 60/0.5 um each, wide so that MP2
+stays saturated over X at ss_cold (interleaved, MP1 at the centre)} -1100 -20 0 0 0.2 0.2 {}
 N -880 90 -880 60 {lab=VDD}
 N -880 60 -780 60 {lab=VDD}
 N -780 60 -680 60 {lab=VDD}
@@ -111,7 +111,7 @@ N -760 170 -680 170 {lab=P}
 N -680 150 -680 170 {lab=P}
 N -680 170 -680 200 {lab=P}
 C {lab_pin.sym} -760 120 3 0 {name=l20 sig_type=std_logic lab=P}
-C {sg13g2_pr/sg13_lv_nmos.sym} -700 230 0 0 {name=MF l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 230 0 0 {name=MF l=0.5u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -680 230 -660 230 {lab=VSS}
 C {lab_pin.sym} -660 230 0 1 {name=l21 sig_type=std_logic lab=VSS}
 T {MF follower: holds RR at VGS(MR); wide, so that
@@ -130,12 +130,12 @@ C {lab_pin.sym} -900 330 0 0 {name=l24 sig_type=std_logic lab=VSS}
 N -880 360 -880 390 {lab=VSS}
 C {lab_pin.sym} -880 390 0 0 {name=l25 sig_type=std_logic lab=VSS}
 T {MR: its VGS, the reference voltage, at MD's density} -1100 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -600 360 0 0 {name=RR w=1e-6 l=27.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -600 360 0 0 {name=RR w=1e-6 l=28.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 N -600 390 -600 420 {lab=VSS}
 C {lab_pin.sym} -600 420 0 1 {name=l26 sig_type=std_logic lab=VSS}
-T {RR rppd 1 x 27.5 um = 7.2 kohm: I = VGS(MR) / RR = 51 uA.
-VT and the sheet resistance move together over the corners
-(ss_cold: VGS +18 %, RR +10 % wcs and cold), and VDD drops out} -560 350 0 0 0.2 0.2 {}
+T {RR rppd 1 x 28.5 um = 7.4 kohm: I = VGS(MR) / RR = 50 uA, so VDD drops out.
+ss_cold raises VGS(MR) 18 % and RR 9 % (wcs), ff_hot lowers them alike;
+MT's lower VDS than MD's takes back the rest at ss_cold} -560 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -980 200 0 0 {name=MS l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -960 170 -960 140 {lab=VDD}
 C {lab_pin.sym} -960 140 3 0 {name=l27 sig_type=std_logic lab=VDD}

@@ -6,18 +6,18 @@
 # It writes build/gds/grenlo_mixload.gds and nothing else.
 #
 # Floorplan (x east, y north):
-#   three NMOS rows in a ptap ring and one PMOS row above them in an NWell with an ntap ring, drawn
+#   three NMOS rows in a ptap ring and two PMOS rows above them in an NWell with an ntap ring, drawn
 #   as layout/grenlo_bias.tcl draws its rows (a channel of Metal3 tracks below and above each row:
 #   drain and source stubs up in Metal2 into the lower half, gate stubs down into the upper half;
 #   Metal4 straps join a net's tracks; the ptap ring's north side and the ntap ring's south side
-#   run between the halves of the channel under the PMOS row):
+#   run between the halves of the channel under the first PMOS row):
 #     row 1  the pair, 4-finger units of 2/0.13 um: D B A A B D (A = MA, B = MB): common-centroid,
 #            at the bottom, so that its gate channel is the ring's south one
 #     row 2  the mirror, 2-finger units of 5/0.5 um: D T T T T T M T T T T T D (T = MT, M = MD,
 #            D = dummy at VSS): both centroids on the row's centre, every unit in the same orientation
-#     row 3  the reference: D F F R F F S D (F = MF, R = MR, S = MS, the start-up device)
-#     row 4  the PMOS mirror, single fingers of 5/0.5 um: D 3 3 2 2 1 1 1 1 2 2 3 3 D (MP1 at the
-#            centre, MP2 and MP3 about it, dummies at VDD)
+#     row 3  the reference: D F F F F R F F F F S D (F = MF, R = MR, S = MS, the start-up device)
+#     rows 4, 5  the PMOS mirror, single fingers of 5/0.5 um, each row D 3 3 3 2 2 2 1 1 1 1 1 1 2 2 2
+#            3 3 3 D (MP1 at the centre, MP2 and MP3 about it, dummies at VDD)
 #   IN's strap leaves the pair's centre line (between MA's two units) straight south, out of the
 #   ring, to RA's west head. West of the rows, inside the ring, INB's strap runs south to RB's west
 #   head and VDD's north to the ntap ring; the TAIL strap joins the pair and the mirror east of the
@@ -44,8 +44,8 @@ set UNITS {
     pu  {p 5   0.5  1}
 }
 # MA, MB 16/0.13 um ng 8: two pa units each; MT 100/0.5 um ng 20: ten mu units; MD and MR 10/0.5 um
-# ng 2: one mu unit; MF 40/0.5 um ng 8: four mu units; MS 0.5/10 um; MP1-MP3 20/0.5 um ng 4: four
-# single-finger pu units each (the PMOS cell's box includes its NWell, so multi-finger columns would
+# ng 2: one mu unit; MF 80/0.5 um ng 16: eight mu units; MS 0.5/10 um; MP1-MP3 60/0.5 um ng 12:
+# twelve single-finger pu units each, six a row (the PMOS cell's box includes its NWell, so multi-finger columns would
 # be placed from the wrong edges). Rows from the bottom, each device {unit drain gate source}.
 set MT   {mu TAIL NB VSS}
 set MD   {mu NB NB VSS}
@@ -61,9 +61,10 @@ set DUMV {pu VDD VDD VDD}
 set ROWS [list \
     [list $DUMP {pa VDD INB TAIL} {pa VDD IN TAIL} {pa VDD IN TAIL} {pa VDD INB TAIL} $DUMP] \
     [list $DUMM $MT $MT $MT $MT $MT $MD $MT $MT $MT $MT $MT $DUMM] \
-    [list $DUMM $MF $MF $MR $MF $MF $MS $DUMM] \
-    [list $DUMV $MP3 $MP3 $MP2 $MP2 $MP1 $MP1 $MP1 $MP1 $MP2 $MP2 $MP3 $MP3 $DUMV]]
-set PROW 3              ;# the PMOS row: the channel under it holds the ptap and ntap ring sides
+    [list $DUMM $MF $MF $MF $MF $MR $MF $MF $MF $MF $MS $DUMM] \
+    [list $DUMV $MP3 $MP3 $MP3 $MP2 $MP2 $MP2 $MP1 $MP1 $MP1 $MP1 $MP1 $MP1 $MP2 $MP2 $MP2 $MP3 $MP3 $MP3 $DUMV] \
+    [list $DUMV $MP3 $MP3 $MP3 $MP2 $MP2 $MP2 $MP1 $MP1 $MP1 $MP1 $MP1 $MP1 $MP2 $MP2 $MP2 $MP3 $MP3 $MP3 $DUMV]]
+set PROW 3              ;# the first PMOS row: the channel under it holds the ptap and ntap ring sides
 # the pair as B A A B: MA's two units side by side at the row's centre, so IN's track spans one
 # unit pitch and its strap leaves from the row's centre; INB's track (the longer one) is held by CB.
 # Track order in every channel, from the bottom up: IN's gate track nearest the row (its stubs the
@@ -71,7 +72,7 @@ set PROW 3              ;# the PMOS row: the channel under it holds the ptap and
 set TRACKORDER {VSS Y X P NB TAIL _ INB _ IN VDD}
 set RES  {0.5 38.31}    ;# rppd w l: RA, RB (19.6 kohm at the kit's least width, Rppd.a: their body
                         ;# capacitance is part of the LNA's load)
-set RESR {1 27.5}       ;# rppd w l: RR (7.2 kohm, VGS(MR) / 51 uA)
+set RESR {1 28.5}       ;# rppd w l: RR (7.4 kohm, VGS(MR) / 50 uA)
 set CB_A 20.0           ;# cap_cmim side
 
 set PORTS {IN VCM VDD VSS}

@@ -7,7 +7,7 @@ E {}
 T {grenlo_mixload: the LNA's load, a transistor copy of the mixer's input pair, with its own tail
 (drawn: layout/grenlo_mixload.tcl; sizing in design/mixload_notes.md)} -560 -420 0 0 0.4 0.4 {}
 T {Signal path: IN - MA gate; MA and MB share TAIL; MB's gate INB held by CB.
-Bias path: VGS(MR) across RR sets the reference; MP1-MP3 copy it into MD; MT sinks 10 x MD from TAIL.} -560 -340 0 0 0.25 0.25 {}
+Bias path: VGS(MR) across RR sets the reference; MP1-MP3 copy it into MD; MT sinks 14 x MD from TAIL.} -560 -340 0 0 0.25 0.25 {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=IN}
 C {ipin.sym} -400 -160 0 0 {name=p2 lab=VCM}
 C {iopin.sym} -400 -260 0 1 {name=p3 lab=VDD}
@@ -61,13 +61,13 @@ N 180 60 180 30 {lab=TAIL}
 N 100 60 100 120 {lab=TAIL}
 N 100 120 100 210 {lab=TAIL}
 C {lab_pin.sym} 100 120 0 1 {name=l8 sig_type=std_logic lab=TAIL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 80 240 0 0 {name=MT l=0.5u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 240 0 0 {name=MT l=0.5u w=140u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 100 240 120 240 {lab=VSS}
 C {lab_pin.sym} 120 240 0 1 {name=l9 sig_type=std_logic lab=VSS}
 N 100 270 100 300 {lab=VSS}
 C {lab_pin.sym} 100 300 0 1 {name=l10 sig_type=std_logic lab=VSS}
-T {MT tail, 100/0.5 um as 20 fingers of 5 um: 10 x MD, 0.5 mA.
-Wide for a low VDS,sat (0.13 V at ss_cold), which VCM 0.9 V
+T {MT tail, 140/0.5 um as 28 fingers of 5 um: 14 x MD, 0.5 mA.
+Wide for a low VDS,sat (0.12 V at ss_cold), which VCM 0.9 V
 clears by 0.1 V; L 0.5 um keeps TAIL's capacitance down} 160 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -140 240 0 1 {name=MD l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -160 240 -180 240 {lab=VSS}
@@ -130,12 +130,13 @@ C {lab_pin.sym} -900 330 0 0 {name=l24 sig_type=std_logic lab=VSS}
 N -880 360 -880 390 {lab=VSS}
 C {lab_pin.sym} -880 390 0 0 {name=l25 sig_type=std_logic lab=VSS}
 T {MR: its VGS, the reference voltage, at MD's density} -1100 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -600 360 0 0 {name=RR w=1e-6 l=28.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -600 360 0 0 {name=RR w=1e-6 l=38e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 N -600 390 -600 420 {lab=VSS}
 C {lab_pin.sym} -600 420 0 1 {name=l26 sig_type=std_logic lab=VSS}
-T {RR rppd 1 x 28.5 um = 7.4 kohm: I = VGS(MR) / RR = 50 uA, so VDD drops out.
-ss_cold raises VGS(MR) 18 % and RR 9 % (wcs), ff_hot lowers them alike;
-MT's lower VDS than MD's takes back the rest at ss_cold} -560 350 0 0 0.2 0.2 {}
+T {RR rppd 1 x 38 um = 9.9 kohm: I = VGS(MR) / RR = 36 uA, so VDD drops out.
+ss_cold raises VGS(MR) and RR (wcs) alike, ff_hot lowers them alike;
+MT's lower VDS than MD's takes back the rest at ss_cold.
+36 uA, not more, keeps MF 50 mV above its VDS,sat at ss_cold} -560 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -980 200 0 0 {name=MS l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -960 170 -960 140 {lab=VDD}
 C {lab_pin.sym} -960 140 3 0 {name=l27 sig_type=std_logic lab=VDD}

@@ -13,7 +13,7 @@
 #   run between the halves of the channel under the first PMOS row):
 #     row 1  the pair, 4-finger units of 2/0.13 um: D B A A B D (A = MA, B = MB): common-centroid,
 #            at the bottom, so that its gate channel is the ring's south one
-#     row 2  the mirror, 2-finger units of 5/0.5 um: D T T T T T M T T T T T D (T = MT, M = MD,
+#     row 2  the mirror, 2-finger units of 5/0.5 um: D T x 7 M T x 7 D (T = MT, M = MD,
 #            D = dummy at VSS): both centroids on the row's centre, every unit in the same orientation
 #     row 3  the reference: D F F F F R F F F F S D (F = MF, R = MR, S = MS, the start-up device)
 #     rows 4, 5  the PMOS mirror, single fingers of 5/0.5 um, each row D 3 3 3 2 2 2 1 1 1 1 1 1 2 2 2
@@ -43,7 +43,7 @@ set UNITS {
     ms  {n 0.5 10   1}
     pu  {p 5   0.5  1}
 }
-# MA, MB 16/0.13 um ng 8: two pa units each; MT 100/0.5 um ng 20: ten mu units; MD and MR 10/0.5 um
+# MA, MB 16/0.13 um ng 8: two pa units each; MT 140/0.5 um ng 28: fourteen mu units; MD and MR 10/0.5 um
 # ng 2: one mu unit; MF 80/0.5 um ng 16: eight mu units; MS 0.5/10 um; MP1-MP3 60/0.5 um ng 12:
 # twelve single-finger pu units each, six a row (the PMOS cell's box includes its NWell, so multi-finger columns would
 # be placed from the wrong edges). Rows from the bottom, each device {unit drain gate source}.
@@ -60,7 +60,7 @@ set DUMP {pd VSS VSS VSS}
 set DUMV {pu VDD VDD VDD}
 set ROWS [list \
     [list $DUMP {pa VDD INB TAIL} {pa VDD IN TAIL} {pa VDD IN TAIL} {pa VDD INB TAIL} $DUMP] \
-    [list $DUMM $MT $MT $MT $MT $MT $MD $MT $MT $MT $MT $MT $DUMM] \
+    [list $DUMM $MT $MT $MT $MT $MT $MT $MT $MD $MT $MT $MT $MT $MT $MT $MT $DUMM] \
     [list $DUMM $MF $MF $MF $MF $MR $MF $MF $MF $MF $MS $DUMM] \
     [list $DUMV $MP3 $MP3 $MP3 $MP2 $MP2 $MP2 $MP1 $MP1 $MP1 $MP1 $MP1 $MP1 $MP2 $MP2 $MP2 $MP3 $MP3 $MP3 $DUMV] \
     [list $DUMV $MP3 $MP3 $MP3 $MP2 $MP2 $MP2 $MP1 $MP1 $MP1 $MP1 $MP1 $MP1 $MP2 $MP2 $MP2 $MP3 $MP3 $MP3 $DUMV]]
@@ -72,7 +72,7 @@ set PROW 3              ;# the first PMOS row: the channel under it holds the pt
 set TRACKORDER {VSS Y X P NB TAIL _ INB _ IN VDD}
 set RES  {0.5 38.31}    ;# rppd w l: RA, RB (19.6 kohm at the kit's least width, Rppd.a: their body
                         ;# capacitance is part of the LNA's load)
-set RESR {1 28.5}       ;# rppd w l: RR (7.4 kohm, VGS(MR) / 50 uA)
+set RESR {1 38}         ;# rppd w l: RR (9.9 kohm, VGS(MR) / 36 uA)
 set CB_A 20.0           ;# cap_cmim side
 
 set PORTS {IN VCM VDD VSS}

@@ -147,4 +147,4 @@ C {lab_pin.sym} -940 200 3 0 {name=l29 sig_type=std_logic lab=VSS}
 N -960 230 -960 260 {lab=X}
 N -960 260 -880 260 {lab=X}
 T {MS start-up: lifts X from the zero-current state;
-off once X is up (0.3 uA at tt)} -1180 260 0 0 0.2 0.2 {}
+off once X is up (0.7 uA at tt)} -1180 260 0 0 0.2 0.2 {}

@@ -4,8 +4,9 @@ The mixer load (`cells/grenlo_mixload.sch`, drawn by `layout/grenlo_mixload.tcl`
 the mixer's input pair (MA, MB 16/0.13 um in 8 fingers, CB 20 x 20 um cap_cmim, as before; RA and
 RB rppd 1 x 76 um before, 0.5 x 38.31 um since section 6) with a transistor tail in place of the ideal 0.5 mA source I0 (design review
 W6). Figures are from ngspice with the IHP SG13G2 models at tt (27 C, 1.2 V), ss_cold (ss, -40 C,
-1.08 V, wcs passives) and ff_hot (ff, 85 C, 1.32 V, bcs passives); VCM is 0.6 V at every corner, as
-in every bench. "Bench" figures are from `benches/mixload_cin.sp`; the scratch sweeps behind the
+1.08 V, wcs passives) and ff_hot (ff, 85 C, 1.32 V, bcs passives). VCM is the same at every corner,
+0.6 V in sections 1-6 and 0.9 V from section 7 on, where every bench takes it from
+`benches/mixer_cm.spice`. "Bench" figures are from `benches/mixload_cin.sp`; the scratch sweeps behind the
 sizes were plain ngspice decks in build/h1/scratch (not kept).
 
 ## 1. The ideal-tail load (before the change)
@@ -139,3 +140,129 @@ working tree may have changed since, so the columns need not differ by the load 
 | rf s11_db | -25.387 | -26.128 | -25.457 |
 | rf nf_db | 2.150 | 2.150 | 2.150 |
 | core_rf gain_db tt / ss_cold / ff_hot | 18.028 / 13.114 / 19.047 | 17.822 / 12.846 / 18.869 | 18.062 / 13.132 / 19.081 |
+
+## 7. VCM 0.9 V and a 0.5 mA tail with its own reference
+
+The tail now carries the architecture's 0.5 mA from a transistor. The common mode was raised until
+that tail has headroom at ss_cold, and the bias branch was replaced by a reference that holds its
+current over the corners. Every deck, and the deck writers `grenlo/model.py` and `grenlo/vrestore.py`,
+take VCM from the one line in `benches/mixer_cm.spice`. In `benches/stab.sp` the port source V2 sits
+on top of VCM, so OUT's DC follows it.
+
+### 7.1 Common mode
+
+The final load's schematic at ss_cold, with VCM stepped (scratch decks, the tail's VDS less its
+VDS,sat from the model's operating point):
+
+| VCM (V) | Tail (uA) | Margin (mV) |
+|---|---|---|
+| 0.80 | 444 | 26 |
+| 0.85 | 463 | 67 |
+| 0.90 | 481 | 108 |
+
+VCM is 0.9 V. At 0.85 V the margin is met, but the tail's own current falls with its VDS and leaves
+13 uA above the row's 450 uA. The bench prints the extracted tail's margin as `tail_margin_mv`, the
+least VDS - VDS,sat over its fingers.
+
+### 7.2 Reference and mirror
+
+The reference is a threshold-referenced loop. The follower MF holds RR at VGS(MR), and MP1/MP2 return
+RR's current into MR, so I = VGS(MR) / RR and the supply drops out. MP3 copies it into the diode MD,
+and MT mirrors MD at 14:1. MS, a long NMOS from VDD, lifts X out of the zero-current state and is
+off once the loop runs.
+
+The current holds over the sign-off corners because VGS(MR) and rppd's sheet resistance move the
+same way there: the corners pair slow MOS with high resistance (wcs) and fast MOS with low (bcs).
+What is left is taken back by the mirror, since MT's VDS (TAIL) sits below MD's at ss_cold and
+above it at ff_hot. Operating points of the schematic (`signoff sim signoff/grenlo_mixload.toml
+mixload_cin --corner tt,ss_cold,ff_hot --schematic`, the deck's `show` table, and a scratch
+operating point for the node voltages):
+
+| Corner | VGS(MR) (mV) | I(RR) (uA) | I(MD) (uA) | VGS(MD) (mV) | TAIL (mV) | Tail (uA) |
+|---|---|---|---|---|---|---|
+| tt | 349 | 35.5 | 37.4 | 362 | 310 | 505 |
+| ss_cold | 425 | 39.7 | 40.6 | 444 | 229 | 481 |
+| ff_hot | 277 | 31.0 | 33.3 | 280 | 396 | 504 |
+
+The RR from VDD of the first drawn load gave 46 / 33 / 61 uA in its branch, because VDD and
+VGS(MD) both moved against it. Note that the tracking rests on the pairing of corners. At the
+crossings (scratch, schematic) the tail carries 596 uA at ss with bcs passives, -40 C, 1.08 V and
+404 uA at ff with wcs passives, 85 C, 1.32 V, so the mixer itself must not take this branch as its
+bias. Other points read 449 uA (ss, wcs, 85 C, 1.08 V), 581 uA (ff, bcs, -40 C, 1.32 V), 528 uA
+(tt, -40 C) and 476 uA (tt, 85 C).
+
+Every saturated device keeps at least 59 mV above its VDS,sat at the three corners (schematic): MF
+59 mV and MT 108 mV at ss_cold are the least, MD 111 mV at ff_hot.
+
+A 10 us supply ramp from zero with every node at 0 V (transient with uic, schematic, VCM ramped with
+the supply) brings the load's supply current to 615 / 599 / 605 uA at tt / ss_cold / ff_hot, the
+operating point's values. The same ramp also starts a copy without MS, through the devices' own
+capacitances, so it shows start-up but not that MS is needed. MS is kept for a supply that rises
+more slowly than the loop's nodes leak.
+
+### 7.3 Sizes
+
+The devices are listed below with the reason for each size.
+
+| Device | Size | Reason |
+|---|---|---|
+| MT | 140/0.5 um, 28 fingers of 5 um | 0.5 mA with VDS,sat 0.12 V at ss_cold; L 0.5 um keeps TAIL's capacitance, which raises Cin, down |
+| MD | 10/0.5 um, 2 fingers | MT's finger, ratio 14, at the centre of MT's row |
+| MR | 10/0.5 um, 2 fingers | MD's density, where VGS tracks rppd over the corners |
+| MF | 80/0.5 um, 16 fingers | low VGS, so that MP1, MF and RR fit under 1.08 V at ss_cold |
+| MP1-MP3 | 60/0.5 um each, 12 fingers | low VSG for the same stack, and MP2 saturated over X at ss_cold |
+| MS | 0.5/10 um | 0.7 uA at tt into X once running, nothing at ss_cold |
+| RR | rppd 1 x 38 um, 9.9 kohm | 36 uA from VGS(MR) of 0.35 V at tt |
+
+The reference current was lowered in steps, each a scratch run of the schematic at the three
+corners, because the loop ran out of room at ss_cold:
+
+| Attempt | MF, MP1-MP3, RR, MT | Tail tt / ss_cold / ff_hot (uA) | MF and MP2 at ss_cold |
+|---|---|---|---|
+| 1 | MF 10/1 um, MP 10/1 um, MR and MT at L 1 um | 474 / 359 / 479 | the loop collapsed to 9 uA |
+| 2 | MF 40 um, MP 20 um, RR 27.5 um, MT 100 um | 511 / 483 / 515 | MF 76 mV into triode, MP2 at its edge |
+| 3 | MF 80 um, MP 60 um, RR 28.5 um, MT 100 um | 503 / 476 / 508 | MF 20 mV, MP2 91 mV above VDS,sat |
+| 4 | as 3, RR 38 um (36 uA), MT 140 um at 14:1 | 505 / 481 / 504 | MF 59 mV, MP2 133 mV above VDS,sat |
+
+Attempts 2 and 3 were drawn and signed off on the way; attempt 4 is kept. A wider MR lowers VGS(MR)
+and gives room too, but at 40 um the current swung from 414 uA at ss_cold to 317 uA at ff_hot,
+since VGS at low density follows temperature more than rppd does.
+
+The layout adds a row for MF, MR and MS (D F F F F R F F F F S D) and two PMOS rows in an NWell with
+an ntap ring, single fingers D 3 3 3 2 2 2 1 1 1 1 1 1 2 2 2 3 3 3 D each (MP1 at the centre). The
+mirror row is D, seven MT units, MD, seven MT units, D in 2-finger units. RR lies north of the
+NWell, its VSS head reached by a Metal4 strap over the rings' west side.
+
+### 7.4 Results
+
+`signoff run signoff/grenlo_mixload.toml` (extracted, capacitance) ends SIGNOFF PASS. The reference
+for Cin is the ideal-tail load of section 1 (RA and RB 1 x 76 um, an ideal 0.5 mA source) at VCM
+0.9 V, from `signoff sim` of this bench on that netlist with `--schematic` (a scratch configuration
+whose deck leaves out the headroom sweep, which finds nothing on an ideal source).
+
+| Corner | Tail (uA) | TAIL (mV) | Margin (mV) | Cin drawn (fF) | Cin ideal tail (fF) | Difference |
+|---|---|---|---|---|---|---|
+| tt | 504.9 | 310.1 | 163.4 | 19.91 | 19.26 | +3.4 % |
+| ss_cold | 481.4 | 229.3 | 108.4 | 20.07 | 19.47 | +3.1 % |
+| ff_hot | 504.4 | 396.3 | 228.0 | 19.81 | 19.16 | +3.4 % |
+
+The post found 28 tail fingers at every corner, MT's count in the schematic. IN's DC is 900.0 mV and
+the load's supply current 615 / 599 / 605 uA. Before this change the drawn load read 19.42 / 19.87 /
+19.25 fF at VCM 0.6 V (`signoff sim signoff/grenlo_mixload.toml mixload_cin --corner
+tt,ss_cold,ff_hot`, extracted).
+
+The macro at tt, 27 C, 1.2 V before and after, from `signoff sim signoff/grenlo.toml rf --corner tt`
+and `signoff sim signoff/grenlo.toml rf_sweep --corner tt` (peak of |V(mixg) / EMF| over 1.5-3.5 GHz
+at 10 MHz steps, refined by a parabola), both on the extracted leaves:
+
+| Figure | Before (VCM 0.6 V) | After (VCM 0.9 V) |
+|---|---|---|
+| rf gain_db | 17.291 | 17.259 |
+| rf s11_db | -25.457 | -25.517 |
+| rf nf_db | 2.1501 | 2.1502 |
+| rf_sweep gain peak (GHz) | 2.3535 | 2.3528 |
+| rf_sweep gain at the peak (dB) | 17.563 | 17.534 |
+| rf_sweep -3 dB band (GHz) | 1.98-2.72 | 1.98-2.72 |
+
+The drain tank moves by 0.7 MHz. Its peak sits about 100 MHz below 2.45 GHz with either load, which
+is the core's to re-centre.

@@ -7,7 +7,7 @@ VDD  vdd  0 {vdd}
 VDDM vddm 0 {vdd}
 VEN  en   0 {vdd}
 VPCHG pchg 0 0
-VCM  vcm  0 {0.6 + 0}
+.include benches/mixer_cm.spice
 
 * macro as built
 VSRCA emfa 0 dc 0 ac 1

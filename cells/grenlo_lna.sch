@@ -85,13 +85,13 @@ T {RSH rppd 2 x 5.9 um = 800 ohm, DRN to VDD:
 with Ld's loss (1.39 kohm) and M2, Rp 416 ohm
 = 3 w0 Ld: loaded Q 3; carries only the DC
 that Ld's resistance drops} 360 -430 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 600 -60 0 0 {name=CT model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 -60 0 0 {name=CT model=cap_cmim w=10.9e-6 l=10.9e-6 m=1 spiceprefix=X}
 N 600 -120 600 -90 {lab=DRN}
 C {lab_pin.sym} 600 -30 0 1 {name=l7 sig_type=std_logic lab=VSS}
-T {CT 12 x 12 um cmim = 0.22 pF, DRN to VSS:
-tank 0.47 pF in all with the drawn DRN's wiring, so Ld is 9.0 nH; a cmim,
-not M2's junctions, sets much of it: supply
-moves the gain 0.2 dB (stub bias, tt 27 C)} 640 -20 0 0 0.25 0.25 {}
+T {CT 10.9 x 10.9 um cmim = 0.18 pF, DRN to VSS:
+centres the drain tank at 2.450 GHz with Ld 9.0 nH, the drawn DRN's
+wiring and the mixer load at VCM 0.9 V (tt, 27 C); a cmim,
+not M2's junctions, sets much of it} 640 -20 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 870 -120 1 0 {name=COUT model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 N 900 -120 1120 -120 {lab=OUT}
 T {COUT 12 x 12 um cmim = 0.22 pF, top plate OUT, bottom plate DRN:

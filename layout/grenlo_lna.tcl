@@ -49,7 +49,7 @@ set CIN_A  23.67        ;# CIN unit side, 3 x 3 units (schematic m=9): the area 
 set CDEC_A 25.0         ;# CDEC unit side, 4 x 4 units (schematic m=16): the area of 100 x 100 um
 set CDEC_N 4
 set CEX_A  14.0
-set CT_A   12.0
+set CT_A   10.9
 set COUT_A 12.0
 set CG_A   6.3
 set CGC_A  26.0

@@ -1,10 +1,10 @@
 # Grenlo: netlists, layouts, sign-off runs and tests.
 #   make            netlists, layouts, every sign-off run, the results table
-#   make test       pytest, then every sign-off run (fails on SIGNOFF FAIL or ERROR), then signoff/pending
+#   make test       pytest, every sign-off run (fails on SIGNOFF FAIL or ERROR), the core's finger count, signoff/pending
 #   make netlists   xschem netlists of the leaf cells into build/netlists/
 #   make layout     the drawn leaves' GDS into build/gds/ (one Magic script a leaf, layout/CELL.tcl)
 #   make sweep      the recorded restoring-voltage sweep, design/vrestore.csv
-#   make crossings  rf, wake, pd and bias_loop at the passive crossings, design/crossings.csv
+#   make crossings  rf, wake, pd, bias_loop and bias_op at the passive crossings, design/crossings.csv
 #   make rc         the core extracted with R and C (design/rc.toml), its rf figures beside the
 #                   capacitance-only ones and its wiring resistance, design/rc.csv
 #   make fingers    M1's and M2's finger count and width in the sign-off's extracted core
@@ -71,6 +71,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 test: pytest signoff
+	$(MAKE) fingers
 	@echo "signoff/pending (not yet met or not yet built):"; cat signoff/pending
 
 clean:

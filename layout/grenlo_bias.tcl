@@ -12,13 +12,15 @@
 #               D = dummy, all terminals at VSS): both centroids on the array's centre column.
 #               East of the array, past a gap: NM5 and the power-down pull-downs (row 1), NM2C
 #               (row 2), the start-up injectors, their foot switch and the EN inverter (row 3)
-#     row 4     NM3 and NM4 side by side, same orientation; the cascode-bias leg NMB, the VCAS
-#               stack NM6/NM7, the start-up sense MSN
+#     row 4     NM3 and NM4 side by side, same orientation; the cascode-bias leg NMB, the start-up
+#               sense MSN, and the VCAS pair: M1's replica NM7 and its diode NM6, their fingers
+#               alternating in one orientation between two dummies
 #   PMOS, inside an NWell with an ntap ring:
 #     row 5     the cascode-bias diode PMB, the power-down pull-ups, the start-up pull-up MSP
-#     row 6     the unit mirror (10/1 um): PM1 PM2 PM2 PM1 in the middle, PM3 and PM5 interleaved
-#               symmetrically about them, PM6 at the west end, a dummy (at VDD) at each end
-#     row 7     the cascodes (10/0.5 um), each above its mirror unit
+#     row 6     the long replica source PM3, a dummy (at VDD) at each end
+#     row 7     the unit mirror (10/1 um): PM1 PM2 PM2 PM1 in the middle, PM5 split evenly about
+#               them, PM6 at the west end, a dummy (at VDD) at each end
+#     row 8     the cascodes (10/0.5 um), each above its mirror unit
 # Wiring: between two rows runs a channel of horizontal Metal3 tracks. The lower half holds the
 # drain and source nets of the row below (Metal2 stubs up from each contact column), the upper
 # half the gate nets of the row above (Metal2 stubs down from each gate contact), so no two stubs
@@ -39,11 +41,13 @@ set N_NM1  3      ;# NM1 unit fingers (10/1 um), one per array row (B A B rows)
 set N_NM2  48     ;# NM2 unit fingers (10/1 um), half each side of NM1 in every row
 set N_PM1  2      ;# unit mirror fingers (10/1 um) and their cascodes (10/0.5 um)
 set N_PM2  2
-set N_PM3  6
+set N_PM3  12     ;# long replica source fingers (unit p14x3 below)
 set N_PM5  8
-set N_PM6  1
+set N_PM6  6
 set PM6C   0      ;# 1 once PM6 has its cascode (gate VPC, source P6)
-set N_NM2C 4      ;# NM2's cascode fingers (10/0.5 um)
+set N_NM2C 1      ;# NM2's cascode (unit n6x05 below)
+set N_NM6  2      ;# VCAS diode fingers (unit n05x02)
+set N_NM7  2      ;# M1's replica fingers (unit n23x02)
 set N_NM3  2      ;# triode source resistor fingers (unit nm3 below)
 set N_NM4  7      ;# replica diode fingers (unit nm4 below)
 
@@ -54,18 +58,21 @@ set GDS  build/gds/grenlo_bias.gds
 set UNITS {
     n10x1    {n 10   1    1}
     n10x05   {n 10   0.5  1}
+    n6x05    {n 6    0.5  1}
+    n10x2    {n 10   2    1}
+    n23x02   {n 2.3  0.2  1}
+    n05x02   {n 0.5  0.2  1}
     nm3      {n 4.29 5.5  1}
     nm4      {n 0.9  2.8  1}
     nm5      {n 4.3  0.6  2}
-    n5x1     {n 5    1    1}
-    n3x1     {n 3    1    1}
     n2x1     {n 2    1    1}
     n05x1    {n 0.5  1    1}
     n05x013  {n 0.5  0.13 1}
     n1x013   {n 1    0.13 1}
     p10x1    {p 10   1    1}
     p10x05   {p 10   0.5  1}
-    p2x4     {p 2    4    1}
+    p34x4    {p 3.4  4    1}
+    p14x3    {p 14.25 3   1}
     p1x013   {p 1    0.13 1}
     p03x30   {p 0.3  30   1}
 }
@@ -89,7 +96,7 @@ set ROWS {}
 set extras [list \
     {{nm5 VBIAS VBIAS VSS} {n05x013 VGN ENB VSS} {n05x013 VG3 ENB VSS} {n05x013 VBIAS ENB VSS}
      {n05x013 VCAS ENB VSS}} \
-    [repeat $N_NM2C {n10x05 VBP VG3 N2}] \
+    [repeat $N_NM2C {n6x05 VBP VG3 N2}] \
     {{n05x1 VBP X NF} {n05x1 VPC X NF} {n1x013 NF EN VSS} {n05x013 X ENB VSS} {n05x013 ENB EN VSS}}]
 for {set r 0} {$r < $N_NM1} {incr r} {
     # one array row per NM1 finger; a last row takes the extras left over
@@ -97,34 +104,31 @@ for {set r 0} {$r < $N_NM1} {incr r} {
     set more [expr {$r < $N_NM1 - 1 ? [lindex $extras $r] : [concat {*}[lrange $extras $r end]]}]
     lappend ROWS [concat $arow $more]
 }
-# Row 4: NM3 and NM4 side by side, then the VCAS stack, the cascode-bias leg and the start-up sense.
+# Row 4: NM3 and NM4 side by side, then the cascode-bias leg, the start-up sense and the VCAS pair.
+if {$N_NM6 != $N_NM7} {error "the VCAS pair alternates NM7 NM6 finger by finger"}
+set vcaspair [list {n23x02 VSS VSS VSS}]
+for {set i 0} {$i < $N_NM7} {incr i} {lappend vcaspair {n23x02 N6 VCAS VSS} {n05x02 VCAS VCAS N6}}
+lappend vcaspair {n05x02 VSS VSS VSS}
 lappend ROWS [concat \
     [repeat $N_NM3 {nm3 VR VG3 VSS}] \
     [repeat $N_NM4 {nm4 VG3 VG3 VSS}] \
-    {{n5x1 VPC VGN NF} {n3x1 VCAS VCAS N6} {n3x1 N6 N6 VSS} {n2x1 X VGN VSS}}]
+    {{n10x2 VPC VGN NF} {n2x1 X VGN VSS}} $vcaspair]
 set NROWS_N [llength $ROWS]
 lappend ROWS {
-    {p2x4 VPC VPC VDD}
+    {p34x4 VPC VPC VDD}
     {p1x013 ENB EN VDD}
     {p1x013 VBP EN VDD}
     {p1x013 VPC EN VDD}
     {p03x30 X ENB VDD}
 }
-# Unit mirror row: PM6 at the west end, then PM5/PM3 interleaved, PM1 PM2 PM2 PM1 in the middle,
-# and the mirror image east of them.
+# PM3's row, between dummies
+lappend ROWS [concat [list {p14x3 VDD VDD VDD}] [repeat $N_PM3 {p14x3 VG3 VBP VDD}] [list {p14x3 VDD VDD VDD}]]
+# Unit mirror row: PM6 at the west end, then PM5, PM1 PM2 PM2 PM1 in the middle, and the mirror
+# image east of them.
 set DUMP {p10x1 VDD VDD VDD}
-proc mirror_half {n3 n5} {
-    # west half of the PM3/PM5 interleave, listed from the centre outward
-    set out {}
-    while {$n3 > 0 || $n5 > 0} {
-        if {$n3 > 0} {lappend out 3; incr n3 -1}
-        if {$n5 > 0} {lappend out 5; incr n5 -1}
-    }
-    return $out
-}
 if {$N_PM1 != 2 || $N_PM2 != 2} {error "the unit row's centre is drawn as PM1 PM2 PM2 PM1"}
-if {$N_PM3 % 2 || $N_PM5 % 2} {error "PM3 and PM5 split evenly about the centre"}
-set outward [mirror_half [expr {$N_PM3 / 2}] [expr {$N_PM5 / 2}]]
+if {$N_PM5 % 2} {error "PM5 splits evenly about the centre"}
+set outward [repeat [expr {$N_PM5 / 2}] 5]
 set order [concat [repeat $N_PM6 6] [lreverse $outward] {1 2 2 1} $outward]
 set urow [list $DUMP]
 set crow [list {p10x05 VDD VDD VDD}]
@@ -133,7 +137,6 @@ foreach k $order {
     switch $k {
         1 {lappend crow {p10x05 VGN VPC P1}}
         2 {lappend crow {p10x05 VBP VPC P2}}
-        3 {lappend crow {p10x05 VG3 VPC P3}}
         5 {lappend crow {p10x05 VBIAS VPC P5}}
         6 {lappend crow [expr {$PM6C ? {p10x05 VCAS VPC P6} : {p10x05 VDD VDD VDD}}]}
     }
@@ -368,7 +371,9 @@ foreach s $stubs {
         # Metal1 over the contact column's middle: the area rule on narrow devices (M1.d)
         rect m1 [expr {$x - 0.13}] [expr {$ytip - 0.05}] [expr {$x + 0.13}] [expr {$ytip + 0.45}]
     } else {
-        rect m2 [expr {$x - 0.1}] [expr {$yt - 0.1}] [expr {$x + 0.1}] $ytip
+        # a gate stub at least 0.75 um long, for the Metal2 area rule (M2.d)
+        set ylo [expr {min($yt - 0.1, $ytip - 0.75)}]
+        rect m2 [expr {$x - 0.1}] $ylo [expr {$x + 0.1}] $ytip
     }
     via via2 $x $yt
     extend [list $c $part $net] $x

@@ -71,8 +71,8 @@ set UNITS {
     n1x013   {n 1    0.13 1}
     p10x1    {p 10   1    1}
     p10x05   {p 10   0.5  1}
-    p34x4    {p 3.4  4    1}
-    p14x3    {p 14.25 3   1}
+    p39x4    {p 3.9  4    1}
+    p14x3    {p 14.15 3   1}
     p1x013   {p 1    0.13 1}
     p03x30   {p 0.3  30   1}
 }
@@ -115,7 +115,7 @@ lappend ROWS [concat \
     {{n10x2 VPC VGN NF} {n2x1 X VGN VSS}} $vcaspair]
 set NROWS_N [llength $ROWS]
 lappend ROWS {
-    {p34x4 VPC VPC VDD}
+    {p39x4 VPC VPC VDD}
     {p1x013 ENB EN VDD}
     {p1x013 VBP EN VDD}
     {p1x013 VPC EN VDD}

@@ -1,6 +1,6 @@
 """Grenlo at the passive crossings (design review P1): python3 design/crossings.py (make crossings).
 
-Runs the benches rf, wake, pd and bias_loop once at the three corners of design/crossings.toml,
+Runs the benches rf, wake, pd, bias_loop and bias_op once at the three corners of design/crossings.toml,
 where the passives do not follow the transistors as in the limits file (ss transistors with
 best-case passives, ff with worst-case, ff at 85 C and 1.08 V), through
 `signoff sim design/crossings.toml ...`, and writes design/crossings.csv: every figure of those
@@ -21,7 +21,7 @@ from grenlo import GrenloError  # noqa: E402
 from grenlo.table import DEFAULT_LIMITS, read_limits, read_values  # noqa: E402
 
 CORNERS = ["ss_bcs", "ff_wcs", "ff_hot_low"]
-BENCHES = ["rf", "wake", "pd", "bias_loop"]
+BENCHES = ["rf", "wake", "pd", "bias_loop", "bias_op"]
 OUT = ROOT / "build/crossings"
 CSV = ROOT / "design/crossings.csv"
 MAIN_RUN = ROOT / "build/signoff/grenlo/spec/values.csv"

@@ -153,7 +153,8 @@ def match(schematic, drawn, wanted):
 
 def vector(path, mos, quantity):
     kind = "nsg13_lv_nmos" if mos.model == "sg13_lv_nmos" else "nsg13_lv_pmos"
-    return f"@n.{path}.{mos.name.lower()}.{kind}[{quantity}]"
+    prefix = f"{path}." if path else ""
+    return f"@n.{prefix}{mos.name.lower()}.{kind}[{quantity}]"
 
 
 def worst(margins):
@@ -188,6 +189,25 @@ def deck(header, netlist, root):
             CIRCUIT.format(vcm=VCM), ".end"]
 
 
+def read_margins(pipe, fingers):
+    """{label: smallest VDS - VDSAT in mV over the label's fingers} from an operating point run
+    in pipe; fingers as devices() gives them. PSP's vds and vdss are both taken in the device's
+    forward sense, so a drain and source drawn the other way round read the same."""
+    lets, names = [], []
+    for i, (_, path, mos) in enumerate(fingers):
+        lets += [f"let vds{i} = {vector(path, mos, 'vds')}", f"let vdss{i} = {vector(path, mos, 'vdss')}"]
+        names += [f"vds{i}", f"vdss{i}"]
+    raw = Path(pipe.folder) / "biasop_margins.raw"
+    raw.unlink(missing_ok=True)
+    pipe.run(["op", *lets, f"write {raw.name} " + " ".join(names)])
+    plot = read_plot(raw, "op")
+    margins = {}
+    for i, (label, _, _) in enumerate(fingers):
+        margin = (one(plot, f"vds{i}") - one(plot, f"vdss{i}")) * 1e3
+        margins[label] = min(margin, margins.get(label, math.inf))
+    return margins
+
+
 def run(env, root):
     missing = [name for name in REQUIRED if not env.get(name)]
     if missing:
@@ -200,12 +220,9 @@ def run(env, root):
 
     with Pipe(folder, deck(header, netlist, root), "biasop", root) as pipe:
         pipe.error = BiasOpError
-        lets = []
-        for i, (_, path, mos) in enumerate(fingers):
-            lets += [f"let vds{i} = {vector(path, mos, 'vds')}", f"let vdss{i} = {vector(path, mos, 'vdss')}"]
-        names = [f"vds{i}" for i in range(len(fingers))] + [f"vdss{i}" for i in range(len(fingers))]
-        pipe.run(["op", *lets, "let igen = i(vmb)",
-                  "write biasop_op.raw v(vbias) v(vcas) v(vbp) igen v(xb.x) v(xb.vr) v(xb.vg3) " + " ".join(names),
+        margins = read_margins(pipe, fingers)
+        pipe.run(["let igen = i(vmb)",
+                  "write biasop_op.raw v(vbias) v(vcas) v(vbp) igen v(xb.x) v(xb.vr) v(xb.vg3)",
                   "destroy all",
                   f"dc vdd {SUPPLY_SWEEP[0]:g} {SUPPLY_SWEEP[1]:g} {SUPPLY_SWEEP[2]:g}",
                   "write biasop_dc.raw v(vbias)"])
@@ -220,10 +237,6 @@ def run(env, root):
         "vr_mv": one(op, "v(xb.vr)") * 1e3,
         "vg3_mv": one(op, "v(xb.vg3)") * 1e3,
     }
-    margins = {}
-    for i, (label, _, mos) in enumerate(fingers):
-        margin = (one(op, f"vds{i}") - one(op, f"vdss{i}")) * 1e3
-        margins[label] = min(margin, margins.get(label, math.inf))
     smallest, where = worst(margins)
     figures["sat_margin_mv"] = smallest
     figures["vbias_supply_mv"] = supply_change(dc.scale.data.real, dc["v(vbias)"].real) * 1e3

@@ -25,6 +25,7 @@ BENCHES = ["rf", "wake", "pd", "bias_loop", "bias_op"]
 OUT = ROOT / "build/crossings"
 CSV = ROOT / "design/crossings.csv"
 MAIN_RUN = ROOT / "build/signoff/grenlo/spec/values.csv"
+CORES = 2  # a record run outside CI, on a machine that others share
 
 
 def meets(value, limit):
@@ -33,7 +34,7 @@ def meets(value, limit):
 
 def main():
     command = ["signoff", "sim", "design/crossings.toml", *BENCHES, "--corner", ",".join(CORNERS), "--out", str(OUT.relative_to(ROOT)),
-               "--samples", "0"]
+               "--samples", "0", "-j", str(CORES)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (OUT / "sim.log").parent.mkdir(parents=True, exist_ok=True)
     (OUT / "sim.log").write_text(done.stdout + done.stderr)

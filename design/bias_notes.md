@@ -15,13 +15,22 @@ Changed from the step-1 cell (the layout reads this list):
 | NM3 | w=12u l=8u ng=2 | **w=8.58u l=5.5u ng=2** (two fingers of 4.29u x 5.5u) | step 2 of the sizing (section E) |
 | MFS (new) | - | **sg13_lv_nmos w=1u l=0.13u ng=1**: drain NF, gate EN, source and body VSS | power-down foot (section D) |
 | NMB, MSI, MSI2 | source VSS | **source NF** (body VSS) | on the foot MFS (section D) |
+| PMB | w=2u l=4u | **w=3.9u l=4u** | VPC reset (section G) |
+| NMB | w=5u l=1u | **w=10u l=2u** | VPC reset (section G) |
+| PM3 | 6 unit fingers under PM3C | **w=169.8u l=3u ng=12** (14.15u x 3u fingers), drain VG3; PM3C removed | long PM3 (section G) |
+| NM2C | w=40u l=0.5u ng=4 | **w=6u l=0.5u ng=1** | NM2C's headroom (section G) |
+| PM6 | 1 unit finger | **6 unit fingers** (w=60u l=1u) | VCAS current (section G) |
+| NM6 | w=3u l=1u, diode over NM7 | **w=1u l=0.2u ng=2**, diode, source N6 | wide-swing VCAS (section G) |
+| NM7 | w=3u l=1u, diode | **w=4.6u l=0.2u ng=2**, gate VCAS, drain N6 | wide-swing VCAS (section G) |
 
 Unchanged: the NMOS unit finger 10u/1u (NM1 3 fingers, NM2 48, m = 16), the PMOS unit finger
-10u/1u (PM1 2, PM2 2, PM3 6, PM5 8, PM6 1) and their 10u/0.5u cascodes (PM1C 2, PM2C 2, PM3C 6,
-PM5C 8), NM2C 40u/0.5u ng=4, NM4 6.3u/2.8u ng=7, NM5 8.6u/0.6u ng=2 (the LNA's clamp replica MNR
-stays its twin), PMB, NM6, NM7 and every switch. Instance names are unchanged.
+10u/1u (PM1 2, PM2 2, PM5 8) and their 10u/0.5u cascodes (PM1C 2, PM2C 2, PM5C 8), NM4
+6.3u/2.8u ng=7, NM5 8.6u/0.6u ng=2 (the LNA's clamp replica MNR stays its twin) and every switch.
+Instance names are unchanged.
 
 ## A. The present cell
+
+The cascode-bias leg, PM3, NM2C and the VCAS branch of this section were changed in section G.
 
 | Device | W / L / ng | Region, tt 27 C | Why |
 |---|---|---|---|
@@ -346,6 +355,107 @@ process tracking to step 2 (it would have to absorb -15 / +20 mV at ss_cold/ff_h
 which changes the LNA's clamp replica too; not simulated), or judge F1's 0.6 out of reach for this
 topology.
 
+## G. Cascode headroom and the wide-swing VCAS (design review C1, C2)
+
+The two-diode VCAS stack rose as VT rose: 968 mV at ss, -40 C, 1.08 V, which put PM6 51 mV into
+triode, and 716 mV at ff, 85 C, 1.08 V. The PMOS mirror sat within 4 mV of its VDSAT at ss_cold,
+PM3C went 4 mV into triode at ff, 85 C, 1.08 V, and NM2C went 37 mV into triode at ss, 85 C,
+1.08 V. Four changes were made, each device's margin taken as PSP's vds - vdss.
+
+**VCAS.** PM6 (three units, 78 uA at tt) feeds the diode NM6 (1u/0.2u, two fingers) whose source
+sits on NM7 (4.6u/0.2u, two fingers, gate VCAS). NM7 is M1's replica at M1's current density
+(about 8 uA/um at tt) and runs in triode under the diode, standing for M1's VDS. NM6's W/L is a
+little under a quarter of NM7's, so the pair behaves as one diode of a fifth of NM7's W/L: VCAS
+tracks VGS(M2) + VDSAT(M1) plus a margin. The current also charges CDEC on wake, which is why
+it is three units rather than one.
+
+**VPC.** PMB 3.9u/4u over NMB 10u/2u. The longer NMB holds PMB's current, and with it every
+mirror VSD, over the supply. The width of PMB only trades PM2's margin against its cascode
+PM2C's, because the diode side must hold VSG(PM2) >= VDSAT(PM2) + VDSAT(PM2C) + 100 mV for
+50 mV each, and at ff, 85 C VSG(PM2) is 449 mV against VDSATs of 205 and 179 mV. That leaves
+65 mV for both, so the 60 mV target on PM1-PM5 cannot be met with this mirror.
+
+**PM3.** PM3C is gone. PM3 is 169.8u/3u (12 fingers), its drain on VG3, its width chosen for
+VBIAS = 469.4 mV at tt, 27 C, 1.2 V.
+
+**NM2C.** 6u/0.5u in place of 40u/0.5u, so its higher VGS puts N2 low enough for its own VDS at
+ss, 85 C, 1.08 V.
+
+Attempts (scratch decks on copies of the netlist, sizing estimates):
+
+| Change | Result |
+|---|---|
+| NM7's gate at VBIAS, NM6 at L 0.13 or 0.2 um | M1's margin at ff, 85 C, 1.08 V plus PM6's at ss, -40 C, 1.08 V at most 97 mV, 100 needed; not kept |
+| NM7's gate at VCAS | that sum 110-190 mV; kept |
+| PMB at L 0.5, 1, 2, 8 um; PM1C/PM2C at 80u; NMB 5u/1u to 40u/8u | PM2 and PM2C at most about 25 mV each, as the headroom above allows |
+| PMB 3.4u, 3.8u, 4.2u (NMB 10u/2u) | smallest margin 3 (PM2C), 22 (PM2C), 9 mV (PM2); 3.9u kept |
+| PM3 240u/4u | 960 um2 of gate on VBP: at ff_hot the wake is 0.70 us with and without PCHG (ratio 1.00, limit 0.7) |
+| PM3 120u/2u, 150u/3u | VBIAS over supply up to 2.8 and 2.2 mV; 3 um kept |
+| PM3 kept cascoded, NM2C 40u (a check) | VBIAS at -40/27/85 C as before within 0.1 mV: the steeper slope below comes from these two |
+
+The smallest margins over the five corners x -40/27/85 C x 1.08/1.2/1.32 V (`signoff sim
+signoff/grenlo.toml bias_op --corner tt,ss_cold,ff_hot,sf,fs --at temp=-40,27,85 --at
+vdd=1.08,1.2,1.32 --schematic`), each device's worst point:
+
+| Device | Margin (mV) | Device | Margin (mV) |
+|---|---|---|---|
+| PM2 | 20.5 (ff_hot, 85 C, 1.08 V) | PM6 | 52.8 |
+| PM5 | 22.4 | M1 | 67.0 |
+| PM1 | 24.4 | NM2 | 71.0 |
+| PM2C | 26.7 (ff_hot, 85 C, 1.32 V) | PM3 | 123.8 |
+| NM2C | 43.4 | NMB, PM5C, PM1C, M2 | 157 and more |
+
+The same run against the old deck at 9ad77ff (`signoff sim signoff/grenlo.toml bias_op` with the
+same corners and points, in a copy of that commit) gives VBIAS at 1.2 V (mV, old / new):
+
+| | -40 C | 27 C | 85 C |
+|---|---|---|---|
+| tt | 485.4 / 490.6 | 469.2 / 469.4 | 457.4 / 453.1 |
+| ss_cold | 533.5 / 536.4 | 517.2 / 515.3 | 505.2 / 498.8 |
+| ff_hot | 436.6 / 444.2 | 421.3 / 423.6 | 410.4 / 407.8 |
+| sf | 509.9 / 514.3 | 493.7 / 493.1 | 481.9 / 476.6 |
+| fs | 460.7 / 466.7 | 444.9 / 445.9 | 433.4 / 429.8 |
+
+The level at tt, 27 C holds and the process spread at 27 C is unchanged within 2.3 mV, but the
+temperature slope is steeper by 3-8 mV at each end. VCAS at 1.08 V falls from 968 to 864 mV at
+ss_cold, -40 C, and from 716 to 702 mV at ff_hot, 85 C. The generator draws 323 uA at tt, 27 C,
+1.2 V and at most 370 uA over the 45 points (budget 400 uA).
+
+VBIAS's span over a supply sweep of 1.08-1.32 V (mV, old 1.32 V less 1.08 V / new span):
+
+| | -40 C | 27 C | 85 C |
+|---|---|---|---|
+| tt | 1.73 / 1.61 | 1.88 / 1.93 | 2.49 / 2.37 |
+| ss_cold | 2.29 / 1.97 | 2.43 / 2.33 | 3.69 / 2.87 |
+| ff_hot | 1.35 / 1.31 | 1.53 / 1.60 | 1.97 / 2.02 |
+| sf | 1.81 / 1.81 | 1.98 / 2.15 | 2.80 / 2.61 |
+| fs | 1.65 / 1.41 | 1.80 / 1.72 | 2.29 / 2.14 |
+
+The rows sat_margin (at least 50 mV) and vbias_supply (at most 2 mV) are therefore not met: the
+first by the PMOS mirror's headroom above, the second at 27 C and 85 C, where PM3 without its
+cascode and the mirror's VSD still move with VDD.
+
+**Wake with CDEC at 15 pF.** The core's CDEC was set to 16 x 25 um in a local copy of its
+schematic, not kept. `signoff sim signoff/grenlo.toml wake wake_nopchg wake_glitch ramp --corner
+tt,ss_cold,ff_hot,sf,fs --schematic --samples 0` gives wake 0.288-0.397 us, wake_nopchg ratio
+0.447-0.606 (worst ff_hot), release error at most 1.24 mV, overshoot at most 0.91 %, EN glitch
+wake 0.308-0.402 us, start-up 8.67-9.36 us. The generator's branch is strong enough, so VCAS
+needs no pre-charge in the core. `signoff run signoff/grenlo_bias.toml` gives bias_settle 0.253 /
+0.456 us at tt / ss_cold with the VCAS load of benches/bias_wake.sp raised to 15.2 pF.
+
+**Other benches** (extracted leaves, core with its drawn CDEC): `signoff sim signoff/grenlo.toml
+bias_loop pd rf ramp --corner tt,ss_cold,ff_hot --samples 0` gives one crossing and op agreement
+within 4.3e-6 mV at every point, loop gain 0.798-0.820 (was 0.745-0.796), power-down 0.464 uA at
+ff_hot, start-up 8.56-9.31 us, gain 16.68-17.41 dB over the 27 points (17.19 dB at tt, 27 C,
+1.2 V), NF at most 2.66 dB. `make crossings` gives gain 16.41-17.76 dB (spread 1.348 dB over the
+crossings), wake at most 0.702 us (ff_hot_low), power-down at most 0.464 uA, smallest saturation
+margin 20.5 mV (ff_hot_low, 85 C, 1.08 V) and VBIAS's supply span at most 2.87 mV (ss_bcs, 85 C).
+`signoff sim signoff/grenlo.toml bias_mc --corner tt --samples 30` gives sigma(VBIAS) 3.65 mV
+(3.48 mV before). The co-simulated wake (`signoff sim signoff/grenlo.toml wake_seq --corner
+tt,ss_cold,ff_hot,sf,fs --schematic`, CDEC at 15 pF as above) meets every wake_seq row: wake
+0.297-0.413 us, release error at most 1.14 mV, overshoot at most 0.69 %, RDY 1.586 us or more
+after the wake, 0 sequence errors.
+
 ## Run log (this stage)
 
 | Run | Command | Result |
@@ -358,3 +468,8 @@ topology.
 | track | `signoff sim` of a copy of signoff/grenlo.toml with the track bench, 5 corners | section E |
 | loop, wake, ramp | `signoff sim signoff/grenlo.toml bias_loop wake ramp --corner ss_cold` and `ff_hot` | section A |
 | supply line | `signoff sim signoff/grenlo.toml rf --corner ss_cold` | section C |
+| C1, C2 variants | scratch netlists, macro operating point at 5 corners x 3 T x 2 V | section G |
+| margins, supply span | `signoff sim signoff/grenlo.toml bias_op --corner tt,ss_cold,ff_hot,sf,fs --at temp=-40,27,85 --at vdd=1.08,1.2,1.32 --schematic` | section G, 20.5 mV (PM2) |
+| wake, CDEC 15 pF | `signoff sim signoff/grenlo.toml wake wake_nopchg wake_glitch ramp --corner tt,ss_cold,ff_hot,sf,fs --schematic --samples 0`; `wake_seq` likewise | section G, every row met |
+| generator sign-off | `signoff run signoff/grenlo_bias.toml` | DRC, LVS, fault met; bias_settle 0.456 us |
+| other benches | `signoff sim signoff/grenlo.toml bias_loop pd rf ramp --corner tt,ss_cold,ff_hot --samples 0`; `bias_mc --samples 30`; `make crossings` | section G |

@@ -456,6 +456,21 @@ tt,ss_cold,ff_hot,sf,fs --schematic`, CDEC at 15 pF as above) meets every wake_s
 0.297-0.413 us, release error at most 1.14 mV, overshoot at most 0.69 %, RDY 1.586 us or more
 after the wake, 0 sequence errors.
 
+**Tracking and the model.** `signoff sim signoff/grenlo.toml track --corner tt,ss_cold` gives
+track_mv 19.46 / 22.68 mV (14.23 / 14.43 mV before), worst at 85 C, 1.08 V, where VBIAS lies
+19.5 / 22.7 mV below the restoring voltage. Part of it is the steeper temperature slope above
+(4.4 / 6.4 mV at 85 C, 1.2 V); the rest is the restoring voltage's rise at 85 C and 1.08 V with M1's
+lower VDS. `signoff sim signoff/grenlo.toml model --corner tt,ss_cold` gives temp_span_db 0.137 /
+0.248 dB (limit 0.4 dB). Regaining the slope needs PM3's cascode or a wide NM2C back, which the
+headroom rows above forbid, or a retune of NM3's length (step 2, section E); it is left open.
+
+**Planted slips**, each on a copy of the committed tree with the patch applied: no_startup fails
+wake (7.50 us) and startup (no value, I(LNA) still drifting) at tt; pd_pullup_stuck_off fails
+pd_current at every corner (1150 uA at ff_hot); triode_length_slip fails model_temp_span at
+ss_cold, where the model bench finds I(LNA) at 0.99 mA at -40 C, 1.08 V and gives no figure (at tt
+and ff_hot the span reads 0.246 and 0.213 dB, under the limit); bias_layout_slip fails LVS in
+`signoff run signoff/grenlo_bias.toml`.
+
 ## Run log (this stage)
 
 | Run | Command | Result |

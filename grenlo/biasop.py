@@ -221,8 +221,8 @@ def run(env, root):
     with Pipe(folder, deck(header, netlist, root), "biasop", root) as pipe:
         pipe.error = BiasOpError
         margins = read_margins(pipe, fingers)
-        pipe.run(["let igen = i(vmb)",
-                  "write biasop_op.raw v(vbias) v(vcas) v(vbp) igen v(xb.x) v(xb.vr) v(xb.vg3)",
+        pipe.run(["let igen = i(vmb)", "let ilna = i(v.xc.vlna)",
+                  "write biasop_op.raw v(vbias) v(vcas) v(vbp) igen ilna v(xb.x) v(xb.vr) v(xb.vg3)",
                   "destroy all",
                   f"dc vdd {SUPPLY_SWEEP[0]:g} {SUPPLY_SWEEP[1]:g} {SUPPLY_SWEEP[2]:g}",
                   "write biasop_dc.raw v(vbias)"])
@@ -233,6 +233,7 @@ def run(env, root):
         "vcas_mv": one(op, "v(vcas)") * 1e3,
         "vbp_mv": one(op, "v(vbp)") * 1e3,
         "igen_ua": one(op, "igen") * 1e6,
+        "ilna_ma": one(op, "ilna") * 1e3,
         "vstartup_mv": one(op, "v(xb.x)") * 1e3,
         "vr_mv": one(op, "v(xb.vr)") * 1e3,
         "vg3_mv": one(op, "v(xb.vg3)") * 1e3,

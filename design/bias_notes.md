@@ -20,7 +20,7 @@ Changed from the step-1 cell (the layout reads this list):
 | PM3 | 6 unit fingers under PM3C | **w=169.8u l=3u ng=12** (14.15u x 3u fingers), drain VG3; PM3C removed | long PM3 (section G) |
 | NM2C | w=40u l=0.5u ng=4 | **w=6u l=0.5u ng=1** | NM2C's headroom (section G) |
 | PM6 | 1 unit finger | **6 unit fingers** (w=60u l=1u) | VCAS current (section G) |
-| NM6 | w=3u l=1u, diode over NM7 | **w=1u l=0.2u ng=2**, diode, source N6 | wide-swing VCAS (section G) |
+| NM6 | w=3u l=1u, diode over NM7 | **w=0.8u l=0.2u ng=2**, diode, source N6 | wide-swing VCAS, I(LNA) (section G) |
 | NM7 | w=3u l=1u, diode | **w=4.6u l=0.2u ng=2**, gate VCAS, drain N6 | wide-swing VCAS (section G) |
 
 Unchanged: the NMOS unit finger 10u/1u (NM1 3 fingers, NM2 48, m = 16), the PMOS unit finger

@@ -46,7 +46,7 @@ set N_PM5  8
 set N_PM6  6
 set PM6C   0      ;# 1 once PM6 has its cascode (gate VPC, source P6)
 set N_NM2C 1      ;# NM2's cascode (unit n6x05 below)
-set N_NM6  2      ;# VCAS diode fingers (unit n04x02)
+set N_NM6  2      ;# VCAS diode fingers (unit n05x02)
 set N_NM7  2      ;# M1's replica fingers (unit n23x02)
 set N_NM3  2      ;# triode source resistor fingers (unit nm3 below)
 set N_NM4  7      ;# replica diode fingers (unit nm4 below)
@@ -61,7 +61,7 @@ set UNITS {
     n6x05    {n 6    0.5  1}
     n10x2    {n 10   2    1}
     n23x02   {n 2.3  0.2  1}
-    n04x02   {n 0.4  0.2  1}
+    n05x02   {n 0.5  0.2  1}
     nm3      {n 4.29 5.5  1}
     nm4      {n 0.9  2.8  1}
     nm5      {n 4.3  0.6  2}
@@ -107,8 +107,8 @@ for {set r 0} {$r < $N_NM1} {incr r} {
 # Row 4: NM3 and NM4 side by side, then the cascode-bias leg, the start-up sense and the VCAS pair.
 if {$N_NM6 != $N_NM7} {error "the VCAS pair alternates NM7 NM6 finger by finger"}
 set vcaspair [list {n23x02 VSS VSS VSS}]
-for {set i 0} {$i < $N_NM7} {incr i} {lappend vcaspair {n23x02 N6 VCAS VSS} {n04x02 VCAS VCAS N6}}
-lappend vcaspair {n04x02 VSS VSS VSS}
+for {set i 0} {$i < $N_NM7} {incr i} {lappend vcaspair {n23x02 N6 VCAS VSS} {n05x02 VCAS VCAS N6}}
+lappend vcaspair {n05x02 VSS VSS VSS}
 lappend ROWS [concat \
     [repeat $N_NM3 {nm3 VR VG3 VSS}] \
     [repeat $N_NM4 {nm4 VG3 VG3 VSS}] \

@@ -20,7 +20,7 @@ Changed from the step-1 cell (the layout reads this list):
 | PM3 | 6 unit fingers under PM3C | **w=169.8u l=3u ng=12** (14.15u x 3u fingers), drain VG3; PM3C removed | long PM3 (section G) |
 | NM2C | w=40u l=0.5u ng=4 | **w=6u l=0.5u ng=1** | NM2C's headroom (section G) |
 | PM6 | 1 unit finger | **6 unit fingers** (w=60u l=1u) | VCAS current (section G) |
-| NM6 | w=3u l=1u, diode over NM7 | **w=0.8u l=0.2u ng=2**, diode, source N6 | wide-swing VCAS, I(LNA) (section G) |
+| NM6 | w=3u l=1u, diode over NM7 | **w=1u l=0.2u ng=2**, diode, source N6 | wide-swing VCAS (section G) |
 | NM7 | w=3u l=1u, diode | **w=4.6u l=0.2u ng=2**, gate VCAS, drain N6 | wide-swing VCAS (section G) |
 
 Unchanged: the NMOS unit finger 10u/1u (NM1 3 fingers, NM2 48, m = 16), the PMOS unit finger
@@ -471,6 +471,68 @@ ss_cold, where the model bench finds I(LNA) at 0.99 mA at -40 C, 1.08 V and give
 and ff_hot the span reads 0.246 and 0.213 dB, under the limit); bias_layout_slip fails LVS in
 `signoff run signoff/grenlo_bias.toml`.
 
+### G2. Open targets after the cascode-bias change
+
+The targets below were worked on the committed cell. Each attempt is a scratch edit of the
+generator's schematic netlist (build/netlists/grenlo_bias.spice, not kept) judged with `signoff sim
+signoff/grenlo.toml bias_op --corner tt,ss_cold,ff_hot --at temp=-40,27,85 --at vdd=1.08,1.2
+--schematic --samples 0`, with sf, fs and 1.32 V added for the VCAS and mirror attempts, so its
+figures are sizing estimates. bias_op now also prints I(LNA) (ilna_ma). On the committed cell the
+run at five corners x -40/27/85 C x 1.08/1.2/1.32 V gives I(LNA) 2.438 mA at tt, 27 C, 1.2 V
+(1.804-3.154 mA over the 45 points) and the margins, VBIAS and supply spans of section G unchanged.
+
+**VBIAS's temperature slope (missed).** The target is VBIAS within about 1 mV of the 9ad77ff
+values at tt, ss_cold and ff_hot, -40/27/85 C, 1.2 V, with track_mv at most about 14.5 mV. The cell
+gives 490.6 / 469.4 / 453.1 mV at tt and track_mv 19.46 / 22.68 mV at tt / ss_cold (`signoff sim
+signoff/grenlo.toml track --corner tt,ss_cold --samples 0`). Every loop knob moves the slope and the
+level together, and at a fixed level it also moves the process spread or a headroom row. The
+attempts give VBIAS at tt, 1.2 V, -40 / 27 / 85 C (mV):
+
+| Attempt | tt VBIAS | What else moved |
+|---|---|---|
+| NM4 8u/4u (7 fingers), longer at nearly the same W/L | 503.2 / 487.1 / 475.7 | span 27.5 mV but the level 18 mV high; ss above tt by 42.3 mV at 27 C (48.0 before) |
+| NM4 7.3u/3.5u | 498.5 / 480.6 / 467.4 | NM2C 6 mV at ss_cold, 85 C, 1.08 V, because VG3 rises |
+| NM2C 12u/0.5u, half way back to 40u | 496.3 / 475.7 / 460.1 | span 36.2 mV at a level 6 mV high; NM2C has 43.4 mV at 6u and less when wider |
+| NM3 7.4u/4.5u, shorter | 500.4 / 482.2 / 469.0 | NM2C 11 mV at ss_cold, 85 C, 1.08 V; supply span 3.64 mV |
+| NM3 7u/4.5u | 480.3 / 460.4 / 444.4 | span 35.9 mV at a level 9 mV low, no better at 469 mV |
+| PM3 60u/1u, six mirror units without a cascode | 487.1 / 468.2 / 453.9 | supply span up to 5.86 mV (ss_cold, 85 C) |
+| PM5 10 fingers, NM3 L 6u to hold the level | 486.0 / 464.6 / 447.3 | span 38.8 mV |
+| NM2C 4.5u with NM4 7.75u/3.5u | 483.4 / 463.9 / 448.5 | NM2 36 mV at ss_cold, -40 C, 1.08 V |
+
+The spans were 37.5 mV on the cell and 28.0 mV at 9ad77ff. A slope within 1 mV needs the replica
+current to follow the loop's as PM3C made it, which the headroom at ff_hot, 85 C, 1.08 V forbids.
+
+**I(LNA) at tt (missed).** I(LNA) needs VCAS about 40 mV higher for 2.5 mA at tt, 27 C, 1.2 V. PM6
+has 52.8 mV above its VDSAT at ss_cold, 85 C, 1.08 V, where VCAS is highest against the supply,
+so a VCAS that high puts PM6 near triode there:
+
+| Attempt | I(LNA) at tt (mA) | PM6 worst (mV) | M1 worst (mV) |
+|---|---|---|---|
+| NM6 0.8u/0.2u | 2.511 | 9.8 | 97.4 |
+| NM6 0.7u/0.2u | 2.556 | -16 | 116 |
+| NM6 0.8u/0.2u, PM6 120u/2u | 2.485 | 26.2 | 85.8 |
+| NM6 1.4u/0.4u (flatter VCAS, 750 / 738 / 738 mV) | 2.355 | 86.7 | 48.3 |
+
+NM6 0.8u was drawn and run. The wake rows held with CDEC at 15 pF (`signoff sim signoff/grenlo.toml
+wake wake_nopchg wake_glitch ramp --corner tt,ss_cold,ff_hot --schematic --samples 0`: wake
+0.294-0.400 us, ratio at most 0.615, release error at most 1.24 mV), and track_mv fell to 16.82 /
+20.58 mV at tt / ss_cold. It was withdrawn because the planted triode_length_slip then passes.
+`signoff sim signoff/grenlo.toml model --corner tt,ss_cold,ff_hot,sf,fs --samples 0` on a copy
+with the patch applied gives temp_span_db 0.159-0.248 dB, under the 0.4 dB limit. That slip fails
+on this cell only because I(LNA) at ss_cold, -40 C, 1.08 V falls just under 1 mA (0.99 mA), so any
+VCAS rise of a few percent makes it pass.
+
+**PMOS mirror margin (missed, one attempt).** Every PMOS mirror and cascode finger 15u wide in
+place of 10u, with PM3 169.8u/2u to hold the level, lowers the mirror's overdrive. PM2 rises to
+64.0 mV (ff_hot, 85 C, 1.08 V), PM6 to 73.2 mV and NM2C to 79.8 mV, but PM2C goes 22.2 mV into
+triode at ff_hot, 85 C, 1.32 V and the supply span reaches 4.15 mV. PMB 5.5u/4u (with PM3
+212u/2.5u and NM6 0.8u) moves VPC the other way and gives PM2 14.7 mV and PM2C 32.2 mV. The two
+worst points lie at opposite ends of the supply, because VPC follows VDD more than VBP does. The
+sum of the two margins therefore stays at 42-47 mV, and a wider mirror alone cannot give 50 mV
+each.
+
+**VBIAS over supply (recorded).** At most 2.87 mV at ss_cold, 85 C, unchanged.
+
 ## Run log (this stage)
 
 | Run | Command | Result |
@@ -488,3 +550,5 @@ and ff_hot the span reads 0.246 and 0.213 dB, under the limit); bias_layout_slip
 | wake, CDEC 15 pF | `signoff sim signoff/grenlo.toml wake wake_nopchg wake_glitch ramp --corner tt,ss_cold,ff_hot,sf,fs --schematic --samples 0`; `wake_seq` likewise | section G, every row met |
 | generator sign-off | `signoff run signoff/grenlo_bias.toml` | DRC, LVS, fault met; bias_settle 0.456 us |
 | other benches | `signoff sim signoff/grenlo.toml bias_loop pd rf ramp --corner tt,ss_cold,ff_hot --samples 0`; `bias_mc --samples 30`; `make crossings` | section G |
+| open targets | scratch netlists, `signoff sim signoff/grenlo.toml bias_op --corner tt,ss_cold,ff_hot,sf,fs --at temp=-40,27,85 --at vdd=1.08,1.2,1.32 --schematic --samples 0` | section G2 |
+| NM6 0.8u | `signoff sim signoff/grenlo.toml track --corner tt,ss_cold --samples 0`; wake benches as above; model on a patched copy | section G2, withdrawn |

@@ -12,12 +12,9 @@ from pathlib import Path
 from . import GrenloError
 from .post import emit
 from .rawfile import read, read_plot
-from .vrestore import NgspiceError, Pipe
+from .vrestore import COMMON_MODE, NgspiceError, Pipe
 
 REQUIRED = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
-
-# Mixer load's common mode, as benches/rf.sp gives it
-VCM = 0.6  # V
 
 SUPPLY_SWEEP = (1.08, 1.32, 0.01)  # V: start, stop, step of the vbias_supply sweep
 TOLERANCE = 0.01  # relative: drawn fingers' summed W against the schematic's W
@@ -52,7 +49,6 @@ PATHS = {"grenlo_bias": "xb", "grenlo_lna": "xc.xlna"}
 CIRCUIT = """\
 VDD vdd 0 {{vdd}}
 VDDM vddm 0 {{vdd}}
-VCM vcm 0 {vcm}
 VSRC emf 0 dc 0 ac 1
 RSRC emf rfin 50
 VMB vdd vddb 0
@@ -186,7 +182,7 @@ def devices(netlist_text, schematic_texts):
 def deck(header, netlist, root):
     return ["* biasop: the macro's operating point (grenlo.biasop)", header.rstrip(),
             f".include {Path(netlist).resolve()}", f".include {Path(root).resolve() / 'spice' / 'grenlo.spice'}",
-            CIRCUIT.format(vcm=VCM), ".end"]
+            CIRCUIT.format(), f".include {Path(root).resolve() / COMMON_MODE}", ".end"]
 
 
 def read_margins(pipe, fingers):

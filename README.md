@@ -38,9 +38,9 @@ the extracted macro at every corner.
 
 | Block | File | What it is |
 |---|---|---|
-| `grenlo_bias` | `cells/grenlo_bias.sch`, `layout/grenlo_bias.tcl` | constant-gm generator: PMOS mirror over NM1 (diode) and NM2 (16 × W) with NM3, an NMOS in triode, as NM2's source resistor; NM3's gate is the replica diode NM4; VBIAS is the output diode NM5 at four unit currents; VCAS from a diode stack; start-up; power-down. Sizes: `design/bias_notes.md` |
-| `grenlo_lna` | `cells/grenlo_lna.sch`, `layout/grenlo_lna.tcl` | M1 (300/0.2 µm) and cascode M2, Cin 7.57 pF, Cex, Rb 10 kΩ rppd, the pre-charge clamp, EN pull-down, Rsh and Ct for a loaded Q of 3, Cout. Sizes: `design/lna_notes.md` |
-| `grenlo_mixload` | `cells/grenlo_mixload.sch`, `layout/grenlo_mixload.tcl` | the load: a transistor copy of the mixer's input pair with its own tail, drawn (its own sign-off, `signoff/grenlo_mixload.toml`) |
+| `grenlo_bias` | `cells/grenlo_bias.sch`, `layout/grenlo_bias.tcl` | constant-gm generator: PMOS mirror over NM1 (diode) and NM2 (16 × W) with NM3, an NMOS in triode, as NM2's source resistor; NM3's gate is the replica diode NM4; VBIAS is the output diode NM5 at four unit currents; VCAS from a wide-swing pair (the diode NM6 over NM7, a replica of M1 at its current density), so that it follows VGS(M1) + VDSAT(M1); start-up; power-down. Sizes: `design/bias_notes.md` |
+| `grenlo_lna` | `cells/grenlo_lna.sch`, `layout/grenlo_lna.tcl` | M1 (300/0.2 µm, 60 fingers) and cascode M2, Cin 7.57 pF, Cex, Rb 10 kΩ rppd, CDEC 15 pF on M2's gate, the pre-charge clamp, EN pull-down, Rsh and Ct for a loaded Q of 3, Cout. Gate buses in Metal4/Metal5 with a via stack at every finger, the VSS port beside SRC in TopMetal2, VDD in TopMetal2. Sizes: `design/lna_notes.md` |
+| `grenlo_mixload` | `cells/grenlo_mixload.sch`, `layout/grenlo_mixload.tcl` | the load: a transistor copy of the mixer's input pair at its common mode of 0.9 V, with a 0.5 mA transistor tail mirrored from its own VGS/R reference, drawn (its own sign-off, `signoff/grenlo_mixload.toml`) |
 | `grenlo_coil` | `spice/coil.spice` | lumped coil, L in series with R = 2π·F0·L/Q, Q = 10 |
 | `grenlo` | `spice/grenlo.spice` | the macro: generator + core, Lg 4.0 nH, Ls 1.83 nH, Ld 9.0 nH, the 0 V probe VLNA in series with Ls, and the estimated TopMetal2 routes to the coils and the mixer |
 | `grenlo_seq` | `rtl/grenlo_seq.sv`, `flow/` | wake sequencer: EN, PCHG for 8 clocks, RDY after 32; rx_on low clears it with no clock. `doc/grenlo_seq.md` |

@@ -26,6 +26,13 @@ are summarised in `design/bias_notes.md`, the LNA's in `design/lna_notes.md`.
 | B15 | Drawn generator: DRC LU.a/LU.b | stacked 10 um rows put devices more than 20 um from a tap | a tap strip in every routing channel |
 | B16 | Drawn generator: the start-up was slower extracted (0.29 against 0.19 us at tt, bench bias_wake) | the start-up node X carried 36 fF of strap to the east edge, charged by MSP's 0.36 uA | inner straps run over their own devices: X 25 fF, settle 0.25 us at tt (`signoff run signoff/grenlo_bias.toml`) |
 | B17 | The planted fault `generator_ignores_en` was no longer caught once the generator was judged extracted | its patch changes the schematic only; as a layout slip, with every EN gate tied to VDD, the EN port reaches no track and the layout script refuses the cell, and a variant that keeps MEN on EN is held off by MFS, MPD1 and MPD2 all the same | replaced (design review W9): the schematic-only entry and its patch are gone, since a fault that never reaches the simulated netlist tests nothing; `tests/faults/pd_pullup_stuck_off.patch` ties the gate of MPD1, the pull-up of VBP in power-down, to VDD in the schematic and the layout script alike, and fails `pd_current` with 105 uA at ff_hot and 131 uA at tt, 85 C against 1 uA (`signoff sim signoff/grenlo.toml pd --corner ff_hot,tt` on a copy of the tree with the patch applied) |
+| B18 | The wide-swing VCAS with PM3 at 240/4 um: at ff_hot the wake read 0.70 us with or without PCHG (ratio 1.00 against 0.7), with CDEC at 15 pF (`signoff sim signoff/grenlo.toml wake wake_nopchg --corner ff_hot --schematic`) | PM3's 960 um2 of gate on VBP slowed the generator's own start, which then set the wake | PM3 169.8/3 um: wake 0.288-0.397 us and ratio at most 0.606 over the five corners on the schematic (`design/bias_notes.md` section G) |
+| B19 | Drawn generator: DRC M1.b at the replica pair NM6/NM7 | the kit's generator puts the gate-contact pad of an L 0.2 um, W 0.35 um finger 0.17 um from its source and drain Metal1 | NM6 and NM7 drawn with fingers of at least 0.5 um |
+| B20 | Drawn generator: DRC M2.d at the dummies' gate stubs | the short Metal2 stubs were under the minimum area | stubs at least 0.75 um long |
+| B21 | Saturation margin of the PMOS mirror 20.5 mV (PM2) at ff, 85 C, 1.08 V against the 50 mV row `sat_margin` (bench `bias_op`, every corner x 3 T x 3 V) | PM2 and its cascode PM2C share VSG(PM2), 449 mV there, against VDSATs of 205 and 179 mV: 65 mV is left for both margins, and moving VPC only trades one against the other (PMB 3.4 / 3.8 / 3.9 / 4.2 um: 3 / 22 / 20.5 / 9 mV) | not met after three attempts (`design/bias_notes.md` sections G and G2): PMB's width, wider cascodes with PMB's L 0.5-8 um and NMB up to 40/8 um (at most 25 mV), every PMOS finger at 15 um (PM2 64 mV but PM2C -22 mV at 1.32 V). Pending `sat_margin`; a mirror whose VPC does not follow VDD is the next step |
+| B22 | VBIAS moved up to 2.87 mV over 1.08-1.32 V (ss_cold, 85 C) against the 2 mV row `vbias_supply` (3.69 mV before the cascode bias was redone) | PM3 without its cascode, and the mirror's VSD, follow VDD | not met: PM3 at L 2 um gave 2.8 mV, at 3 um 2.87 mV, PM3 as six 10/1 um units 5.86 mV (`design/bias_notes.md` section G2). Pending `vbias_supply` |
+| B23 | The tracking of the restoring voltage went from 14.2 / 14.4 mV to 19.5 / 22.7 mV at tt / ss_cold (bench `track`), and VBIAS's temperature slope steepened by 3-8 mV at each end | about 3 mV each from the narrower NM2C (6 um, for its own margin) and from PM3 without its cascode; a copy with both restored matched the old VBIAS within 0.1 mV, but PM3C then sits in triode at ff, 85 C, 1.08 V | kept, since the row is out of reach and the gain spread stays met (1.19 dB over all corners, goal `gain_spread_db`); eight retunes of the loop (NM4's and NM3's lengths, NM2C's width, PM3 as units) moved the level or a margin with the slope (`design/bias_notes.md` section G2) |
+| B24 | I(LNA) fell to 2.44 mA at tt, 27 C, 1.2 V (budget 2.5-3.5 mA) | the wide-swing VCAS sits at 781 mV against the diode stack's 850 mV, which lowers M1's VDS | not fixed: NM6 at 0.8 um gave 2.51 mA but took PM6 to 9.8 mV of margin and let the planted `triode_length_slip` pass; the gain, noise and match rows hold at 2.44 mA |
 
 ## grenlo_lna and the top level
 
@@ -49,6 +56,16 @@ are summarised in `design/bias_notes.md`, the LNA's in `design/lna_notes.md`.
 | L16 | Drawn core: `wake_pchg_ratio` 0.83 at tt and 0.97 at ff_hot against 0.7; I(LNA) dipped 2.4 % after the release | PCHGB's 11 fF of wiring, driven by the 1/0.5 um PCHG inverter, delayed MNSD's opening behind MNS's | MPCP/MPCN 4/2 um: 0.61 / 0.53 / 0.67 at tt / ss_cold / ff_hot |
 | L17 | Drawn core: the input network resonated at 2.33 GHz at tt (row `input_resonance`, 2.4-2.5 GHz) | the drawn gate node carries CIN's bottom plate and its bar; Lg was sized on the schematic | Lg 4.43 to 4.0 nH: 2.44 GHz at tt, S11 -25.4 dB, NF 2.15 dB |
 | L18 | M2's peak drain-source voltage at -20 dBm reads 1.438 V at ff_hot against the 1.32 V stretch row of design review R2 (`signoff sim signoff/grenlo.toml large_signal --corner ff_hot`) | DRN swings about its DC at VDD by the whole gain while M2's source sits at VCAS - VGS2, and ff_hot has the highest supply | not fixed: a higher VCAS moves the stress to M1 and takes M2 to the edge of triode at ss_cold, a drain shunt costs gain (three attempts, `design/lna_notes.md` section 16); the review's low-gain mode is beyond the specification. Pending `large_signal_vds2` |
+| L19 | Drawn core: RSH lost its VDD after the VDD port moved to a TopMetal2 pad (LVS: VDD split) | a 0.6 um TopVia1 region is under the 0.62 um minimum, so Magic drew no cut | a 0.8 um region |
+| L20 | CG's return stayed at 1.25 ohm against 1 ohm (`make rc`) | TopVia2 cuts stand 1.96 um apart, so CG's pad held one cut | a TopMetal1 pad across CG's width with ten cuts: 0.40 ohm |
+| L21 | Drawn core: the clamp's VSS floated once CDEC grew (LVS: a device reaches its net only through the substrate) | CGC moved north with CDEC, and the clamp's VSS exit no longer met a plate | the exit runs to CDEC's bottom plate |
+| L22 | Drawn core: TM1.b between CDEC and the VSS apron | CDEC's unit TopMetal1 reaches 0.3 um below its bottom plate | the apron stops 2 um below CDEC |
+| L23 | M2's gate bus over its whole row lowered the drain tank | DRN-VCAS coupling went from 5.5 to 13.7 fF | a 2 um band and a narrow VCAS strap: 7.5 fF |
+| L24 | Drawn core: SRC's pad split after SRC's via stack was trimmed clear of M1's gate bus | a 1.5 um bus leaves no room for TopVia2 (1.9 um) | a separate TopVia2 array over the pad |
+| L25 | Per-finger gate resistance 9.6 ohm (M1) and 17.8 ohm (M2) against 3 ohm (`make rc`) | Magic extracts 15 ohm per poly contact, one at each end of an M1 finger and one at M2's D1 end | not a wiring fault: the feed's own resistance, all gates joined, is 1.37 and 1.56 ohm, and for noise the 60 fingers count in parallel (0.13 ohm on M1) |
+| L26 | With CDEC at 15 pF the extracted macro's gain is still 0.21-0.23 dB below that with an ideal VCAS at the same DC (row `vcas_ground`, 0.1 dB) | the remaining gate impedance of M2 (4.3 ohm of CDEC at 2.45 GHz) with M2's Cgd and the VCAS strap's coupling to DRN | not met: 23.5 pF reads 0.14-0.15 dB and 33.8 pF 0.09-0.10 dB at tt, ss_cold and ff_hot, 27 C, 1.2 V (scratch copies of the core with 5 x 5 and 6 x 6 units); the last 0.1 dB costs about 20,000 um2 of MIM for 0.12 dB of gain. Pending `vcas_ground` |
+| L27 | With the mixer load at VCM 0.9 V the drain tank sat at 2.353 GHz at tt (Z(DRN) real) | the tank was centred before the load and the wiring changed, and CT was kept | CT 12 to 10.9 um: 2.450 GHz (bench `drain_tank`, row `drain_tank_centre`), gain +0.29 dB at tt |
+| L28 | `wake_seq` stopped at ss_cold on a time reversal in Icarus's shim (3.657 us) after the core and generator changed | with a 5 ns step ceiling a rejected step fell back behind the time the co-simulation had already reached | a 2 ns ceiling in `benches/wake_seq.sp` (1 ns gives the same figures within 3 ns of wake) |
 
 ## Benches and measurement
 
@@ -88,6 +105,10 @@ are summarised in `design/bias_notes.md`, the LNA's in `design/lna_notes.md`.
 | X1 | Design review W6: no transistor tail gives 0.5 mA in saturation with TAIL within 5 % of the ideal tail's 49 mV at tt (-37 mV at ss_cold); scratch tails near 0.5 mA sat in triode and raised Cin 7-17 % (20.1-22.0 fF against 18.84 at tt) | VCM is 0.6 V in every bench and the 16/0.13 um pair needs VGS 0.55 V at 0.25 mA each (0.64 V at ss_cold): the common source is left below any tail's VDS,sat, and a triode tail's conductance shunts it | the tail carries 116 uA at tt (MT:MD = 24:8 units of 5/0.5 um, RR 19.6 kohm): TAIL 143 mV against VDS,sat 124 mV, Cin 18.81 fF on the schematic (design/mixload_notes.md sections 2-4). Not met: 0.5 mA, TAIL's 49 mV, and saturation at ss_cold (TAIL 72 mV, 98 uA; the current falls 5 % for 23 mV less VCM). A 0.5 mA tail needs a higher VCM in the benches |
 | X2 | Drawn load: Cin 24.63-25.26 fF extracted against the ideal-tail load's 18.84 fF +-5 % (first layout 27.14-27.77 fF; `signoff run signoff/grenlo_mixload.toml`) | RA's and RB's bodies (rppd 1 x 76 um: 3.5 fF of Cin on the schematic) and IN's wiring: its Metal3 track across the pair and a 12 um Metal4 strap to RA, 4.7 fF of coupling capacitors on IN (7.3 fF in the first layout, its strap 0.9 um from INB's) | three attempts, each a full `signoff run` (design/mixload_notes.md section 6), Cin at tt / ss_cold / ff_hot: 1. RA, RB rppd 0.5 x 38.31 um (the kit's least width, same 19.6 kohm): 21.20 / 21.65 / 21.02 fF; 2. the pair drawn B A A B, IN's track one unit pitch long and its strap straight from the pair's centre to RA: 19.57 / 20.02 / 19.39; 3. the pair's row at the bottom and RA south of the ring, IN's strap about 5 um: 19.42 / 19.87 / 19.25 fF, kept; all three within today's +-5 % (rows `cin`, `cin_ss_cold`, `cin_ff_hot`, one band a corner). Left: 2.9 fF on IN, 1.5 fF of it inside MA's generator cells; the ss_cold margin is 0.16 fF |
 | X3 | `mixload_cin` read Cin in steps of 0.12-0.25 fF | a 1 F coupling capacitor: its admittance (1.5e10 S) left the branch current to the last digits of V(src) - V(IN) | 1 nF; Y_in is I / V(IN), so the coupling capacitor drops out |
+| X4 | The mixer load's reference loop collapsed to 9 uA at ss_cold (VCM 0.9 V, a VGS/R reference) | MP1's VSG, MF's VDS and MR's VGS did not fit under 1.08 V with a small follower and small PMOS | MF 80/0.5 um, MP1-MP3 60/0.5 um and a 36 uA reference with MT at 14:1 (`design/mixload_notes.md` section 7) |
+| X5 | Drawn load: LVS found 12 PMOS against 3 and the tail carried almost nothing | the kit's PMOS cell box includes its NWell, so multi-finger contact columns were placed from the wrong edges | single-finger PMOS units |
+| X6 | Drawn load: DRC M2.d and M3.d at the new VSS and VDD strap ties | minimum vias with too little metal area | 0.44 um pads |
+| X7 | The tail-current post failed on the operating-point table | resistor columns of ngspice's `show` table print question marks | only the tail fingers' values are read |
 
 ## Measurement repairs
 

@@ -64,9 +64,10 @@ BPCHG pchg_in 0 V = v(pchg_dac) * (1 - v(hold))
 .control
 set num_threads=1
 save v(en) v(pchg) v(rx_on) v(rdy) i(v.xdut.xc.vlna) v(xdut.xc.xlna.g) v(xdut.vbias)
-* A 2 ns step ceiling: with 5 ns, a rejected step at ss_cold fell back behind the time Icarus had
-* already reached, and the co-simulation stopped on a time reversal.
-tran 1n 16u 0 2n
+* A 4 ns step ceiling: with 5 ns, a rejected step at ss_cold fell back behind the time Icarus had
+* already reached, and the co-simulation stopped on a time reversal. 2 ns gave the same figures
+* within 0.7 ns of wake at every corner, in a third more time.
+tran 1n 16u 0 4n
 * the sequencer's inputs and outputs as it saw them: the post finds no clock edge in them from
 * rx_on's fall until EN and PCHG fall at the pins, and to the end of the run
 eprvcd d_clk d_rx_on d_rst_n d_en d_pchg d_rdy > wake_seq.vcd

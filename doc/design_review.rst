@@ -5,7 +5,8 @@ Each finding of the design reviews of Grenlo, with its failing case, its severit
 the reason for none, the test or run that covers it, and its state. The findings are those of
 the review of the architecture (F1-F10), the second review of the plan (cases 1 and 2), the
 review of the first cut (R1-R12), the review of the stage 2 and 3 plan (P1-P3), those found in
-the runs of the drawn and the whole macro (E1-E6), and the review of the whole macro (W1-W13).
+the runs of the drawn and the whole macro (E1-E6), the review of the whole macro (W1-W13), and
+the review of the drawn macro (D1-D4, C1, C2).
 
 Figures are from the sign-off run ``signoff run signoff/grenlo.toml`` (``make``) of this
 commit's sources, on the extracted netlists of the three drawn leaves (generator, core, mixer
@@ -38,8 +39,9 @@ or the documents.
      - bench ``bias_loop`` (loop broken at VBP, 1 nA-200 uA) at 5 corners x 3 T x 3 V, rows
        ``bias_loop_crossings``, ``bias_loop_gain``, ``bias_op_agreement``; ``ramp`` and the
        ``startup`` row at every corner
-     - one crossing and one operating point at all 45 points (met); **loop gain 0.745-0.796
-       against 0.6: open**
+     - one crossing and one operating point at all 45 points (met); **loop gain 0.798-0.820
+       against 0.6: out of reach**, judged so at the review of the drawn macro (``out_of_reach``
+       with three attempts' records in ``design/attempts/``; pending ``bias_loop_gain``)
    * - F2
      - sigma(VBIAS) needs matching-sized devices
      - NM1 as a 1:100 copy of M1 gives sigma 12-30 mV
@@ -47,7 +49,7 @@ or the documents.
      - NM1-NM4 and PMOS pairs W*L >= 10 um2, separate instances; common-centroid NM1:NM2 with end
        dummies and interdigitated PMOS units in ``layout/grenlo_bias.tcl``
      - bench ``bias_mc``, 30 fixed seeds at tt, row ``bias_mc_sigma`` (0.5-5 mV)
-     - met: sigma(VBIAS) 3.48 mV on the extracted generator
+     - met: sigma(VBIAS) 3.65 mV on the extracted generator
    * - F3
      - Supply neither compensated nor budgeted
      - M2's gate at VDD moves M1's VDS; VBIAS moves with supply
@@ -208,9 +210,11 @@ or the documents.
        1.08 V; a lower VCAS stack takes M1 out of saturation at ff, 85 C (-4.3 dB); with an ideal
        source in PM6's place the supply line falls by 0.02-0.03 dB only, so VCAS is not what
        sets it (``design/bias_notes.md`` section C)
-     - supply line per corner (``make table``); ``signoff sim signoff/grenlo.toml bias_op
-       --corner ss_cold`` (vsd6_mv)
-     - **open** (pending ``supply_spread``)
+     - supply line per corner (``make table``); bench ``bias_op`` at every corner x 3 T x 3 V
+       names each device's VDS - VDSAT (row ``sat_margin``)
+     - PM6 in saturation: met by the wide-swing VCAS of C1 (PM6 at least 52.8 mV above its
+       VDSAT at every point); **supply line 0.25-0.43 dB against 0.3: open** (pending
+       ``supply_spread``)
    * - R4
      - Power-down holds the full supply across leaky NMOS legs
      - 130 nA of 545 nA at ff_hot, 85 C through the generator's legs; the M1/M2 stack 383 nA
@@ -316,9 +320,10 @@ or the documents.
        are their own line (``passive_gain_db`` of ``track``; ``make crossings``)
      - ``make sweep`` (``design/vrestore.csv``), bench ``track`` and row ``track_mv`` at every
        corner x 3 T x 3 V; ``make crossings`` (``design/crossings.csv``)
-     - process tracked within 1.4 mV at 27 C, 1.2 V (``make sweep``); **track_mv 12.5-14.4 mV against 8 on the
-       extracted leaves (8.9 mV on the schematic core, ``make sweep``): open**, set by the supply
-       (pending ``track_mv``)
+     - process tracked within 5.7 mV at 27 C, 1.2 V (``make sweep``); **track_mv 10.5-17.1 mV
+       against 8 on the extracted leaves (6.5 mV on the schematic core, ``make sweep``): out
+       of reach**, set by the supply, judged so at the review of the drawn macro (pending
+       ``track_mv``)
    * - P2
      - Mismatch could be silently off
      - a kit update could turn ``mm_ok`` off unseen
@@ -506,8 +511,10 @@ or the documents.
        ``vin_dc``); ``signoff run signoff/grenlo_lna.toml`` (``core_gain`` extracted); every row
        of ``signoff/grenlo.toml`` with the load extracted
      - met: Cin and the common mode within 5 %, ``core_gain`` judged extracted (the 'tool:' row
-       left ``signoff/pending``); **the 0.5 mA tail of the architecture not met: open** (pending
-       ``mixload_tail_current``)
+       left ``signoff/pending``); the 0.5 mA tail met since the review of the drawn macro moved VCM
+       to 0.9 V: 504.9 / 481.4 / 504.4 uA at tt / ss_cold / ff_hot (row ``tail_current`` of the
+       locked ``grenlo_mixload.limits.toml``, 0.45-0.55 mA, ``signoff run
+       signoff/grenlo_mixload.toml``)
    * - W7
      - The compression test cannot see an expanding gain
      - the test cubic only compressed, so compression measured from the highest gain passed
@@ -595,3 +602,90 @@ A second reviewer read the sequencer, its bench, its flow and the co-simulation.
        asynchronous group in each section, and fails on anything else
      - ``tests/test_seqflow.py`` (``test_removed_or_garbled_group_line_fails``)
      - met
+
+.. list-table:: Review of the drawn macro
+   :header-rows: 1
+   :widths: 4 16 20 6 22 18 14
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - State
+   * - D1
+     - M1's and M2's gates are fed through minimum vias
+     - 21.4 ohm from CIN to M1's 60 gates and 21.5 ohm from CDEC to M2's (one Via1 a strip, a
+       Metal1 feed from one end); with that resistance alone NF 2.15 to 2.79 dB at tt
+     - high
+     - a Via1-Via3 stack at every gate strip's column, M1's stacks on a Metal4/Metal5 bus over its
+       row joined to the G bar by a Via4 array, M2's on a 2 um band up to TopMetal1 and CDEC
+       (``layout/grenlo_lna.tcl``, ``design/lna_notes.md`` section 17). All gates joined: CIN to
+       M1 1.37 ohm, CDEC to M2 1.56 ohm. Per finger 9.58 and 17.79 ohm: Magic extracts 15 ohm a
+       poly contact, one at each end of an M1 finger and one at M2's, which no metal above can
+       lower (``doc/failures.md`` L25); the 3 ohm target is judged on the joined feed
+     - ``make rc`` (``design/rc.csv``: ``cin_gate_joined``, ``cdec_gate_joined``, the per-finger
+       worst and mean)
+     - met on the joined feed; per finger **not met** (kit contact, recorded)
+   * - D2
+     - Capacitor returns and the VSS port
+     - CT's and CG's bottom plates 10 ohm from VSS (-0.5 dB at tt); the VSS label under SRC's pad
+     - high
+     - the VSS port a TopMetal2 pad on the south edge beside SRC; CT's plate drops into it, a
+       TopMetal2 strip runs to a Metal5 apron under CDEC and to CG, with TopVia1/TopVia2 arrays
+       (CG's pad ten cuts, ``doc/failures.md`` L20); VDD on a TopMetal2 pad beside DRN
+     - ``make rc``: CT 0.20, CG 0.40, CDEC 0.23, CGC 0.29 ohm to VSS; CEX 0.94 ohm to SRC (its
+       bottom plate is SRC)
+     - met
+   * - D3
+     - The sign-off cannot see series resistance or finger count
+     - the same GDS extracted with R read gain 15.94 dB and NF 3.03 dB at tt (17.29 and 2.15
+       signed); M1 drawn as 30 x 10 um would match the schematic's 60 x 5 um in LVS
+     - high
+     - the sign-off stays capacitance only; ``make rc`` records the core extracted with R and C
+       (``design/rc.toml``, outside ``signoff/``) at tt and at ss_cold, 85 C, 1.08 V, and the
+       datasheet prints it beside run A's signed figures, labelled as a record. LVS's merging
+       stands as the 'tool:' row ``lvs_merged_fingers``; ``make fingers`` counts M1's and M2's
+       fingers and widths in the core netlist that the sign-off simulated and fails on any count
+       but 60 and 60 or any finger but 5 um
+     - ``make rc`` (``design/rc.csv``): RC_FIGURES; ``make fingers`` in ``make test``;
+       ``tests/test_rc.py``
+     - met (targets 0.3 dB and 0.2 dB at tt); LVS merging **open as a 'tool:' row**
+   * - D4
+     - No room in the core for stage 4 as first planned
+     - the ring's inside 41.2 um, M2's row 34.9 um; VDD on a 1 um Metal5 line
+     - medium
+     - stage 4 is a switched shunt beside Rsh (the next issue, low-gain mode); VDD arrives on a
+       TopMetal2 pad and TopMetal1 to RSH
+     - ``signoff run signoff/grenlo_lna.toml`` (DRC, LVS); the low-gain mode's layout (to come)
+     - VDD met; stage 4 not yet drawn (the low-gain mode, the next issue)
+   * - C1
+     - The cascode bias has no headroom at 1.08 V, and VCAS follows VT the wrong way
+     - ss_cold: PM6 51 mV into triode, PM1/PM2/PM3/PM5 within 4 mV of the edge; ff, 85 C, 1.08 V:
+       PM3C 4 mV into triode; VBIAS moves 2.3 mV over the supply at ss_cold
+     - high
+     - VCAS from a wide-swing pair (NM6 1/0.2 um over NM7 4.6/0.2 um, a replica of M1 at its
+       current density), PMB/NMB reset for VPC, a long PM3 (169.8/3 um) for PM3C, NM2C 6/0.5 um
+       (``design/bias_notes.md`` sections G and G2). M1 and M2 and the generator's NMOS keep their
+       margin; the PMOS mirror's does not: PM2 and its cascode PM2C share VSG(PM2), and moving VPC
+       trades one margin against the other (three attempts, ``doc/failures.md`` B21). VBIAS over
+       the supply: three attempts (B22)
+     - bench ``bias_op`` at every corner x 3 T x 3 V, rows ``sat_margin`` (>= 50 mV, names the
+       device) and ``vbias_supply`` (<= 2 mV); both once at the passive crossings (``make
+       crossings``)
+     - **open**: SAT_MARGIN; VBIAS_SUPPLY (pending ``grenlo:spec:sat_margin``,
+       ``grenlo:spec:vbias_supply``)
+   * - C2
+     - CDEC is a poor AC ground
+     - ss_cold: gain 18.04 dB with the generator's VCAS, 18.51 dB with an ideal source at the same
+       DC; a larger CDEC alone slowed the wake (11.3 pF: 0.94 us with or without PCHG)
+     - high
+     - CDEC 15 pF (16 units of 25 x 25 um) in the schematic and layout; the wide-swing VCAS
+       branch (C1) charges it within the wake: WAKE_FIGURES. The last 0.1 dB needs about 34 pF
+       (``doc/failures.md`` L26: 23.5 pF 0.14-0.15 dB, 33.8 pF 0.09-0.10 dB), about 20,000 um2 of
+       MIM for 0.12 dB of gain, not drawn
+     - bench ``rf_vcas`` (the macro against itself with VCAS held by an ideal source at the
+       generator's DC), row ``vcas_ground`` (<= 0.1 dB); wake rows ``wake``, ``wake_budget``,
+       ``wake_pchg_ratio``, ``wake_seq``
+     - wake rows met; **gain 0.1 dB not met: open** VCAS_GROUND (pending ``grenlo:spec:vcas_ground``)

@@ -3,7 +3,8 @@
 Reads a sign-off run's folder of the macro (build/signoff/grenlo: report.json, spec/values.csv and
 the figures each bench printed in its run folders), the run folders of the drawn leaves' own
 configurations (build/signoff/grenlo_bias, build/signoff/grenlo_lna), the recorded passive
-crossings (design/crossings.csv, from make crossings) and signoff/pending, and prints the datasheet
+crossings (design/crossings.csv, from make crossings), the RC record of the core (design/rc.csv, from
+make rc) and signoff/pending, and prints the datasheet
 in markdown, in numbered sections: the design, its pins and conditions, the runs, every row with its
 lowest, typical and highest figure, its source (model, schematic or extracted) and its run, then the
 spread, the large-signal figures, the model, the sequencer, the layouts, the plots and what is open.
@@ -26,6 +27,17 @@ GOALS = [("gain_spread_db", "Gain spread over 5 corners x 3 T x 3 V, generator b
          ("gain_spread_stretch_margin_db", "Margin left to the 1.5 dB stretch spread (positive: met)"),
          ("gain_spread_fixed_bias_db", "Gain spread with the gate bias held at its typical value (printed)")]
 CROSSINGS = Path("design/crossings.csv")
+RC_RECORD = Path("design/rc.csv")
+RC_POINTS = (("tt", {"temp": 27.0, "vdd": 1.2}), ("ss_cold", {"temp": 85.0, "vdd": 1.08}))
+RC_RF = (("gain", "gain", "Gain (dB)", ".2f"), ("nf", "nf", "NF (dB)", ".3f"), ("s11", "s11", "S11 (dB)", ".1f"),
+         ("ilna", None, "I(LNA) (mA)", ".3f"))
+RC_WIRING = (("cin_gate_joined", "CIN's plates to M1's gates, joined"),
+             ("cin_gate_worst", "CIN's plates to one M1 gate, worst"),
+             ("cdec_gate_joined", "CDEC's plates to M2's gates, joined"),
+             ("cdec_gate_worst", "CDEC's plates to one M2 gate, worst"),
+             ("ct_return_vss", "CT's return to VSS"), ("cg_return_vss", "CG's return to VSS"),
+             ("cdec_return_vss", "CDEC's return to VSS"), ("cgc_return_vss", "CGC's return to VSS"),
+             ("cex_return_src", "CEX's return to SRC"), ("m1_src_joined", "SRC port to M1's sources, joined"))
 PENDING = Path("signoff/pending")
 LIMITS = Path("signoff/grenlo.limits.toml")
 LEAF_CHECKS = ("drc", "lvs", "pex", "spec")
@@ -40,7 +52,8 @@ VBIAS comes from a constant-gm generator whose resistor is an sg13_lv NMOS in tr
 a diode-connected replica branch (NM4), and sized in two steps: the gain flat over temperature at tt,
 then VBIAS following the gate voltage that restores the typical gain at each corner, temperature and
 supply (the method of "Process and Temperature Compensation for RF Low-Noise Amplifiers and Mixers",
-Section III). VCAS comes from a supply-independent diode stack. EN low cuts the generator and pulls
+Section III). VCAS comes from a wide-swing pair in the generator, a diode over a replica of M1 at its
+current density, so that it follows VGS(M1) + VDSAT(M1); CDEC (15 pF) holds M2's gate at RF. EN low cuts the generator and pulls
 both LNA gates low; PCHG, from the wake sequencer, clamps M1's gate to a replica of VBIAS for the
 first 500 ns of a wake, so that the macro wakes well inside 2 us. The sequencer grenlo_seq
 (SystemVerilog, the radio's 16 MHz clock) makes EN, PCHG and RDY from the radio's rx_on, and drops
@@ -67,13 +80,13 @@ DIAGRAM = """\
 
 BLOCKS = [
     ("grenlo_bias", "xschem leaf, drawn (layout/grenlo_bias.tcl)", "VDD VSS EN VBIAS VCAS VBP",
-     "constant-gm generator with triode NM3, replica NM4, output diode NM5, VCAS stack, start-up, power-down"),
+     "constant-gm generator with triode NM3, replica NM4, output diode NM5, wide-swing VCAS (NM6 over NM7), start-up, power-down"),
     ("grenlo_lna", "xschem leaf, drawn (layout/grenlo_lna.tcl)", "VDD VSS EN PCHG VBIAS VCAS VBP RFG SRC DRN OUT",
-     "M1, M2, Cin, Cex, Rb, pre-charge clamp, EN pull-down, Rsh, Ct, Cout"),
+     "M1 (60 fingers of 5 um), M2, Cin, Cex, Rb, CDEC 15 pF, pre-charge clamp, EN pull-down, Rsh, Ct, Cout"),
     ("grenlo_coil", "SPICE (spice/coil.spice)", "A B", "lumped coil, L in series with 2 pi F0 L / Q, Q = 10"),
     ("grenlo", "SPICE (spice/grenlo.spice)", "VDD VSS EN PCHG RFIN OUT",
      "the macro: generator, core, Lg 4.0 nH, Ls 1.83 nH, Ld 9.0 nH, route loads, the I(LNA) probe"),
-    ("grenlo_mixload", "xschem leaf, drawn", "IN VCM VDD VSS", "the load: a transistor copy of the mixer's input pair, with its own tail"),
+    ("grenlo_mixload", "xschem leaf, drawn", "IN VCM VDD VSS", "the load: a transistor copy of the mixer's input pair at VCM 0.9 V, with its own 0.5 mA tail"),
     ("grenlo_seq", "SystemVerilog (rtl/grenlo_seq.sv)", "clk rst_n rx_on en pchg rdy", "wake sequencer, 16 MHz"),
     ("grenlo_lna_model", "Verilog-A (model/grenlo_lna.va)", "RFIN OUT VDD VSS",
      "gain, noise figure and supply current against temperature, supply and corner"),
@@ -165,6 +178,72 @@ def crossing_lines(path=CROSSINGS):
     lines += ["", f"Points missed at the crossings: {len(misses)}" + (": " + "; ".join(
         f"{row} at {len(found)} points, {min(float(r['value']) for r in found):.4g} to "
         f"{max(float(r['value']) for r in found):.4g} {found[0]['unit']}" for row, found in by_row.items()) if misses else ".")]
+    return lines
+
+
+def read_record(path=RC_RECORD):
+    """{(quantity, where): (value, unit, command)} of the RC record, its generator line skipped."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise GrenloError(f"{path}: cannot read: {error.strerror} (make rc writes it)") from None
+    rows = list(csv.reader(line for line in lines if not line.startswith("#")))
+    if not rows or rows[0] != ["quantity", "value", "unit", "where", "command"]:
+        raise GrenloError(f"{path}: unknown layout")
+    record = {}
+    for row in rows[1:]:
+        if len(row) != 5:
+            raise GrenloError(f"{path}: unknown layout: {row}")
+        try:
+            record[row[0], row[3]] = (float(row[1]), row[2], row[4])
+        except ValueError:
+            raise GrenloError(f"{path}: value {row[1]!r} is not a number") from None
+    return record
+
+
+def signed_figure(values, row, corner, point):
+    """The one figure of a row at a corner and point in run A's values."""
+    found = [v.value for v in values if v.row == row and v.corner == corner
+             and {k: float(x) for k, x in v.changes.items()} == point]
+    if len(found) != 1:
+        raise GrenloError(f"run A has {len(found)} figures of row {row} at {corner} {point}, not 1")
+    return found[0]
+
+
+def rc_lines(values, path=RC_RECORD):
+    """The RC record of the core beside run A's signed figures."""
+    record = read_record(path)
+    lines = ["The sign-off extracts capacitance only. The core's wiring resistance is judged on a record kept beside "
+             f"it: `make rc` extracts the core with R and C (design/rc.toml, outside signoff/) and runs the rf bench on "
+             f"it and on the sign-off's netlists at the two points below ({path}). The RC figures are a record, not "
+             "signed; beside them, run A's signed figure at the same point and the record's own capacitance-only run:", "",
+             "| Point | Figure | Signed (run A, C) | Record, C | Record, RC | RC - C |", "|---|---|---|---|---|---|"]
+    for corner, point in RC_POINTS:
+        where = f"{corner} temp={point['temp']} vdd={point['vdd']}"
+        label = f"{corner}, {point['temp']:g} C, {point['vdd']:g} V"
+        for quantity, row, about, form in RC_RF:
+            try:
+                c, rc = record[f"{quantity}_c", where][0], record[f"{quantity}_rc", where][0]
+            except KeyError:
+                raise GrenloError(f"{path}: no {quantity}_c or {quantity}_rc at {where}") from None
+            signed = format(signed_figure(values, row, corner, point), form) if row else "-"
+            lines.append(f"| {label} | {about} | {signed} | {c:{form}} | {rc:{form}} | {rc - c:+{form}} |")
+    lines += ["", "Wiring resistance in the RC netlist (a solve of its resistor network), and the fingers of M1 and M2 "
+              "as extracted:", "", "| Path | Ohm |", "|---|---|"]
+    for quantity, about in RC_WIRING:
+        if (quantity, "grenlo_lna") not in record:
+            raise GrenloError(f"{path}: no {quantity}")
+        lines.append(f"| {about} | {record[quantity, 'grenlo_lna'][0]:.3g} |")
+    counts = []
+    for device in ("m1", "m2"):
+        try:
+            counts.append(f"{device.upper()} {record[f'{device}_fingers', 'grenlo_lna'][0]:.0f} fingers of "
+                          f"{record[f'{device}_finger_min', 'grenlo_lna'][0]:g}-{record[f'{device}_finger_max', 'grenlo_lna'][0]:g} um")
+        except KeyError:
+            raise GrenloError(f"{path}: no finger count of {device.upper()}") from None
+    lines += ["", "Fingers in the RC netlist: " + ", ".join(counts) + ". Per finger, each gate sees the kit's poly "
+              "contact (Magic extracts 15 ohm a contact), which the metal above cannot lower; the joined figure is the "
+              "feed in series with the coil."]
     return lines
 
 
@@ -327,6 +406,7 @@ def datasheet(run, leaves=()):
     lines += ["", "![Wake-up with the sequencer at tt](wake_seq_tt.png)", "",
               "![Wake-up from a PWL enable edge at tt (bench wake)](wake_tt.png)", "",
               "![Start-up from a 10 us supply ramp at tt](ramp_tt.png)", ""]
+    lines += [f"## {next(n)}. Wiring resistance: the RC record of the core", ""] + rc_lines(values) + [""]
     lines += [f"## {next(n)}. RF performance across the band", "",
               "Gain, S11 and NF from 1.5 to 3.5 GHz at tt, 27 C, 1.2 V (`signoff sim signoff/grenlo.toml rf_sweep "
               "--corner tt`, the netlists of run A), the 802.15.4 band shaded:", "",

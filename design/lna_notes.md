@@ -477,3 +477,38 @@ DRN-D1) and their widths in the netlist that the sign-off simulated
 (build/signoff/grenlo/netlists/grenlo_lna.spice) and fails on any count but 60 and 60 or any
 finger but 5 um. The core as drawn reads 60 and 60 of 5 um (`python3 -m grenlo.rc fingers
 build/signoff/grenlo_lna/netlists/grenlo_lna.spice`).
+## 18. The drain tank at the mixer load's new common mode, M2's AC ground and the wake (design review C2)
+
+The mixer load moved to VCM 0.9 V with a 0.5 mA transistor tail (`design/mixload_notes.md`
+section 7), which changed the load's capacitance on OUT, and the gate buses of section 17 added
+DRN-VCAS and DRN-VSS coupling. With CT at 12 um the drain tank sat at 2.353 GHz at tt (a scratch
+deck driving DRN with an AC current, phase of Z(DRN) through zero). CT at 10.9 um puts it at
+2.457 GHz (bench `drain_tank`, row `drain_tank_centre`, 2.40-2.50 GHz, tt, in `signoff run
+signoff/grenlo.toml`); the input network resonates at 2.451 GHz (row `input_resonance`).
+
+Run A (`signoff run signoff/grenlo.toml`, extracted leaves) with this core, the wide-swing VCAS and
+the load at 0.9 V: gain 17.04-18.22 dB over 5 corners x 3 T x 3 V (17.71 dB at tt, 27 C, 1.2 V;
+spread 1.19 dB), NF 1.79-2.73 dB (2.26 dB at tt), S11 -19.6 to -18.1 dB, power 3.31 mW at tt.
+
+M2's AC ground is judged by the bench `rf_vcas` (row `vcas_ground`, at most 0.1 dB): the macro's
+gain as built against the same macro with the core's VCAS pin held by an ideal source at the
+generator's own DC (read from the operating point of the same deck), at every corner x 3 T x 3 V.
+With CDEC at 3.76 pF the two were 0.47 dB apart at ss_cold (design review C2). Attempts, each on
+the extracted leaves:
+
+| Attempt | CDEC | vcas_ground dB | Run |
+|---|---|---|---|
+| 1, kept | 15.0 pF, 4 x 4 units of 25 x 25 um | 0.207-0.235 (45 points) | `signoff run signoff/grenlo.toml` |
+| 2 | 23.5 pF, 5 x 5 units | 0.14-0.15 | scratch copy of the core, `signoff sim signoff/grenlo.toml rf_vcas --corner tt,ss_cold,ff_hot` at 27 C, 1.2 V |
+| 3 | 33.8 pF, 6 x 6 units | 0.09-0.10 | as attempt 2 |
+
+The schematic core reads 0.12 dB with 15 pF, so about 0.1 dB of what is left is the drawn
+wiring: M2's Cgd and the VCAS strap's coupling to DRN return part of the drain's swing to M2's
+gate through CDEC's 4.3 ohm at 2.45 GHz. The last 0.1 dB costs about 20,000 um2 of MIM, more than
+half the core again, for 0.12 dB of gain, and was not drawn; the row stands in `signoff/pending`.
+
+The wake with 15 pF on VCAS: the wide-swing VCAS branch (`design/bias_notes.md` section G) charges
+CDEC inside the clamp's 500 ns, so M1's gate, not VCAS, sets the wake again. Run A: wake
+0.320-0.481 us (rows `wake`, `wake_budget`), 0.323-0.564 us with the sequencer co-simulated
+(`wake_seq`), the pre-charge ratio 0.473-0.659 (row `wake_pchg_ratio`, at most 0.7), the release
+error at most 1.52 mV. The generator as it stood in section 17 woke in 1.31 us with this CDEC.

@@ -65,7 +65,7 @@ are summarised in `design/bias_notes.md`, the LNA's in `design/lna_notes.md`.
 | L25 | Per-finger gate resistance 9.6 ohm (M1) and 17.8 ohm (M2) against 3 ohm (`make rc`) | Magic extracts 15 ohm per poly contact, one at each end of an M1 finger and one at M2's D1 end | not a wiring fault: the feed's own resistance, all gates joined, is 1.37 and 1.56 ohm, and for noise the 60 fingers count in parallel (0.13 ohm on M1) |
 | L26 | With CDEC at 15 pF the extracted macro's gain is still 0.21-0.23 dB below that with an ideal VCAS at the same DC (row `vcas_ground`, 0.1 dB) | the remaining gate impedance of M2 (4.3 ohm of CDEC at 2.45 GHz) with M2's Cgd and the VCAS strap's coupling to DRN | not met: 23.5 pF reads 0.14-0.15 dB and 33.8 pF 0.09-0.10 dB at tt, ss_cold and ff_hot, 27 C, 1.2 V (scratch copies of the core with 5 x 5 and 6 x 6 units); the last 0.1 dB costs about 20,000 um2 of MIM for 0.12 dB of gain. Pending `vcas_ground` |
 | L27 | With the mixer load at VCM 0.9 V the drain tank sat at 2.353 GHz at tt (Z(DRN) real) | the tank was centred before the load and the wiring changed, and CT was kept | CT 12 to 10.9 um: 2.450 GHz (bench `drain_tank`, row `drain_tank_centre`), gain +0.29 dB at tt |
-| L28 | `wake_seq` stopped at ss_cold on a time reversal in Icarus's shim (3.657 us) after the core and generator changed | with a 5 ns step ceiling a rejected step fell back behind the time the co-simulation had already reached | a 2 ns ceiling in `benches/wake_seq.sp` (1 ns gives the same figures within 3 ns of wake) |
+| L28 | `wake_seq` stopped at ss_cold on a time reversal in Icarus's shim (3.657 us) after the core and generator changed | with a 5 ns step ceiling a rejected step fell back behind the time the co-simulation had already reached | a 4 ns ceiling in `benches/wake_seq.sp`: every corner runs, and 2 ns gives the same figures within 0.7 ns of wake (`signoff sim signoff/grenlo.toml wake_seq --corner tt,ss_cold,ff_hot,sf,fs`, each ceiling) |
 
 ## Benches and measurement
 

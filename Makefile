@@ -1,6 +1,6 @@
 # Grenlo: netlists, layouts, sign-off runs and tests.
 #   make            netlists, layouts, every sign-off run, the results table
-#   make test       pytest, every sign-off run (fails on SIGNOFF FAIL or ERROR), the core's finger count, signoff/pending
+#   make test       pytest beside every sign-off run (fails on either: SIGNOFF FAIL or ERROR), the core's finger count, signoff/pending
 #   make netlists   xschem netlists of the leaf cells into build/netlists/
 #   make layout     the drawn leaves' GDS into build/gds/ (one Magic script a leaf, layout/CELL.tcl)
 #   make sweep      the recorded restoring-voltage sweep, design/vrestore.csv
@@ -51,12 +51,18 @@ build/gds/%.gds: layout/%.tcl
 	  || { tail -n 30 build/gds/$*.log; exit 1; }
 	@test -s $@ || { echo "layout/$*.tcl wrote no $@"; tail -n 30 build/gds/$*.log; exit 1; }
 
-# Every configuration in signoff/, one after another; each must end SIGNOFF PASS or OPEN.
+# Every configuration in signoff/, all at once (the leaves' runs are short beside the macro's);
+# each must end SIGNOFF PASS or OPEN.
 signoff: netlists layout build/rtl/grenlo_seq_cosim.vvp
 	@mkdir -p build
-	@status=0; for config in $(CONFIGS); do \
+	@pids=; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  signoff run $$config | tee build/signoff-$$name.log; \
+	  signoff run $$config > build/signoff-$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || true; done; \
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  cat build/signoff-$$name.log; \
 	  tail -n 1 build/signoff-$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; exit $$status
 
@@ -70,7 +76,16 @@ table: $(VALUES)
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-test: pytest signoff
+# pytest runs beside the sign-off runs, which share the cores among them; each prints its log
+# when all have ended, and either failing fails the test.
+test: netlists layout build/rtl/grenlo_seq_cosim.vvp
+	@mkdir -p build
+	@$(MAKE) --no-print-directory pytest > build/pytest.log 2>&1 & tests=$$!; \
+	$(MAKE) --no-print-directory signoff; runs=$$?; \
+	wait $$tests; unit=$$?; cat build/pytest.log; \
+	[ $$unit -eq 0 ] || echo "make test: pytest failed"; \
+	[ $$runs -eq 0 ] || echo "make test: a sign-off run failed or could not run"; \
+	[ $$unit -eq 0 ] && [ $$runs -eq 0 ]
 	$(MAKE) fingers
 	@echo "signoff/pending (not yet met or not yet built):"; cat signoff/pending
 

@@ -649,7 +649,7 @@ A second reviewer read the sequencer, its bench, its flow and the co-simulation.
        stands as the 'tool:' row ``lvs_merged_fingers``; ``make fingers`` counts M1's and M2's
        fingers and widths in the core netlist that the sign-off simulated and fails on any count
        but 60 and 60 or any finger but 5 um
-     - ``make rc`` (``design/rc.csv``): RC_FIGURES; ``make fingers`` in ``make test``;
+     - ``make rc`` (``design/rc.csv``): at tt, 27 C, 1.2 V gain 17.50 dB RC against 17.70 C (-0.20 dB, target 0.3) and NF 2.406 against 2.257 dB (+0.149, target 0.2); at ss_cold, 85 C, 1.08 V 17.35 against 17.62 dB and 2.898 against 2.728 dB; M1 and M2 60 fingers of 5 um each; ``make fingers`` in ``make test``;
        ``tests/test_rc.py``
      - met (targets 0.3 dB and 0.2 dB at tt); LVS merging **open as a 'tool:' row**
    * - D4
@@ -674,7 +674,7 @@ A second reviewer read the sequencer, its bench, its flow and the co-simulation.
      - bench ``bias_op`` at every corner x 3 T x 3 V, rows ``sat_margin`` (>= 50 mV, names the
        device) and ``vbias_supply`` (<= 2 mV); both once at the passive crossings (``make
        crossings``)
-     - **open**: SAT_MARGIN; VBIAS_SUPPLY (pending ``grenlo:spec:sat_margin``,
+     - **open**: ``sat_margin`` 20.46 mV at ff_hot, 85 C, 1.08 V (PM2), 36 of 45 points under 50 mV, all at the PMOS mirror; M1 at least 67.0 mV, the generator's NMOS 71.0 mV, PM6 52.8 mV; ``vbias_supply`` 1.31-2.87 mV, 7 of 15 above 2 mV (three attempts, B22) (pending ``grenlo:spec:sat_margin``,
        ``grenlo:spec:vbias_supply``)
    * - C2
      - CDEC is a poor AC ground
@@ -682,10 +682,10 @@ A second reviewer read the sequencer, its bench, its flow and the co-simulation.
        DC; a larger CDEC alone slowed the wake (11.3 pF: 0.94 us with or without PCHG)
      - high
      - CDEC 15 pF (16 units of 25 x 25 um) in the schematic and layout; the wide-swing VCAS
-       branch (C1) charges it within the wake: WAKE_FIGURES. The last 0.1 dB needs about 34 pF
+       branch (C1) charges it within the wake: wake 0.320-0.481 us, pre-charge ratio at most 0.659 (run A). The last 0.1 dB needs about 34 pF
        (``doc/failures.md`` L26: 23.5 pF 0.14-0.15 dB, 33.8 pF 0.09-0.10 dB), about 20,000 um2 of
        MIM for 0.12 dB of gain, not drawn
      - bench ``rf_vcas`` (the macro against itself with VCAS held by an ideal source at the
        generator's DC), row ``vcas_ground`` (<= 0.1 dB); wake rows ``wake``, ``wake_budget``,
        ``wake_pchg_ratio``, ``wake_seq``
-     - wake rows met; **gain 0.1 dB not met: open** VCAS_GROUND (pending ``grenlo:spec:vcas_ground``)
+     - wake rows met; **gain 0.1 dB not met: open** (0.207-0.235 dB, run A) (pending ``grenlo:spec:vcas_ground``)

@@ -451,7 +451,7 @@ rises on the third falling edge (2.5 clocks after rx_on); pchg is high for 8 clo
 same edge, and rdy rises 32 clocks (2 us) after it (row wake_seq_rdy_time, W10). rx_on low, like
 rst_n low, clears every register at once, and en = en_q & rx_on, pchg = pchg_q & rx_on, so the macro
 powers down with no clock edge (design review F6). PCHG's length is set by the generator's slowest
-start, 0.30 us at ss_cold (row bias_settle, run B)."""
+start, 0.46 us at ss_cold (row bias_settle, run B)."""
 
 WAKE_SEQ_FIGURES = {"wake_us": ("wake (us)", ".3f"), "pchg_ns": ("PCHG (ns)", ".1f"),
                     "release_error_mv": ("gate error after release (mV)", ".2f"), "rdy_us": ("RDY after EN (us)", ".4f"),

@@ -1,7 +1,7 @@
 """Post of the large_signal bench (design review R2): python3 -m grenlo.largesignal.
 
 The deck (benches/large_signal.sp) writes one transient a level, ls_<P>.raw with P the available
-input power in dBm, each holding 48 whole periods of 2.45 GHz after 30 ns of settling: the EMF
+input power in dBm, each holding 48 whole periods of 2.45 GHz after 15 ns of settling: the EMF
 v(emf), the mixer gate v(mixg), M2's drain-source voltage vds2 and I(LNA); and ls_op.raw, the
 operating point. For each level the fundamental of v(emf) and v(mixg) is taken by a DFT over the
 last 24 whole periods (the samples, on ngspice's own time steps, interpolated onto 64 points a

@@ -40,11 +40,11 @@ def write_case(folder, a1, a3, levels=LEVELS, step=lambda i: 9e-12 + 2e-12 * (i 
     folder.mkdir(parents=True, exist_ok=True)
     write_raw(folder / "ls_op.raw", "op", {"ilna": [ilna], "vmixg_dc": [0.0]})
     for p in levels:
-        t, times = 30.204e-9, []
-        while t < 49.796e-9:
+        t, times = 15.204e-9, []
+        while t < 34.796e-9:
             times.append(t)
             t += step(len(times))
-        times.append(49.796e-9)
+        times.append(34.796e-9)
         t = np.array(times)
         emf = largesignal.emf_amplitude(p) * np.sin(2 * np.pi * largesignal.F0 * t)
         vin = emf / 2 * (1 + skew * (t - t[0]) / (t[-1] - t[0]))
@@ -205,7 +205,7 @@ def test_nan_in_each_vector_read_fails(tmp_path, capsys, raw, name):
     the vector's name and its raw file (a NaN in the probe's vds2 would otherwise vanish in max())."""
     a1, a3 = cubic_params()
     folder = write_case(tmp_path / "run", a1, a3)
-    spelt = place_nan(folder / raw, name, 0 if raw == "ls_op.raw" else 45e-9)
+    spelt = place_nan(folder / raw, name, 0 if raw == "ls_op.raw" else 30e-9)
     assert largesignal.main({"SIGNOFF_DIR": str(folder)}) == 1
     out = capsys.readouterr()
     assert out.out == "" and raw in out.err and spelt in out.err and "not finite" in out.err, out.err

@@ -100,7 +100,7 @@ architecture's 0.5 mA, which no transistor tail can sink in saturation at a 0.6 
 ## Commands
 
     make          # netlists, layouts, every sign-off run (signoff/*.toml), the results table
-    make test     # pytest, then every sign-off run; fails on SIGNOFF FAIL or ERROR; prints signoff/pending
+    make test     # pytest beside every sign-off run; fails on either (SIGNOFF FAIL or ERROR); prints signoff/pending
 
 `make netlists` writes the xschem netlists of the leaf cells into `build/netlists/`, `make
 layout` the drawn leaves' GDS into `build/gds/`, `make model` the compiled model into
@@ -108,8 +108,9 @@ layout` the drawn leaves' GDS into `build/gds/`, `make model` the compiled model
 `make table`, `make datasheet`, `make plots`, `make layout-png` and `make model-cards` (the
 model's fitted cards) read the last sign-off run (and make it first if there is none). `make seq-flow` runs the sequencer's flow alone and
 `make seq-png` draws it; `make sweep` records the restoring-voltage sweep
-(`design/vrestore.csv`) and `make crossings` the passive crossings (`design/crossings.csv`);
-none of these runs in CI. CI runs `.ci/run`, which checks the tools, installs the Python
+(`design/vrestore.csv`), `make crossings` the passive crossings (`design/crossings.csv`) and
+`make rc` the core extracted with R and C beside the sign-off's capacitance-only figures
+(`design/rc.csv`); none of these runs in CI. CI runs `.ci/run`, which checks the tools, installs the Python
 packages the project imports into a virtual environment under `build/`, and calls `make test`.
 Each bench runs alone with `signoff sim signoff/grenlo.toml BENCH --corner tt`.
 

@@ -79,6 +79,7 @@ are summarised in `design/bias_notes.md`, the LNA's in `design/lna_notes.md`.
 | M6 | Design review P3: the first cut's wake with PCHG (0.78 us) was slower than without it (0.55 us) at tt | the clamp's release kicked the generator (R1), and the gate then settled through Rb | the R1 repair: 0.36 against 0.62 us at tt (bench `wake_nopchg`, row `wake_pchg_ratio`) |
 
 | M7 | The large-signal bench's small-signal gain read 17.09 dB at -40 dBm against the ac analysis's 17.26 dB at tt, 27 C, 1.2 V | the sign-off's gear integration damps a 2.45 GHz tone numerically at 10 ps steps (about 40 a period) | the large_signal deck integrates by the trapezoidal rule: 17.22 dB at 12.5 ps steps (`signoff sim signoff/grenlo.toml large_signal --corner tt`); the compression point is read against the bench's own small-signal gain, so an offset common to every level drops out |
+| M8 | `signoff run signoff/grenlo.toml` took 37 min (spec 30 min, faults 7.5 min) against the 22 min that CI has for all of `make test` | large_signal ran each of 8 levels for 110 ns at 12.5 ps steps (17-20 min a corner) and was started last, as its rows came last; wake_seq's 2 ns step ceiling (L28) made each co-simulation 125 s, and each planted sequencer fault runs it at five corners | the levels settle 15 ns (the tanks settle in about 4 ns, the gate's DC does not move: P1dB within 0.01 dB and M2's peak VDS within 0.05 mV of the 90 ns runs at tt, ss_cold and ff_hot), the large_signal and track rows come first in `signoff/grenlo.toml`, a 4 ns ceiling in wake_seq (L28), and `make test` runs the four configurations and pytest at once: 21 min for the macro's run with the 30 ns settling of an intermediate step (spec 15 min, faults 6 min) |
 
 ## grenlo_seq and its flow
 

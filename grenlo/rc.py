@@ -126,18 +126,25 @@ def read(path):
 
 
 # ---- Fingers
-def fingers(netlist, roles):
-    """Widths (m) of the MOS whose gate and channel ends lie on roles' nets, one a finger."""
-    ends = {roles["drain"], roles["source"]}
-    widths = []
+def role_devices(netlist, roles):
+    """The MOS devices whose gate and channel ends lie on roles' nets."""
+    found = []
     for device in netlist.devices:
         if "mos" not in device.model.lower() or len(device.nodes) != 4:
             continue
         drain, gate, source, _ = (net(n) for n in device.nodes)
-        if gate == roles["gate"] and {drain, source} == ends:
-            per_copy = int(value(device.params.get("ng", "1")))
-            copies = int(value(device.params.get("m", "1")))
-            widths.extend([value(device.params["w"]) / per_copy] * (per_copy * copies))
+        if gate == roles["gate"] and {drain, source} == {roles["drain"], roles["source"]}:
+            found.append(device)
+    return found
+
+
+def fingers(netlist, roles):
+    """Widths (m) of the MOS whose gate and channel ends lie on roles' nets, one a finger."""
+    widths = []
+    for device in role_devices(netlist, roles):
+        per_copy = int(value(device.params.get("ng", "1")))
+        copies = int(value(device.params.get("m", "1")))
+        widths.extend([value(device.params["w"]) / per_copy] * (per_copy * copies))
     return widths
 
 
@@ -225,13 +232,7 @@ def plates(netlist, capacitor):
 
 
 def gate_nodes(netlist, roles):
-    nodes = []
-    for device in netlist.devices:
-        if "mos" not in device.model.lower() or len(device.nodes) != 4:
-            continue
-        drain, gate, source, _ = (net(n) for n in device.nodes)
-        if gate == roles["gate"] and {drain, source} == {roles["drain"], roles["source"]}:
-            nodes.append(device.nodes[1])
+    nodes = [device.nodes[1] for device in role_devices(netlist, roles)]
     if not nodes:
         raise GrenloError(f"{netlist.path}: no finger with its gate on {roles['gate']}")
     return nodes
@@ -269,13 +270,8 @@ def top_plates(netlist, capacitor):
 
 def channel_ends(netlist, roles, end):
     """The terminals of roles' fingers that lie on its drain or source net."""
-    nodes = []
-    for device in netlist.devices:
-        if "mos" not in device.model.lower() or len(device.nodes) != 4:
-            continue
-        drain, gate, source, _ = (net(n) for n in device.nodes)
-        if gate == roles["gate"] and {drain, source} == {roles["drain"], roles["source"]}:
-            nodes.extend(n for n in (device.nodes[0], device.nodes[2]) if net(n) == roles[end])
+    nodes = [n for device in role_devices(netlist, roles) for n in (device.nodes[0], device.nodes[2])
+             if net(n) == roles[end]]
     if not nodes:
         raise GrenloError(f"{netlist.path}: no finger with its {end} on {roles[end]}")
     return nodes

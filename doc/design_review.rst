@@ -55,10 +55,10 @@ or the documents.
      - M2's gate at VDD moves M1's VDS; VBIAS moves with supply
      - high
      - VCAS from the generator; cascodes on the generator's mirrors and on NM2 (VBIAS moves
-       1.9 mV over 1.08-1.32 V at tt, extracted). The 0.3 dB supply line is not met: the change
+       1.3-2.9 mV over 1.08-1.32 V, extracted, row ``vbias_supply``). The 0.3 dB supply line is not met: the change
        is the LNA's own (I(LNA) rises about 4 % over the supply through M2's drain), see R3
      - ``rf`` at 1.08/1.2/1.32 V at every corner; ``make table`` prints the change per corner
-     - whole spread met (0.85 dB, goal ``gain_spread_db``); **supply line 0.34-0.51 dB against
+     - whole spread met (1.19 dB, goal ``gain_spread_db``); **supply line 0.25-0.43 dB against
        0.3: open** (pending ``supply_spread``)
    * - F4
      - The input network and gain formula did not close
@@ -197,9 +197,9 @@ or the documents.
        -20 dBm), ``large_signal_vds2`` (1.32 V), ``large_signal_mixg_swing``,
        ``large_signal_gain_drop``; its measurement tested on a cubic of analytic compression point
        (``tests/test_largesignal.py``)
-     - measured (figures in the datasheet): input P1dB -13.8 / -12.4 / -11.5 dBm at ss_cold / tt /
-       ff_hot, the mixer gate's swing 0.89-0.92 Vpp at -20 dBm; **M2's peak VDS 1.44 V at ff_hot
-       (1.29 V at tt) against the 1.32 V stretch row: open** (pending ``large_signal_vds2``; three
+     - measured (figures in the datasheet): input P1dB -13.81 / -12.59 / -11.51 dBm at ss_cold /
+       tt / ff_hot, the mixer gate's swing 0.93-0.99 Vpp at -20 dBm; **M2's peak VDS 1.48 V at
+       ff_hot (1.39 V at tt) against the 1.32 V stretch row: open** (pending ``large_signal_vds2``; three
        attempts in ``design/lna_notes.md`` section 16 move the stress to M1 or cost gain); the
        low-gain mode is not built
    * - R3
@@ -674,7 +674,7 @@ A second reviewer read the sequencer, its bench, its flow and the co-simulation.
      - bench ``bias_op`` at every corner x 3 T x 3 V, rows ``sat_margin`` (>= 50 mV, names the
        device) and ``vbias_supply`` (<= 2 mV); both once at the passive crossings (``make
        crossings``)
-     - **open**: ``sat_margin`` 20.46 mV at ff_hot, 85 C, 1.08 V (PM2), 36 of 45 points under 50 mV, all at the PMOS mirror; M1 at least 67.0 mV, the generator's NMOS 71.0 mV, PM6 52.8 mV; ``vbias_supply`` 1.31-2.87 mV, 7 of 15 above 2 mV (three attempts, B22) (pending ``grenlo:spec:sat_margin``,
+     - **open** (the passive crossings read the same, ``design/crossings.csv``): ``sat_margin`` 20.46 mV at ff_hot, 85 C, 1.08 V (PM2), 36 of 45 points under 50 mV, all at the PMOS mirror; M1 at least 67.0 mV, the generator's NMOS 71.0 mV, PM6 52.8 mV; ``vbias_supply`` 1.31-2.87 mV, 7 of 15 above 2 mV (three attempts, B22) (pending ``grenlo:spec:sat_margin``,
        ``grenlo:spec:vbias_supply``)
    * - C2
      - CDEC is a poor AC ground

@@ -48,50 +48,62 @@ the extracted macro at every corner.
 
 ## Results
 
-From one run of `make test` on a clean clone on 2026-12-22 (`signoff run` of each configuration
-in `signoff/`; the datasheet's section 3 names the runs by the digest of their inputs, run A
-1cbf9a4b6789): `signoff run signoff/grenlo.toml` ends SIGNOFF OPEN, with every row of the
-specification met at every corner and point, and what is open on `signoff/pending`
-(below); `signoff/grenlo_bias.toml`, `signoff/grenlo_lna.toml` and
-`signoff/grenlo_mixload.toml` end SIGNOFF PASS. Min and max are over the five corners, and for
-the RF rows over -40/27/85 °C × 1.08/1.2/1.32 V at each; typical is tt, 27 °C, 1.2 V. Sources:
-"extracted" is the three drawn leaves (generator, core, mixer load) from their layouts; the wake
-benches drive EN and PCHG through the kit's buffer cell from its transistor netlist; the model
-rows compare the model with the extracted macro. `doc/datasheet.md` has every row of the run
-with its source, run and worst point.
+From one run of `make test` on 2026-12-22 (`signoff run` of each configuration in `signoff/`;
+the datasheet's section 3 names the runs by the digest of their inputs, run A e246033119db):
+`signoff run signoff/grenlo.toml` ends SIGNOFF OPEN, with every row of the specification met at
+every corner and point, and what is open on `signoff/pending` (below);
+`signoff/grenlo_bias.toml`, `signoff/grenlo_lna.toml` and `signoff/grenlo_mixload.toml` end
+SIGNOFF PASS. Min and max are over the five corners, and for the RF rows over -40/27/85 °C ×
+1.08/1.2/1.32 V at each; typical is tt, 27 °C, 1.2 V. Sources: "extracted" is the three drawn
+leaves (generator, core, mixer load) from their layouts, capacitance only; the wake benches
+drive EN and PCHG through the kit's buffer cell from its transistor netlist; the model rows
+compare the model with the extracted macro. `doc/datasheet.md` has every row of the run with
+its source, run and worst point.
 
 | Row | Limit | Min | Typical | Max | Source |
 |---|---|---|---|---|---|
-| Gain at 2.45 GHz, EMF to mixer gate | ≥ 10 dB | 16.70 | 17.29 | 17.54 | extracted |
-| Gain spread, all corners, T and V | ≤ 3 dB (stretch 1.5) | | 0.85 over all | | extracted (5.03 with a constant gate bias) |
-| Noise figure | ≤ 5 dB | 1.78 | 2.15 | 2.54 | extracted |
-| S11 | ≤ -7 dB (stretch -10) | -27.3 | -25.5 | -21.8 | extracted |
-| Wake-up, PWL enable edge | ≤ 2 µs | 0.373 | 0.429 | 0.474 | extracted |
-| Wake-up, sequencer co-simulated | ≤ 2 µs | 0.374 | 0.431 | 0.476 | RTL (d_cosim) driving extracted |
-| RDY after EN, sequencer co-simulated | 2.0 µs ± 31.25 ns | 1.9996 | 1.9997 | 1.9998 | RTL (d_cosim) driving extracted |
-| Power-down current at 85 °C | ≤ 1 µA | 0.018 | 0.109 (tt, 85 °C) | 0.457 | extracted |
-| Active power, tt | ≤ 6 mW | | 3.37 | | extracted |
+| Gain at 2.45 GHz, EMF to mixer gate | ≥ 10 dB | 17.04 | 17.71 | 18.22 | extracted |
+| Gain spread, all corners, T and V | ≤ 3 dB (stretch 1.5) | | 1.19 over all | | extracted (5.01 with a constant gate bias) |
+| Noise figure | ≤ 5 dB | 1.79 | 2.26 | 2.73 | extracted |
+| S11 | ≤ -7 dB (stretch -10) | -19.6 | -19.3 | -18.1 | extracted |
+| Wake-up, PWL enable edge | ≤ 2 µs | 0.320 | 0.460 | 0.481 | extracted |
+| Wake-up, sequencer co-simulated | ≤ 2 µs | 0.323 | 0.346 | 0.564 | RTL (d_cosim) driving extracted |
+| RDY after EN, sequencer co-simulated | 2.0 µs ± 31.25 ns | 1.9996 | 1.9998 | 1.9999 | RTL (d_cosim) driving extracted |
+| Power-down current at 85 °C | ≤ 1 µA | 0.018 | 0.110 (tt, 85 °C) | 0.464 | extracted |
+| Active power, tt | ≤ 6 mW | | 3.31 | | extracted |
 | Stability, smallest µ over 0.1-20 GHz | > 1 | 1.005 | 1.005 | 1.006 | extracted |
-| Start-up from a 10 µs supply ramp | ≤ 12 µs | 8.56 | 8.90 | 9.65 | extracted |
-| Model against transistors, gain | ≤ 0.5 dB | 0.0069 | 0.0085 | 0.016 | model against extracted |
+| Start-up from a 10 µs supply ramp | ≤ 12 µs | 8.57 | 8.84 | 9.32 | extracted |
+| Model against transistors, gain | ≤ 0.5 dB | 0.0064 | 0.0087 | 0.0118 | model against extracted |
 | Sequencer RTL bench, reset test | 0 failures, 0 unknown | | 0, 0 | | RTL (Icarus) |
 | Sequencer flow: violations, worst slack (slow/fast, 5 % derate) | 0, ≥ 0 ns | | 0, 0.156 ns | | RTL through OpenROAD |
-| Generator settling alone (grenlo_bias.toml) | ≤ 2 µs | 0.19 | 0.25 | 0.30 | extracted |
-| Core gain alone (grenlo_lna.toml) | ≥ 10 dB | 13.13 | 18.06 | 19.08 | extracted core and load |
-| Mixer load's input capacitance (grenlo_mixload.toml) | ideal-tail load's ± 5 % a corner | 19.25 (ff_hot) | 19.42 | 19.87 (ss_cold) | extracted load |
+| Generator settling alone (grenlo_bias.toml) | ≤ 2 µs | 0.25 | 0.42 | 0.46 | extracted |
+| Core gain alone (grenlo_lna.toml) | ≥ 10 dB | 13.56 | 18.06 | 18.83 | extracted core and load |
+| Mixer load's tail current (grenlo_mixload.toml) | 0.45-0.55 mA | 0.481 (ss_cold) | 0.505 | 0.505 (tt) | extracted load |
+| Mixer load's input capacitance (grenlo_mixload.toml) | ideal-tail load's ± 5 % a corner | 19.81 (ff_hot) | 19.91 | 20.07 (ss_cold) | extracted load |
 
-Beyond the rows: input P1dB -13.8 / -12.4 / -11.5 dBm at ss_cold / tt / ff_hot; σ(VBIAS)
-3.48 mV over 30 mismatch seeds at tt, σ(gain) 0.109 dB over 30 transistor samples, and the
-model, run once for each of 30 generators' mismatch draws, gives a gain spread (3σ) of 0.32 dB
-at tt (0.19-0.53 dB over the corners); the model's gain varies by 0.10-0.19 dB from -40 to
-85 °C at each corner's supply. Open in `signoff/pending`, each with its best figure and
-attempts: the generator's loop gain (0.75-0.80 against the review's 0.6), the tracking of the
-restoring voltage (12.5-14.4 mV against 8 mV, set by the supply), the gain change over supply
-at one temperature (0.34-0.51 dB against a 0.3 dB budget line), the power-down budget
-(0.46 µA against 0.3 µA; the 1 µA limit is met), M2's peak VDS at -20 dBm at ff_hot (1.44 V
-against the 1.32 V stretch row; the low-gain mode that answers it is not built), the flow's
-chip-level density rules, and the mixer load's tail current (116 µA at tt against the
-architecture's 0.5 mA, which no transistor tail can sink in saturation at a 0.6 V common mode).
+The sign-off extracts capacitance only. The core's wiring resistance is kept as a record beside
+it (`make rc`, `design/rc.csv`, the core extracted with R and C): gain 17.50 dB and NF 2.41 dB at
+tt (17.70 and 2.26 dB capacitance only), 17.35 and 2.90 dB at ss_cold, 85 °C, 1.08 V (17.62 and
+2.73 dB); 1.37 Ω from CIN to M1's 60 gates joined and 1.56 Ω from CDEC to M2's, every capacitor's
+return to VSS at most 0.40 Ω. `make test` counts 60 fingers of 5 µm for M1 and for M2 in the
+netlist that the sign-off simulated.
+
+Beyond the rows (run A): input P1dB -13.81 / -12.59 / -11.51 dBm at ss_cold / tt / ff_hot;
+σ(VBIAS) 3.65 mV over 30 mismatch seeds at tt, σ(gain) 0.119 dB over 30 transistor samples, and
+the model, run once for each of 30 generators' mismatch draws, gives a gain spread (3σ) of
+0.30 dB at tt (0.20-0.48 dB over the corners); the model's gain varies by 0.09-0.25 dB from -40
+to 85 °C at each corner's supply. Open in `signoff/pending`, each with its best figure and
+attempts: the generator's loop gain (0.80-0.82 against the review's 0.6) and the tracking of the
+restoring voltage (10.5-17.1 mV against 8 mV, set by the supply), both judged out of reach; the
+saturation margin of the generator's PMOS mirror (20.5 mV against 50 mV at ff_hot, 85 °C,
+1.08 V); VBIAS over the supply (2.87 mV against 2 mV); the gain left to M2's gate impedance
+(0.21-0.23 dB against 0.1 dB with CDEC at 15 pF); the gain change over supply at one temperature
+(0.25-0.43 dB against a 0.3 dB budget line); the power-down budget (0.46 µA against 0.3 µA; the
+1 µA limit is met); I(LNA) at tt (2.44 mA against the 2.5-3.5 mA budget); M2's peak VDS at
+-20 dBm at ff_hot (1.48 V against the 1.32 V stretch row; the low-gain mode that answers it is
+not built); the flow's chip-level density rules; the planted fault `triode_length_slip`, which
+the model's temperature span no longer catches; and LVS's merging of parallel devices, a 'tool:'
+row with the finger count beside it.
 
 ![Gain, S11 and NF at tt](doc/rf_tt.png)
 ![Gain over corners, generator and constant bias](doc/gain_corners.png)

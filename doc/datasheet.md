@@ -11,7 +11,8 @@ VBIAS comes from a constant-gm generator whose resistor is an sg13_lv NMOS in tr
 a diode-connected replica branch (NM4), and sized in two steps: the gain flat over temperature at tt,
 then VBIAS following the gate voltage that restores the typical gain at each corner, temperature and
 supply (the method of "Process and Temperature Compensation for RF Low-Noise Amplifiers and Mixers",
-Section III). VCAS comes from a supply-independent diode stack. EN low cuts the generator and pulls
+Section III). VCAS comes from a wide-swing pair in the generator, a diode over a replica of M1 at its
+current density, so that it follows VGS(M1) + VDSAT(M1); CDEC (15 pF) holds M2's gate at RF. EN low cuts the generator and pulls
 both LNA gates low; PCHG, from the wake sequencer, clamps M1's gate to a replica of VBIAS for the
 first 500 ns of a wake, so that the macro wakes well inside 2 us. The sequencer grenlo_seq
 (SystemVerilog, the radio's 16 MHz clock) makes EN, PCHG and RDY from the radio's rx_on, and drops
@@ -39,11 +40,11 @@ Its blocks, one file each:
 
 | Block | Form | Ports | What it is |
 |---|---|---|---|
-| `grenlo_bias` | xschem leaf, drawn (layout/grenlo_bias.tcl) | VDD VSS EN VBIAS VCAS VBP | constant-gm generator with triode NM3, replica NM4, output diode NM5, VCAS stack, start-up, power-down |
-| `grenlo_lna` | xschem leaf, drawn (layout/grenlo_lna.tcl) | VDD VSS EN PCHG VBIAS VCAS VBP RFG SRC DRN OUT | M1, M2, Cin, Cex, Rb, pre-charge clamp, EN pull-down, Rsh, Ct, Cout |
+| `grenlo_bias` | xschem leaf, drawn (layout/grenlo_bias.tcl) | VDD VSS EN VBIAS VCAS VBP | constant-gm generator with triode NM3, replica NM4, output diode NM5, wide-swing VCAS (NM6 over NM7), start-up, power-down |
+| `grenlo_lna` | xschem leaf, drawn (layout/grenlo_lna.tcl) | VDD VSS EN PCHG VBIAS VCAS VBP RFG SRC DRN OUT | M1 (60 fingers of 5 um), M2, Cin, Cex, Rb, CDEC 15 pF, pre-charge clamp, EN pull-down, Rsh, Ct, Cout |
 | `grenlo_coil` | SPICE (spice/coil.spice) | A B | lumped coil, L in series with 2 pi F0 L / Q, Q = 10 |
 | `grenlo` | SPICE (spice/grenlo.spice) | VDD VSS EN PCHG RFIN OUT | the macro: generator, core, Lg 4.0 nH, Ls 1.83 nH, Ld 9.0 nH, route loads, the I(LNA) probe |
-| `grenlo_mixload` | xschem leaf, drawn | IN VCM VDD VSS | the load: a transistor copy of the mixer's input pair, with its own tail |
+| `grenlo_mixload` | xschem leaf, drawn | IN VCM VDD VSS | the load: a transistor copy of the mixer's input pair at VCM 0.9 V, with its own 0.5 mA tail |
 | `grenlo_seq` | SystemVerilog (rtl/grenlo_seq.sv) | clk rst_n rx_on en pchg rdy | wake sequencer, 16 MHz |
 | `grenlo_lna_model` | Verilog-A (model/grenlo_lna.va) | RFIN OUT VDD VSS | gain, noise figure and supply current against temperature, supply and corner |
 
@@ -81,10 +82,10 @@ The figures come from these runs; each is named by a digest of the source files 
 
 | Run | Command | Digest | Verdict |
 |---|---|---|---|
-| A | `signoff run signoff/grenlo.toml` | 1cbf9a4b6789 | OPEN |
-| B | `signoff run signoff/grenlo_bias.toml` | d2de1ca56601 | PASS |
-| C | `signoff run signoff/grenlo_lna.toml` | e3f21d4661c5 | PASS |
-| D | `signoff run signoff/grenlo_mixload.toml` | 82bd41f8496d | PASS |
+| A | `signoff run signoff/grenlo.toml` | e246033119db | OPEN |
+| B | `signoff run signoff/grenlo_bias.toml` | 73788695dc40 | PASS |
+| C | `signoff run signoff/grenlo_lna.toml` | 9a5e9f98a903 | PASS |
+| D | `signoff run signoff/grenlo_mixload.toml` | d997c63813bc | PASS |
 
 Run A simulates the drawn leaves (grenlo_bias, grenlo_lna, grenlo_mixload) from their extracted layouts (capacitance), with the coils, the route loads of spice/grenlo.spice and the kit's buffer cell on EN and PCHG as SPICE. A row's Source says what its bench simulated: 'extracted leaves' the drawn leaves (the generator, the core and the mixer load grenlo_mixload, a transistor copy of the mixer's input pair); 'extracted leaves, kit buffer cell' the same with the kit's buffer sg13g2_buf_1 on EN and PCHG from the kit's transistor netlist (signoff's own table calls these 'schematic'); 'model against ...' the Verilog-A model judged against those transistors; 'RTL' the sequencer's SystemVerilog, simulated, hardened or co-simulated.
 
@@ -94,63 +95,67 @@ Every row of the specification and the project, with its lowest, typical (tt, 27
 
 | Row | Limit | Min | Typical | Max | Worst at | Unit | Bench | Source | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| gain | >= 10 | 16.7 | 17.29 | 17.54 | ff_hot temp=-40 vdd=1.08 | dB | rf | extracted leaves | A |
-| gain_highest | <= 100 | 16.7 | 17.29 | 17.54 | ss_cold temp=27 vdd=1.32 | dB | rf | extracted leaves | A |
-| nf | <= 5 | 1.783 | 2.15 | 2.539 | ss_cold temp=85 vdd=1.08 | dB | rf | extracted leaves | A |
-| s11 | <= -7 | -27.31 | -25.46 | -21.8 | ff_hot temp=85 vdd=1.32 | dB | rf | extracted leaves | A |
-| s11_stretch | <= -10 | -27.31 | -25.46 | -21.8 | ff_hot temp=85 vdd=1.32 | dB | rf | extracted leaves | A |
-| wake | <= 2 | 0.3726 | 0.4294 | 0.4744 | ss_cold | us | wake | extracted leaves, kit buffer cell | A |
-| startup_ramp | none | 8.559 | 8.901 | 9.65 | — | us | ramp | extracted leaves | A |
-| pd_current | <= 1 | 0.01802 | 0.1088 (temp=85) | 0.4571 | ff_hot temp=85 | uA | pd | extracted leaves | A |
-| power | <= 6 | 3.366 | 3.366 | 3.366 | tt | mW | power | extracted leaves | A |
-| model_gain | <= 0.5 | 0.006864 | 0.008537 | 0.01595 | ss_cold | dB | model | model against extracted leaves | A |
-| gain_tt | >= 10 | 17.29 | 17.29 | 17.29 | tt | dB | rf | extracted leaves | A |
+| gain | >= 10 | 17.04 | 17.71 | 18.22 | ff_hot temp=85 vdd=1.08 | dB | rf | extracted leaves | A |
+| gain_highest | <= 100 | 17.04 | 17.71 | 18.22 | ss_cold temp=-40 vdd=1.32 | dB | rf | extracted leaves | A |
+| nf | <= 5 | 1.791 | 2.257 | 2.728 | ss_cold temp=85 vdd=1.08 | dB | rf | extracted leaves | A |
+| s11 | <= -7 | -19.56 | -19.27 | -18.09 | ff_hot temp=85 vdd=1.32 | dB | rf | extracted leaves | A |
+| s11_stretch | <= -10 | -19.56 | -19.27 | -18.09 | ff_hot temp=85 vdd=1.32 | dB | rf | extracted leaves | A |
+| wake | <= 2 | 0.3198 | 0.4595 | 0.4806 | sf | us | wake | extracted leaves, kit buffer cell | A |
+| startup_ramp | none | 8.567 | 8.839 | 9.317 | — | us | ramp | extracted leaves | A |
+| pd_current | <= 1 | 0.01831 | 0.1101 (temp=85) | 0.464 | ff_hot temp=85 | uA | pd | extracted leaves | A |
+| power | <= 6 | 3.313 | 3.313 | 3.313 | tt | mW | power | extracted leaves | A |
+| model_gain | <= 0.5 | 0.006397 | 0.008703 | 0.01176 | ss_cold | dB | model | model against extracted leaves | A |
+| gain_tt | >= 10 | 17.71 | 17.71 | 17.71 | tt | dB | rf | extracted leaves | A |
 | stability | >= 1 | 1.005 | 1.005 | 1.006 | ss_cold | ratio | stab | extracted leaves | A |
-| startup | <= 12 | 8.559 | 8.901 | 9.65 | ss_cold | us | ramp | extracted leaves | A |
+| startup | <= 12 | 8.567 | 8.839 | 9.317 | ss_cold | us | ramp | extracted leaves | A |
 | seq_bench | <= 0 | 0 | 0 | 0 | tt | count | seq | RTL (Icarus) | A |
 | seq_reset | <= 0 | 0 | 0 | 0 | tt | count | seq | RTL (Icarus) | A |
 | seq_flow_violations | <= 0 | 0 | 0 | 0 | tt | count | seq_flow | RTL through the OpenROAD flow | A |
 | seq_flow_slack | >= 0 | 0.156 | 0.156 | 0.156 | tt | ns | seq_flow | RTL through the OpenROAD flow | A |
-| wake_seq | <= 2 | 0.3738 | 0.4313 | 0.4755 | ss_cold | us | wake_seq | RTL (Icarus, d_cosim) driving extracted leaves, kit buffer cell | A |
-| gain_fixed_bias_lowest | >= -100 | 13.05 | 17.3 | 18.08 | ss_cold temp=-40 vdd=1.08 | dB | rf_fixed | extracted leaves | A |
-| gain_fixed_bias_highest | <= 100 | 13.05 | 17.3 | 18.08 | fs temp=27 vdd=1.32 | dB | rf_fixed | extracted leaves | A |
+| wake_seq | <= 2 | 0.3228 | 0.3461 | 0.5638 | ss_cold | us | wake_seq | RTL (Icarus, d_cosim) driving extracted leaves, kit buffer cell | A |
+| gain_fixed_bias_lowest | >= -100 | 13.45 | 17.7 | 18.46 | ss_cold temp=-40 vdd=1.08 | dB | rf_fixed | extracted leaves | A |
+| gain_fixed_bias_highest | <= 100 | 13.45 | 17.7 | 18.46 | fs temp=27 vdd=1.32 | dB | rf_fixed | extracted leaves | A |
+| large_signal_p1db | >= -20 | -13.81 | -12.59 | -11.51 | ss_cold | dBm | large_signal | extracted leaves | A |
+| large_signal_vds2 | <= 1.32 | 1.278 | 1.392 | 1.482 | ff_hot | V | large_signal | extracted leaves | A |
+| large_signal_mixg_swing | none | 0.9259 | 0.9721 | 0.9878 | — | V | large_signal | extracted leaves | A |
+| large_signal_gain_drop | none | -0.002678 | -0.002678 | 0.0245 | — | dB | large_signal | extracted leaves | A |
+| track_mv | <= 8 | 10.47 | 14.14 | 17.07 | ss_cold | mV | track | extracted leaves | A |
 | bias_loop_crossings | >= 1 <= 1 | 1 | 1 | 1 | ff_hot temp=-40 vdd=1.08 | count | bias_loop | extracted leaves | A |
-| bias_loop_gain | <= 0.6 | 0.7453 | 0.7758 | 0.7962 | ff_hot temp=-40 vdd=1.32 | A/A | bias_loop | extracted leaves | A |
-| bias_op_agreement | <= 1 | 2.508e-08 | 6.331e-07 | 1.918e-06 | ff_hot temp=27 vdd=1.2 | mV | bias_loop | extracted leaves | A |
-| clamp_release | <= 20 | 0.2857 | 0.3048 | 1.24 | ss_cold | mV | wake | extracted leaves, kit buffer cell | A |
-| wake_budget | <= 1 | 0.3726 | 0.4294 | 0.4744 | ss_cold | us | wake | extracted leaves, kit buffer cell | A |
-| wake_en_glitch | <= 1 | 0.3751 | 0.4306 | 0.4727 | ss_cold | us | wake_glitch | extracted leaves, kit buffer cell | A |
-| clamp_release_en_glitch | <= 20 | 0.2761 | 0.2953 | 1.234 | ss_cold | mV | wake_glitch | extracted leaves, kit buffer cell | A |
-| input_resonance | >= 2.4 <= 2.5 | 2.435 | 2.435 | 2.435 | tt | GHz | input_match | extracted leaves | A |
-| wake_pchg_ratio | <= 0.7 | 0.5305 | 0.6116 | 0.6748 | ff_hot | ratio | wake_nopchg | extracted leaves, kit buffer cell | A |
-| release_error | <= 20 | 0.7566 | 0.865 | 1.865 | ff_hot | mV | wake | extracted leaves, kit buffer cell | A |
-| wake_overshoot | <= 5 | 7.187e-09 | 4.685e-05 | 0.0237 | ss_cold | % | wake | extracted leaves, kit buffer cell | A |
-| release_error_en_glitch | <= 20 | 0.7612 | 0.87 | 1.867 | ff_hot | mV | wake_glitch | extracted leaves, kit buffer cell | A |
-| bias_mc_sigma | >= 0.5 <= 5 | 3.478 | 3.478 | 3.478 | tt, sigma of 30 samples | mV | bias_mc | extracted leaves | A |
-| gain_mc | >= 10 | 17.09 | — | 17.56 | tt sample 1 | dB | rf | extracted leaves | A |
-| gain_mc_sigma | none | 0.1086 | 0.1086 | 0.1086 | — | dB | rf | extracted leaves | A |
-| release_error_mc | <= 20 | 0.767 | — | 3.27 | tt sample 26 | mV | wake | extracted leaves, kit buffer cell | A |
-| track_mv | <= 8 | 12.52 | 14.23 | 14.43 | ss_cold | mV | track | extracted leaves | A |
+| bias_loop_gain | <= 0.6 | 0.7982 | 0.808 | 0.8205 | fs temp=-40 vdd=1.32 | A/A | bias_loop | extracted leaves | A |
+| bias_op_agreement | <= 1 | 4.409e-08 | 8.931e-08 | 4.856e-06 | sf temp=85 vdd=1.2 | mV | bias_loop | extracted leaves | A |
+| clamp_release | <= 20 | 0.009589 | 0.5099 | 0.8229 | ss_cold | mV | wake | extracted leaves, kit buffer cell | A |
+| wake_budget | <= 1 | 0.3198 | 0.4595 | 0.4806 | sf | us | wake | extracted leaves, kit buffer cell | A |
+| wake_en_glitch | <= 1 | 0.3374 | 0.3452 | 0.4777 | ss_cold | us | wake_glitch | extracted leaves, kit buffer cell | A |
+| clamp_release_en_glitch | <= 20 | 0.08963 | 0.3857 | 1.006 | ss_cold | mV | wake_glitch | extracted leaves, kit buffer cell | A |
+| input_resonance | >= 2.4 <= 2.5 | 2.451 | 2.451 | 2.451 | tt | GHz | input_match | extracted leaves | A |
+| drain_tank_centre | >= 2.4 <= 2.5 | 2.457 | 2.457 | 2.457 | tt | GHz | drain_tank | extracted leaves | A |
+| wake_pchg_ratio | <= 0.7 | 0.4727 | 0.6354 | 0.6593 | sf | ratio | wake_nopchg | extracted leaves, kit buffer cell | A |
+| release_error | <= 20 | 0.5272 | 0.5272 | 1.522 | ff_hot | mV | wake | extracted leaves, kit buffer cell | A |
+| wake_overshoot | <= 5 | 0.0008021 | 2.3 | 2.774 | sf | % | wake | extracted leaves, kit buffer cell | A |
+| release_error_en_glitch | <= 20 | 0.4739 | 0.5939 | 1.606 | ff_hot | mV | wake_glitch | extracted leaves, kit buffer cell | A |
+| bias_mc_sigma | >= 0.5 <= 5 | 3.654 | 3.654 | 3.654 | tt, sigma of 30 samples | mV | bias_mc | extracted leaves | A |
+| gain_mc | >= 10 | 17.44 | — | 17.97 | tt sample 17 | dB | rf | extracted leaves | A |
+| gain_mc_sigma | none | 0.1191 | 0.1191 | 0.1191 | — | dB | rf | extracted leaves | A |
+| release_error_mc | <= 20 | 0.6003 | — | 2.358 | tt sample 15 | mV | wake | extracted leaves, kit buffer cell | A |
+| sat_margin | >= 50 | 20.46 | 38.93 | 62.47 | ff_hot temp=85 vdd=1.08 | mV | bias_op | extracted leaves | A |
+| vbias_supply | <= 2 | 1.307 | 1.93 | 2.866 | ss_cold temp=85 | mV | bias_op | extracted leaves | A |
 | wake_seq_pchg | >= 480 <= 520 | 500 | 500 | 500 | ss_cold | ns | wake_seq | RTL (Icarus, d_cosim) driving extracted leaves, kit buffer cell | A |
-| wake_seq_release | <= 20 | 0.7551 | 0.8612 | 1.845 | ff_hot | mV | wake_seq | RTL (Icarus, d_cosim) driving extracted leaves, kit buffer cell | A |
-| wake_seq_overshoot | <= 5 | 1.813e-08 | 3.179e-05 | 0.000715 | ss_cold | % | wake_seq | RTL (Icarus, d_cosim) driving extracted leaves, kit buffer cell | A |
-| wake_seq_rdy | >= 0 | 1.524 | 1.568 | 1.626 | ss_cold | us | wake_seq | RTL (Icarus, d_cosim) driving extracted leaves, kit buffer cell | A |
-| wake_seq_en_fall | <= 10 | 2.871 | 2.948 | 3.121 | ss_cold | ns | wake_seq | RTL (Icarus, d_cosim) driving extracted leaves, kit buffer cell | A |
-| wake_seq_pchg_fall | <= 10 | 2.943 | 2.943 | 3.268 | ss_cold | ns | wake_seq | RTL (Icarus, d_cosim) driving extracted leaves, kit buffer cell | A |
+| wake_seq_release | <= 20 | 0.5209 | 0.5616 | 1.517 | ff_hot | mV | wake_seq | RTL (Icarus, d_cosim) driving extracted leaves, kit buffer cell | A |
+| wake_seq_overshoot | <= 5 | 0.00072 | 1.698 | 2.102 | sf | % | wake_seq | RTL (Icarus, d_cosim) driving extracted leaves, kit buffer cell | A |
+| wake_seq_rdy | >= 0 | 1.436 | 1.654 | 1.677 | ss_cold | us | wake_seq | RTL (Icarus, d_cosim) driving extracted leaves, kit buffer cell | A |
+| wake_seq_en_fall | <= 10 | 2.874 | 2.952 | 3.127 | ss_cold | ns | wake_seq | RTL (Icarus, d_cosim) driving extracted leaves, kit buffer cell | A |
+| wake_seq_pchg_fall | <= 10 | 2.953 | 3.048 | 3.269 | ss_cold | ns | wake_seq | RTL (Icarus, d_cosim) driving extracted leaves, kit buffer cell | A |
 | wake_seq_rdy_fall | <= 10 | 2.7 | 2.7 | 2.7 | ff_hot | ns | wake_seq | RTL (Icarus, d_cosim) driving extracted leaves, kit buffer cell | A |
-| wake_seq_off | <= 1 | 0.001569 | 0.007168 | 0.3832 | ff_hot | uA | wake_seq | RTL (Icarus, d_cosim) driving extracted leaves, kit buffer cell | A |
-| wake_seq_off_sleep | <= 1 | 8.006e-06 | 0.0117 | 0.3832 | ff_hot | uA | wake_seq | RTL (Icarus, d_cosim) driving extracted leaves, kit buffer cell | A |
+| wake_seq_off | <= 1 | 9.112e-06 | 0.0117 | 0.3832 | ff_hot | uA | wake_seq | RTL (Icarus, d_cosim) driving extracted leaves, kit buffer cell | A |
+| wake_seq_off_sleep | <= 1 | 8.212e-06 | 0.01303 | 0.3832 | ff_hot | uA | wake_seq | RTL (Icarus, d_cosim) driving extracted leaves, kit buffer cell | A |
 | wake_seq_sequence | <= 0 | 0 | 0 | 0 | ff_hot | count | wake_seq | RTL (Icarus, d_cosim) driving extracted leaves, kit buffer cell | A |
 | wake_seq_rdy_time | >= 1.96875 <= 2.03125 | 2 | 2 | 2 | ss_cold | us | wake_seq | RTL (Icarus, d_cosim) driving extracted leaves, kit buffer cell | A |
-| large_signal_p1db | >= -20 | -13.76 | -12.39 | -11.49 | ss_cold | dBm | large_signal | extracted leaves | A |
-| large_signal_vds2 | <= 1.32 | 1.12 | 1.29 | 1.441 | ff_hot | V | large_signal | extracted leaves | A |
-| large_signal_mixg_swing | none | 0.8845 | 0.9209 | 0.9209 | — | V | large_signal | extracted leaves | A |
-| large_signal_gain_drop | none | 0.01141 | 0.01141 | 0.04304 | — | dB | large_signal | extracted leaves | A |
-| model_temp_span | <= 0.4 | 0.09727 | 0.1609 | 0.1942 | ff_hot | dB | model | model against extracted leaves | A |
-| model_gain_target | <= 0.3 | 0.006864 | 0.008537 | 0.01595 | ss_cold | dB | model | model against extracted leaves | A |
-| model_nf_error | none | 0.002588 | 0.003195 | 0.00664 | — | dB | model | model against extracted leaves | A |
-| model_idd_error | none | 0.2477 | 0.3104 | 0.6425 | — | % | model | model against extracted leaves | A |
-| model_mismatch_3sigma | none | 0.1921 | 0.3179 | 0.528 | — | dB | model | model against extracted leaves | A |
+| model_temp_span | <= 0.4 | 0.09228 | 0.1117 | 0.2545 | ss_cold | dB | model | model against extracted leaves | A |
+| model_gain_target | <= 0.3 | 0.006397 | 0.008703 | 0.01176 | ss_cold | dB | model | model against extracted leaves | A |
+| model_nf_error | none | 0.001764 | 0.002209 | 0.003383 | — | dB | model | model against extracted leaves | A |
+| model_idd_error | none | 0.2248 | 0.229 | 0.293 | — | % | model | model against extracted leaves | A |
+| model_mismatch_3sigma | none | 0.2028 | 0.3008 | 0.4775 | — | dB | model | model against extracted leaves | A |
+| vcas_ground | <= 0.1 | 0.2067 | 0.2224 | 0.235 | ff_hot temp=-40 vdd=1.08 | dB | rf_vcas | extracted leaves | A |
 
 ## 5. Gain over process, temperature and supply
 
@@ -158,28 +163,28 @@ The spread over the five corners at 3 T x 3 V each (run A), with the generator's
 
 | Figure | Value (dB) |
 |---|---|
-| Gain spread over 5 corners x 3 T x 3 V, generator bias (limit 3 dB) | 0.847 |
-| Margin left to the 1.5 dB stretch spread (positive: met) | 0.653 |
-| Gain spread with the gate bias held at its typical value (printed) | 5.03 |
+| Gain spread over 5 corners x 3 T x 3 V, generator bias (limit 3 dB) | 1.19 |
+| Margin left to the 1.5 dB stretch spread (positive: met) | 0.311 |
+| Gain spread with the gate bias held at its typical value (printed) | 5.01 |
 
-The spread over the passive crossings comes from design/crossings.csv (generated by design/crossings.py (make crossings): signoff sim design/crossings.toml rf wake pd bias_loop --corner ss_bcs,ff_wcs,ff_hot_low --out build/crossings --samples 0):
+The spread over the passive crossings comes from design/crossings.csv (generated by design/crossings.py (make crossings): signoff sim design/crossings.toml rf wake pd bias_loop bias_op --corner ss_bcs,ff_wcs,ff_hot_low --out build/crossings --samples 0 -j 2):
 
 | Figure | Value (dB) |
 |---|---|
-| Gain spread over the crossings | 1.08 |
-| Gain spread over the crossings and the five corners of the last sign-off run | 1.08 |
+| Gain spread over the crossings | 1.73 |
+| Gain spread over the crossings and the five corners of the last sign-off run | 1.73 |
 
-Points missed at the crossings: 27: bias_loop_gain at 27 points, 0.7453 to 0.7962 A/A
+Points missed at the crossings: 53: bias_loop_gain at 27 points, 0.7982 to 0.8203 A/A; sat_margin at 22 points, 20.46 to 47.82 mV; vbias_supply at 4 points, 2.017 to 2.866 mV
 
 The gain change over 1.08-1.32 V at one temperature, the largest at each corner (run A; design review F3 budgets 0.3 dB):
 
 | Corner | Spread (dB) | At (C) |
 |---|---|---|
-| tt | 0.428 | 85 |
-| ss_cold | 0.508 | 85 |
-| ff_hot | 0.338 | 85 |
-| sf | 0.426 | 85 |
-| fs | 0.421 | 85 |
+| tt | 0.349 | 85 |
+| ss_cold | 0.432 | 85 |
+| ff_hot | 0.253 | 85 |
+| sf | 0.349 | 85 |
+| fs | 0.336 | 85 |
 
 ![Gain against temperature at each corner and supply, compensated and constant bias](gain_corners.png)
 
@@ -189,9 +194,9 @@ A single tone at 2.45 GHz from -40 to -7 dBm available power, at each corner tha
 
 | Corner | P1dB (dBm) | small-signal gain (dB) | gain lost at -20 dBm (dB) | M2 peak VDS at -20 dBm (V) | mixer gate swing at -20 dBm (Vpp) |
 |---|---|---|---|---|---|
-| tt | -12.39 | 17.25 | 0.011 | 1.290 | 0.921 |
-| ss_cold | -13.76 | 16.93 | 0.043 | 1.120 | 0.884 |
-| ff_hot | -11.49 | 17.09 | 0.042 | 1.441 | 0.901 |
+| tt | -12.59 | 17.70 | -0.003 | 1.392 | 0.972 |
+| ss_cold | -13.81 | 17.85 | 0.002 | 1.278 | 0.988 |
+| ff_hot | -11.51 | 17.31 | 0.025 | 1.482 | 0.926 |
 
 ## 7. Behavioural model
 
@@ -213,13 +218,13 @@ The model against the transistors at each corner (run A, bench model). The judge
 
 | Corner | gain error, held out (dB) | gain error, all judged (dB) | signed (dB) | NF error (dB) | IDD error (%) | gain span over T (dB) | dG/dVBIAS (dB/mV) | sigma VBIAS (mV) | model's mismatch gain 3 sigma (dB) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.009 | 0.009 | -0.009 | 0.003 | 0.31 | 0.161 | 0.0277 | 3.77 | 0.318 |
-| ss_cold | 0.016 | 0.016 | -0.016 | 0.007 | 0.64 | 0.097 | 0.0423 | 4.07 | 0.528 |
-| ff_hot | 0.007 | 0.007 | -0.007 | 0.003 | 0.25 | 0.194 | 0.0168 | 3.74 | 0.192 |
-| sf | 0.011 | 0.011 | -0.011 | 0.004 | 0.39 | 0.116 | 0.0289 | 3.80 | 0.334 |
-| fs | 0.008 | 0.008 | -0.008 | 0.003 | 0.28 | 0.169 | 0.0268 | 3.76 | 0.307 |
+| tt | 0.008 | 0.009 | -0.009 | 0.002 | 0.23 | 0.112 | 0.0286 | 3.50 | 0.301 |
+| ss_cold | 0.012 | 0.012 | -0.012 | 0.003 | 0.29 | 0.255 | 0.0433 | 3.69 | 0.478 |
+| ff_hot | 0.006 | 0.006 | -0.006 | 0.002 | 0.23 | 0.092 | 0.0190 | 3.56 | 0.203 |
+| sf | 0.010 | 0.010 | -0.010 | 0.003 | 0.25 | 0.136 | 0.0302 | 3.53 | 0.320 |
+| fs | 0.007 | 0.008 | -0.008 | 0.002 | 0.22 | 0.125 | 0.0275 | 3.48 | 0.287 |
 
-Beside it, the transistor sample at tt (run A, row gain_mc_sigma: the rf bench with 30 mismatch samples, every device drawing its own mismatch) gives sigma(gain) 0.109 dB, 3 sigma 0.326 dB; the model carries the generator's mismatch only, through VBIAS.
+Beside it, the transistor sample at tt (run A, row gain_mc_sigma: the rf bench with 30 mismatch samples, every device drawing its own mismatch) gives sigma(gain) 0.119 dB, 3 sigma 0.357 dB; the model carries the generator's mismatch only, through VBIAS.
 
 ![Gain and NF of the model from -40 to 85 C at each corner](model_temp.png)
 
@@ -232,17 +237,17 @@ rises on the third falling edge (2.5 clocks after rx_on); pchg is high for 8 clo
 same edge, and rdy rises 32 clocks (2 us) after it (row wake_seq_rdy_time, W10). rx_on low, like
 rst_n low, clears every register at once, and en = en_q & rx_on, pchg = pchg_q & rx_on, so the macro
 powers down with no clock edge (design review F6). PCHG's length is set by the generator's slowest
-start, 0.30 us at ss_cold (row bias_settle, run B).
+start, 0.46 us at ss_cold (row bias_settle, run B).
 
 The wake with the sequencer co-simulated at each corner (run A, bench wake_seq: d_cosim with Icarus, EN and PCHG through the kit's buffer cells into the transistor macro), and its sleeps with the clock stopped:
 
 | Corner | wake (us) | PCHG (ns) | gate error after release (mV) | RDY after EN (us) | RDY after wake (us) | EN fall, clock stopped (ns) | PCHG fall, clock stopped (ns) | I(LNA) asleep (uA) | sequence errors |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.431 | 500.0 | 0.86 | 1.9997 | 1.568 | 2.95 | 2.94 | 0.00717 | 0 |
-| ss_cold | 0.476 | 500.0 | 1.73 | 1.9996 | 1.524 | 3.12 | 3.27 | 0.00157 | 0 |
-| ff_hot | 0.374 | 500.0 | 1.85 | 1.9998 | 1.626 | 2.87 | 2.95 | 0.383 | 0 |
-| sf | 0.443 | 500.0 | 0.97 | 1.9997 | 1.556 | 2.93 | 3.04 | 0.00197 | 0 |
-| fs | 0.420 | 500.0 | 0.76 | 1.9998 | 1.580 | 2.97 | 3.06 | 0.0157 | 0 |
+| tt | 0.346 | 500.0 | 0.56 | 1.9998 | 1.654 | 2.95 | 3.05 | 0.0117 | 0 |
+| ss_cold | 0.564 | 500.0 | 1.47 | 1.9996 | 1.436 | 3.13 | 3.27 | 9.11e-06 | 0 |
+| ff_hot | 0.323 | 500.0 | 1.52 | 1.9999 | 1.677 | 2.87 | 2.95 | 0.383 | 0 |
+| sf | 0.445 | 500.0 | 0.71 | 1.9998 | 1.555 | 2.93 | 3.04 | 0.00399 | 0 |
+| fs | 0.348 | 500.0 | 0.52 | 1.9997 | 1.652 | 2.97 | 3.06 | 0.024 | 0 |
 
 The sequencer's self-checking RTL bench in Icarus (run A, bench seq; doc/grenlo_seq.md lists its cases):
 
@@ -262,36 +267,68 @@ The sequencer through the kit's stock OpenROAD flow, timed at the slow and fast 
 
 ![Start-up from a 10 us supply ramp at tt](ramp_tt.png)
 
-## 9. RF performance across the band
+## 9. Wiring resistance: the RC record of the core
+
+The sign-off extracts capacitance only. The core's wiring resistance is judged on a record kept beside it: `make rc` extracts the core with R and C (design/rc.toml, outside signoff/) and runs the rf bench on it and on the sign-off's netlists at the two points below (design/rc.csv). The RC figures are a record, not signed; beside them, run A's signed figure at the same point and the record's own capacitance-only run:
+
+| Point | Figure | Signed (run A, C) | Record, C | Record, RC | RC - C |
+|---|---|---|---|---|---|
+| tt, 27 C, 1.2 V | Gain (dB) | 17.71 | 17.70 | 17.50 | -0.20 |
+| tt, 27 C, 1.2 V | NF (dB) | 2.257 | 2.257 | 2.406 | +0.149 |
+| tt, 27 C, 1.2 V | S11 (dB) | -19.3 | -19.3 | -18.6 | +0.7 |
+| tt, 27 C, 1.2 V | I(LNA) (mA) | - | 2.438 | 2.376 | -0.062 |
+| ss_cold, 85 C, 1.08 V | Gain (dB) | 17.62 | 17.62 | 17.35 | -0.27 |
+| ss_cold, 85 C, 1.08 V | NF (dB) | 2.728 | 2.728 | 2.898 | +0.170 |
+| ss_cold, 85 C, 1.08 V | S11 (dB) | -18.7 | -18.7 | -18.1 | +0.5 |
+| ss_cold, 85 C, 1.08 V | I(LNA) (mA) | - | 2.539 | 2.478 | -0.061 |
+
+Wiring resistance in the RC netlist (a solve of its resistor network), and the fingers of M1 and M2 as extracted:
+
+| Path | Ohm |
+|---|---|
+| CIN's plates to M1's gates, joined | 1.37 |
+| CIN's plates to one M1 gate, worst | 9.58 |
+| CDEC's plates to M2's gates, joined | 1.56 |
+| CDEC's plates to one M2 gate, worst | 17.8 |
+| CT's return to VSS | 0.223 |
+| CG's return to VSS | 0.396 |
+| CDEC's return to VSS | 0.225 |
+| CGC's return to VSS | 0.294 |
+| CEX's return to SRC | 0.944 |
+| SRC port to M1's sources, joined | 0.694 |
+
+Fingers in the RC netlist: M1 60 fingers of 5-5 um, M2 60 fingers of 5-5 um. Per finger, each gate sees the kit's poly contact (Magic extracts 15 ohm a contact), which the metal above cannot lower; the joined figure is the feed in series with the coil.
+
+## 10. RF performance across the band
 
 Gain, S11 and NF from 1.5 to 3.5 GHz at tt, 27 C, 1.2 V (`signoff sim signoff/grenlo.toml rf_sweep --corner tt`, the netlists of run A), the 802.15.4 band shaded:
 
 ![Gain, S11 and NF against frequency at tt](rf_tt.png)
 
-## 10. Layout
+## 11. Layout
 
 Each drawn leaf's own sign-off run (kind analog: DRC in the kit's KLayout deck, LVS by Magic and Netgen, capacitance extraction, and its row on the extracted netlist):
 
 ### grenlo_bias
 
-`signoff run signoff/grenlo_bias.toml` (run d2de1ca56601), verdict PASS; the items of its checks:
+`signoff run signoff/grenlo_bias.toml` (run 73788695dc40), verdict PASS; the items of its checks:
 
 | Check | Item | State | What it says |
 |---|---|---|---|
 | drc | grenlo_bias | pass | no violation |
-| lvs | grenlo_bias | pass | 33 devices and 6 ports match |
+| lvs | grenlo_bias | pass | 32 devices and 6 ports match |
 | lvs | grenlo_bias/port_order | pass | as the configuration's ports |
-| pex | grenlo_bias | pass | 767.3 fF and 0 resistors of wiring in build/signoff/grenlo_bias/netlists/grenlo_bias.spice |
-| spec | bias_settle | pass | 0.2970549 us (at most 2) at ss_cold; 3 values from 0.19462 to 0.29705 |
+| pex | grenlo_bias | pass | 858.3 fF and 0 resistors of wiring in build/signoff/grenlo_bias/netlists/grenlo_bias.spice |
+| spec | bias_settle | pass | 0.4561533 us (at most 2) at ss_cold; 3 values from 0.24874 to 0.45615 |
 | spec | corners | pass | tt, ss_cold, ff_hot |
 
-- grenlo_bias.area_um2: 8442.97
-- grenlo_bias.wiring_fF: 767.298
-- spec.bias_settle: 0.297055
+- grenlo_bias.area_um2: 10939.5
+- grenlo_bias.wiring_fF: 858.33
+- spec.bias_settle: 0.456153
 
 ### grenlo_lna
 
-`signoff run signoff/grenlo_lna.toml` (run e3f21d4661c5), verdict PASS; the items of its checks:
+`signoff run signoff/grenlo_lna.toml` (run 9a5e9f98a903), verdict PASS; the items of its checks:
 
 | Check | Item | State | What it says |
 |---|---|---|---|
@@ -299,44 +336,48 @@ Each drawn leaf's own sign-off run (kind analog: DRC in the kit's KLayout deck, 
 | drc | grenlo_mixload | pass | no violation |
 | lvs | grenlo_lna | pass | 26 devices and 11 ports match |
 | lvs | grenlo_lna/port_order | pass | as the configuration's ports |
-| lvs | grenlo_mixload | pass | 8 devices and 4 ports match |
+| lvs | grenlo_mixload | pass | 14 devices and 4 ports match |
 | lvs | grenlo_mixload/port_order | pass | as the configuration's ports |
-| pex | grenlo_lna | pass | 486.9 fF and 0 resistors of wiring in build/signoff/grenlo_lna/netlists/grenlo_lna.spice |
-| pex | grenlo_mixload | pass | 129.3 fF and 0 resistors of wiring in build/signoff/grenlo_lna/netlists/grenlo_mixload.spice |
-| spec | core_gain | pass | 13.13168 dB (at least 10) at ss_cold; 3 values from 13.132 to 19.081 |
+| pex | grenlo_lna | pass | 626.2 fF and 0 resistors of wiring in build/signoff/grenlo_lna/netlists/grenlo_lna.spice |
+| pex | grenlo_mixload | pass | 336.8 fF and 0 resistors of wiring in build/signoff/grenlo_lna/netlists/grenlo_mixload.spice |
+| spec | core_gain | pass | 13.55648 dB (at least 10) at ss_cold; 3 values from 13.556 to 18.835 |
 | spec | corners | pass | tt, ss_cold, ff_hot |
 
-- grenlo_mixload.area_um2: 2319.91
-- grenlo_lna.area_um2: 23816.9
-- grenlo_mixload.wiring_fF: 129.254
-- grenlo_lna.wiring_fF: 486.853
-- spec.core_gain: 13.1317
+- grenlo_mixload.area_um2: 5549.41
+- grenlo_lna.area_um2: 36344.2
+- grenlo_mixload.wiring_fF: 336.844
+- grenlo_lna.wiring_fF: 626.171
+- spec.core_gain: 13.5565
 
 ### grenlo_mixload
 
-`signoff run signoff/grenlo_mixload.toml` (run 82bd41f8496d), verdict PASS; the items of its checks:
+`signoff run signoff/grenlo_mixload.toml` (run d997c63813bc), verdict PASS; the items of its checks:
 
 | Check | Item | State | What it says |
 |---|---|---|---|
 | drc | grenlo_mixload | pass | no violation |
-| lvs | grenlo_mixload | pass | 8 devices and 4 ports match |
+| lvs | grenlo_mixload | pass | 14 devices and 4 ports match |
 | lvs | grenlo_mixload/port_order | pass | as the configuration's ports |
-| pex | grenlo_mixload | pass | 129.3 fF and 0 resistors of wiring in build/signoff/grenlo_mixload/netlists/grenlo_mixload.spice |
-| spec | cin | pass | 19.4237 fF (at least 17.9, at most 19.78) at tt |
-| spec | cin_ss_cold | pass | 19.87019 fF (at least 18.13, at most 20.03) at ss_cold |
-| spec | cin_ff_hot | pass | 19.24949 fF (at least 17.8, at most 19.66) at ff_hot |
-| spec | vin_dc | pass | 600.0002 mV (at least 570, at most 630) at ff_hot; 3 values from 600 to 600 |
+| pex | grenlo_mixload | pass | 336.8 fF and 0 resistors of wiring in build/signoff/grenlo_mixload/netlists/grenlo_mixload.spice |
+| spec | tail_current | pass | 481.3704 uA (at least 450, at most 550) at ss_cold; 3 values from 481.37 to 504.91 |
+| spec | cin | pass | 19.90861 fF (at least 18.3, at most 20.22) at tt |
+| spec | cin_ss_cold | pass | 20.07307 fF (at least 18.5, at most 20.44) at ss_cold |
+| spec | cin_ff_hot | pass | 19.81283 fF (at least 18.21, at most 20.11) at ff_hot |
+| spec | vin_dc | pass | 899.9999 mV (at least 855, at most 945) at ff_hot; 3 values from 900 to 900 |
 | spec | corners | pass | tt, ss_cold, ff_hot |
 
-- grenlo_mixload.area_um2: 2319.91
-- grenlo_mixload.wiring_fF: 129.254
-- spec.cin: 19.4237
-- spec.cin_ss_cold: 19.8702
-- spec.cin_ff_hot: 19.2495
-- spec.vin_dc: 600
-- spec.vtail: 143.154
-- spec.idd: 161.622
-- spec.tail_headroom: 52.0081
+- grenlo_mixload.area_um2: 5549.41
+- grenlo_mixload.wiring_fF: 336.844
+- spec.tail_current: 481.37
+- spec.cin: 19.9086
+- spec.cin_ss_cold: 20.0731
+- spec.cin_ff_hot: 19.8128
+- spec.vin_dc: 900
+- spec.vtail: 310.109
+- spec.idd: 614.872
+- spec.tail_margin: 163.418
+- spec.tail_headroom: 96.6825
+- spec.tail_fingers: 28
 
 ![grenlo_bias layout](grenlo_bias_layout.png)
 
@@ -348,16 +389,21 @@ The sequencer as the stock flow routes it (`make seq-png`, from the run of `make
 
 ![grenlo_seq routed by the stock OpenROAD flow](grenlo_seq_layout.png)
 
-## 11. Open items
+## 12. Open items
 
 Every part of the specification is built; what is not met, or was left out, stands in `signoff/pending`, each with its best figure and attempts:
 
 | Item | Reason, best figure and attempts |
 |---|---|
-| grenlo:spec:bias_loop_gain | best kept figure 0.745-0.796 at the crossing against 0.6 (design review F1), 0.776 at tt 27 C 1.2 V (signoff run signoff/grenlo.toml, bench bias_loop, 5 corners x 3 T x 3 V, extracted generator); one crossing and one operating point hold everywhere. Three attempts recorded (doc/failures.md B6-B8, design/bias_notes.md sections S2, S5, S6): the one that met it (0.50-0.54) moved VBIAS by up to 20 mV at the corners and was not kept |
-| grenlo:spec:track_mv | best 12.52-14.43 mV against 8 mV at the five corners, worst at ss_cold's process (85 C, 1.08 V, VBIAS 14.4 mV below the restoring voltage; 14.2 mV at tt), on the extracted leaves with the drawn mixer load (signoff run signoff/grenlo.toml, bench track; 12.38-13.84 mV with the load's schematic before it was drawn); 8.91 mV on the schematic core (make sweep, design/vrestore.csv, typical passives). The restoring voltage falls 12-19 mV from 1.08 to 1.32 V at 27-85 C on the extracted core because the LNA's gain rises with its supply, while VBIAS is held within 2 mV over supply (F3): half that range is the floor. Attempts recorded in design/bias_notes.md section E (m 14/18, NM5's L, NM3's L at 5-12 um; NM3 8.58u/5.5u kept) and doc/failures.md B12 |
+| grenlo:spec:bias_loop_gain | out of reach (three attempts' records in design/attempts/). Loop gain 0.798-0.820 at the crossing against 0.6 (design review F1), on the extracted generator with the wide-swing cascode bias (signoff run signoff/grenlo.toml, bench bias_loop, 5 corners x 3 T x 3 V; 0.745-0.796 before it). One crossing and one operating point hold at every point, and the loop gain stays under 1 |
+| grenlo:spec:track_mv | out of reach (three attempts' records in design/attempts/). 10.47-17.07 mV against 8 mV at the five corners (fs 10.47, ff_hot 12.28, tt 14.14, sf 14.62, ss_cold 17.07 mV, each worst at 85 C, 1.08 V), on the extracted leaves with the drawn mixer load at VCM 0.9 V and the wide-swing cascode bias (signoff run signoff/grenlo.toml, bench track; 12.52-14.43 mV before this bias). Over 1.08-1.32 V the restoring voltage falls 4.6-14.7 mV (the most at 85 C) while VBIAS rises 1.3-2.9 mV, so the two part by up to 17.6 mV at one corner and temperature, and half of that is a floor for any centring. The schematic core with typical passives reads 6.52 mV at worst (ss, 85 C, 1.08 V; make sweep, design/vrestore.csv), so the drawn core's supply dependence is most of the miss. The gain spread that the tracking serves is met (1.19 dB over 5 corners x 3 T x 3 V, goal gain_spread_db) |
+| grenlo:spec:sat_margin | 20.46 mV against 50 mV at ff_hot, 85 C, 1.08 V, the generator's PMOS mirror device PM2 (PM5 24.1 and PM1 26.0 mV there); 36 of 45 points under 50 mV, the worst device PM2 at 53 of the 60 points run, PM2C or PM5 at the rest (signoff run signoff/grenlo.toml, bench bias_op, 5 corners x 3 T x 3 V, extracted leaves). M1 keeps at least 67.0 mV, the generator's NMOS 71.0 mV, PM6 52.8 mV, M2 604.7 mV. PM2 and its cascode PM2C share VSG(PM2), 449 mV at that point against VDSATs of 205 and 179 mV, so moving the cascode gate only trades one margin against the other. Three attempts recorded (doc/failures.md B21, design/bias_notes.md sections G and G2): PMB's width 3.4-4.2 um (3-22 mV), wider cascodes with PMB's L 0.5-8 um and NMB up to 40/8 um (at most 25 mV), every PMOS finger at 15 um (PM2 64 mV, but PM2C -22 mV at 1.32 V). At the passive crossings the same: 20.46 mV at worst, 22 of 27 points under 50 mV (make crossings, design/crossings.csv; the passives do not move the bias). A mirror whose cascode gate does not follow VDD is the next step |
+| grenlo:spec:vbias_supply | 2.87 mV against 2 mV at ss_cold, 85 C; 1.31-2.87 mV over the 15 corner and temperature pairs, 7 of them above 2 mV, all at 85 C or at 27 C on the slow corners (signoff run signoff/grenlo.toml, bench bias_op, a DC sweep of the supply from 1.08 to 1.32 V, extracted leaves; 3.69 mV before the cascode bias was redone). PM3 without its cascode, and the mirror's source-drain voltages, follow VDD. Three attempts recorded (doc/failures.md B22, design/bias_notes.md section G2): PM3 at L 2 um 2.8 mV, at 3 um 2.87 mV (kept), PM3 as six 10/1 um units 5.86 mV. At the passive crossings 1.31-2.87 mV, 4 of 9 above 2 mV (make crossings, design/crossings.csv) |
+| grenlo:spec:vcas_ground | 0.207-0.235 dB against 0.1 dB, worst at ff_hot, -40 C, 1.08 V, all 45 points above 0.1 dB (signoff run signoff/grenlo.toml, bench rf_vcas: the macro against itself with VCAS held at the generator's DC by an ideal source; extracted leaves, CDEC 15 pF drawn; 0.47 dB at ss_cold with the earlier 3.76 pF). What is left is M2's gate impedance: CDEC's 4.3 ohm at 2.45 GHz with M2's Cgd and the VCAS strap's coupling to DRN. Three attempts recorded (doc/failures.md L26, design/lna_notes.md section 18): CDEC 15 pF 0.21-0.23 dB (kept), 23.5 pF 0.14-0.15 dB and 33.8 pF 0.09-0.10 dB (scratch copies of the core, tt, ss_cold, ff_hot at 27 C, 1.2 V); the last 0.1 dB costs about 20,000 um2 of MIM for 0.12 dB of gain |
+| grenlo:faults:triode_length_slip | the planted slip of NM3's length 5.5 to 6.25 um is not caught by model_temp_span (0.4 dB) since the cascode bias was redone: under the fault the model's gain spans 0.27 / 0.24 / 0.19 / 0.26 dB over -40 to 85 C at tt / ff_hot / sf / fs (0.11 / 0.09 / 0.14 / 0.13 dB without it), and at ss_cold the model bench stops on its own check, I(LNA) 0.99 mA at -40 C, 1.08 V below its 1 mA floor, which counts as an error and not a catch (signoff run signoff/grenlo.toml, faults). The case stays in as a listed miss; no row is eased for it |
 | seq_flow_density | the kit deck's global density and fill-coverage rules (its densityRules group: Activ, GatPoly, Metal1-5, TopMetal1-2 over 800 x 800 um tiles) are not counted in seq_flow.violations: read on the 115 um sequencer block alone they report its own density, 15 items (13 with the flow's metal fill), and the flow cannot fill Activ or GatPoly; the chip that places the block judges them after its fill. The bench prints them as seq_flow.density_rules (signoff run signoff/grenlo.toml, bench seq_flow) |
-| large_signal_vds2 | stretch row of design review R2, missed at ff_hot: M2's peak drain-source voltage at -20 dBm, the largest 802.15.4 input, is 1.441 V against 1.32 V (1.290 V at tt, 1.120 V at ss_cold; signoff run signoff/grenlo.toml, with the drawn mixer load). Three attempts recorded in design/lna_notes.md section 16 (VCAS +0.1 V: 1.363 V; VCAS +0.2 V: 1.281 V, but M2 reaches the edge of triode at ss_cold at -20 dBm and I(LNA) moves 12-13 %; a 2 kohm drain shunt: 1.358 V for 1.56 dB of gain): the stress moves between M2 and M1 or costs gain; the review's repair, a low-gain mode, is beyond the specification and not built |
-| supply_spread | design review F3 budget of 0.3 dB of gain change over 1.08-1.32 V at one temperature, per corner: tt 0.43, ss_cold 0.51, ff_hot 0.34, sf 0.43, fs 0.42 dB, each at 85 C (make table, from signoff run signoff/grenlo.toml, extracted leaves with the drawn mixer load). The change is the LNA's own: with its bias pins held by ideal sources the core's gain still rises 0.25 dB over the supply (signoff sim signoff/grenlo_lna.toml core_rf --at vdd=1.08,1.2,1.32 --schematic), and the drain tank stays centred (its peak moves 2.44 to 2.46 GHz) while its height rises; the VCAS source's share is at most 0.03 dB, and the repair of design review R3 (a cascode on PM6) does not fit at ss_cold, 1.08 V (design/bias_notes.md section C, doc/failures.md B9). The whole gain spread, 0.85 dB, meets the 1.5 dB stretch |
-| pd_budget | design budget of 0.3 uA of power-down current at ff_hot, 85 C (design review R4; the specification's limit, 1 uA, is met): 0.457 uA (signoff run signoff/grenlo.toml, row pd_current, extracted leaves); the generator's legs outside its loop are cut (MFS), the rest is the M1/M2 stack's subthreshold leakage, which no device in series can cut without a cost in gain, noise or the tank's Q (design/lna_notes.md section 12). Attempts recorded in design/bias_notes.md section D: a foot switch MFS under the generator's legs outside its loop (kept: 0.556 to 0.455 uA), a foot under NM3 (VBIAS -6 to -9 mV, not kept), NM2C at L 0.13 um (VBIAS -9 to -13 mV, not kept) |
-| mixload_tail_current | the architecture's 0.5 mA tail of the mixer load (design review W6) is not met: the drawn load's transistor tail carries 116 uA at tt (98 uA at ss_cold, 241 uA at ff_hot with its bias branch; signoff run signoff/grenlo_mixload.toml, bench mixload_cin). With VCM at 0.6 V, which the issue keeps within 5 %, the 16/0.13 um pair's common source sits at 49 mV at tt under an ideal 0.5 mA (-37 mV at ss_cold), below any tail's VDS,sat; scratch tails of 0.30-0.45 mA sat in triode and raised Cin 7-17 % (doc/failures.md X1, design/mixload_notes.md sections 2-3). Cin and IN's DC, which set the LNA's drain tank, are within 5 % of the ideal-tail load's at every corner; a 0.5 mA tail needs a higher VCM in the benches |
+| large_signal_vds2 | stretch row of design review R2, missed at ff_hot and tt: M2's peak drain-source voltage at -20 dBm, the largest 802.15.4 input, is 1.482 V against 1.32 V (1.392 V at tt, 1.278 V at ss_cold; signoff run signoff/grenlo.toml, extracted leaves with the drawn mixer load at VCM 0.9 V and the wide-swing VCAS; 1.441 V at ff_hot before, with VCAS from the diode stack 70 mV higher). Three attempts recorded in design/lna_notes.md section 16 (VCAS +0.1 V: 1.363 V; VCAS +0.2 V: 1.281 V, but M2 reaches the edge of triode at ss_cold at -20 dBm and I(LNA) moves 12-13 %; a 2 kohm drain shunt: 1.358 V for 1.56 dB of gain): the stress moves between M2 and M1 or costs gain; the review's repair, a low-gain mode, is the next issue and not built |
+| supply_spread | design review F3 budget of 0.3 dB of gain change over 1.08-1.32 V at one temperature, per corner: tt 0.349, ss_cold 0.432, ff_hot 0.253 (met), sf 0.349, fs 0.336 dB, each at 85 C (make table, from signoff run signoff/grenlo.toml, extracted leaves with the drawn mixer load; 0.34-0.51 dB before the cascode bias was redone). The change is the LNA's own: with its bias pins held by ideal sources the core's gain still rises 0.25 dB over the supply (signoff sim signoff/grenlo_lna.toml core_rf --at vdd=1.08,1.2,1.32 --schematic, before this issue), and the drain tank stays centred while its height rises; the repair of design review R3 (a cascode on PM6) did not fit at ss_cold, 1.08 V (design/bias_notes.md section C, doc/failures.md B9), and the wide-swing VCAS of design review C1 took part of the change. The whole gain spread, 1.19 dB, meets the 1.5 dB stretch |
+| pd_budget | design budget of 0.3 uA of power-down current at ff_hot, 85 C (design review R4; the specification's limit, 1 uA, is met): 0.464 uA (signoff run signoff/grenlo.toml, row pd_current, extracted leaves); the generator's legs outside its loop are cut (MFS), the rest is the M1/M2 stack's subthreshold leakage, which no device in series can cut without a cost in gain, noise or the tank's Q (design/lna_notes.md section 12). Attempts recorded in design/bias_notes.md section D: a foot switch MFS under the generator's legs outside its loop (kept: 0.556 to 0.455 uA), a foot under NM3 (VBIAS -6 to -9 mV, not kept), NM2C at L 0.13 um (VBIAS -9 to -13 mV, not kept) |
+| ilna_budget | architecture budget of 2.5-3.5 mA of LNA current: 2.438 mA at tt, 27 C, 1.2 V (signoff run signoff/grenlo.toml, bench bias_op, ilna_ma; 1.80 mA at ss_cold, -40 C, 1.08 V to 3.05 mA at ff_hot, 85 C, 1.08 V). The wide-swing VCAS sits about 70 mV below the diode stack's, which lowers M1's drain voltage and its current. One attempt recorded (doc/failures.md B24): NM6 at L 0.8 um gave 2.51 mA at tt but took PM6's margin to 9.8 mV. The gain, noise, match and power rows hold at 2.44 mA (power 3.31 mW at tt) |
+| lvs_merged_fingers | tool: signoff's LVS compares the merged width of parallel devices, so M1 drawn as 30 x 10 um would match the schematic's 60 x 5 um (signoff help drawn: sizes agree after parallel devices are merged). The smallest own check stands in: make test counts M1's and M2's fingers and their width in the core netlist that the sign-off run simulated (make fingers, python3 -m grenlo.rc fingers), and fails on any count but 60 and 60 or a finger other than 5 um |

@@ -466,10 +466,12 @@ headroom rows above forbid, or a retune of NM3's length (step 2, section E); it 
 
 **Planted slips**, each on a copy of the committed tree with the patch applied: no_startup fails
 wake (7.50 us) and startup (no value, I(LNA) still drifting) at tt; pd_pullup_stuck_off fails
-pd_current at every corner (1150 uA at ff_hot); triode_length_slip fails model_temp_span at
-ss_cold, where the model bench finds I(LNA) at 0.99 mA at -40 C, 1.08 V and gives no figure (at tt
-and ff_hot the span reads 0.246 and 0.213 dB, under the limit); bias_layout_slip fails LVS in
-`signoff run signoff/grenlo_bias.toml`.
+pd_current at every corner (1150 uA at ff_hot); triode_length_slip gives no model_temp_span at
+ss_cold, where the model bench finds I(LNA) at 0.99 mA at -40 C, 1.08 V and stops on its own check
+(at tt and ff_hot the span reads 0.246 and 0.213 dB, under the limit). `signoff run
+signoff/grenlo.toml` counts a run with no figure as an error, not as a catch, so that fault is not
+caught (pending `grenlo:faults:triode_length_slip`, `doc/failures.md` B25); bias_layout_slip fails
+LVS in `signoff run signoff/grenlo_bias.toml`.
 
 ### G2. Open targets after the cascode-bias change
 

@@ -33,6 +33,7 @@ are summarised in `design/bias_notes.md`, the LNA's in `design/lna_notes.md`.
 | B22 | VBIAS moved up to 2.87 mV over 1.08-1.32 V (ss_cold, 85 C) against the 2 mV row `vbias_supply` (3.69 mV before the cascode bias was redone) | PM3 without its cascode, and the mirror's VSD, follow VDD | not met: PM3 at L 2 um gave 2.8 mV, at 3 um 2.87 mV, PM3 as six 10/1 um units 5.86 mV (`design/bias_notes.md` section G2). Pending `vbias_supply` |
 | B23 | The tracking of the restoring voltage went from 14.2 / 14.4 mV to 19.5 / 22.7 mV at tt / ss_cold (bench `track`), and VBIAS's temperature slope steepened by 3-8 mV at each end | about 3 mV each from the narrower NM2C (6 um, for its own margin) and from PM3 without its cascode; a copy with both restored matched the old VBIAS within 0.1 mV, but PM3C then sits in triode at ff, 85 C, 1.08 V | kept, since the row is out of reach and the gain spread stays met (1.19 dB over all corners, goal `gain_spread_db`); eight retunes of the loop (NM4's and NM3's lengths, NM2C's width, PM3 as units) moved the level or a margin with the slope (`design/bias_notes.md` section G2) |
 | B24 | I(LNA) fell to 2.44 mA at tt, 27 C, 1.2 V (budget 2.5-3.5 mA) | the wide-swing VCAS sits at 781 mV against the diode stack's 850 mV, which lowers M1's VDS | not fixed: NM6 at 0.8 um gave 2.51 mA but took PM6 to 9.8 mV of margin and let the planted `triode_length_slip` pass; the gain, noise and match rows hold at 2.44 mA |
+| B25 | The planted fault `triode_length_slip` (NM3 5.5 to 6.25 um) is no longer caught (`signoff run signoff/grenlo.toml`, faults) | with the wide-swing VCAS, the slipped generator's model spans 0.19-0.27 dB over temperature at tt, ff_hot, sf and fs, under the 0.4 dB of model_temp_span; at ss_cold the model bench stops on its I(LNA) check (0.99 mA at -40 C, 1.08 V), which signoff counts as an error and not as a catch | not fixed: no row is eased and no bench check loosened for it; the case stays in as a listed miss (pending `grenlo:faults:triode_length_slip`). |
 
 ## grenlo_lna and the top level
 

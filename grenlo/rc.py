@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import GrenloError
+from . import GrenloError, spice_lines
 
 # ---- The core's devices, by the nets of their terminals
 # Magic names a piece of net N as N__something; port nets keep their case, inner nets are lower.
@@ -67,17 +67,7 @@ def read(path):
     path = Path(path)
     if not path.is_file():
         raise GrenloError(f"no extracted netlist at {path}")
-    lines = []
-    for raw in path.read_text().splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise GrenloError(f"{path}: a continuation with nothing before it")
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
+    lines = spice_lines(path.read_text(), str(path))
 
     netlist = Netlist(path)
     inside = done = False

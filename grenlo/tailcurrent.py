@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import GrenloError
+from . import GrenloError, spice_lines
 from .post import emit
 
 CELL = "grenlo_mixload"
@@ -24,27 +24,11 @@ class TailError(GrenloError):
 
 # ---- Netlist
 
-def logical_lines(text):
-    """SPICE lines with '+' continuations joined and comments dropped, in order."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise TailError(f"a continuation line with nothing to continue: {raw!r}")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
 def tail_fingers(text, cell=CELL, tail=TAIL):
     """{instance: (drain, gate, source)} of the cell's MOS fingers whose channel joins the tail
     node to the cell's ground port (its fourth), gate on neither. Names are lower case."""
     body, ports = None, None
-    for line in logical_lines(text):
+    for line in spice_lines(text):
         words = line.lower().split()
         if words[0] == ".subckt" and len(words) > 1 and words[1] == cell:
             body, ports = [], words[2:]

@@ -395,7 +395,9 @@ def datasheet(run, leaves=()):
     lines += bench_table(run, "wake_seq", WAKE_SEQ_FIGURES,
                          "The wake with the sequencer co-simulated at each corner (run A, bench wake_seq: d_cosim with "
                          "Icarus, EN and PCHG through the kit's buffer cells into the transistor macro), and its sleeps "
-                         "with the clock stopped:")
+                         "with the clock stopped. Each wake in this table follows 2.9 us of sleep from the operating "
+                         "point, so it starts from the state that a short sleep leaves; the wake from a long sleep, "
+                         "from the powered-down operating point, is that of the PWL wake bench (row wake):")
     lines += [""] + bench_table(run, "seq", {"failures": ("failed checks", ".0f"),
                                              "unknown_outputs": ("outputs unknown after reset", ".0f")},
                                 "The sequencer's self-checking RTL bench in Icarus (run A, bench seq; doc/grenlo_seq.md "

@@ -67,7 +67,7 @@ its source, run and worst point.
 | Noise figure | ≤ 5 dB | 1.79 | 2.26 | 2.73 | extracted |
 | S11 | ≤ -7 dB (stretch -10) | -19.6 | -19.3 | -18.1 | extracted |
 | Wake-up, PWL enable edge | ≤ 2 µs | 0.320 | 0.460 | 0.481 | extracted |
-| Wake-up, sequencer co-simulated | ≤ 2 µs | 0.323 | 0.346 | 0.564 | RTL (d_cosim) driving extracted |
+| Wake-up, sequencer co-simulated, after 2.9 µs of sleep from the operating point (from a long sleep: the PWL row above) | ≤ 2 µs | 0.323 | 0.346 | 0.564 | RTL (d_cosim) driving extracted |
 | RDY after EN, sequencer co-simulated | 2.0 µs ± 31.25 ns | 1.9996 | 1.9998 | 1.9999 | RTL (d_cosim) driving extracted |
 | Power-down current at 85 °C | ≤ 1 µA | 0.018 | 0.110 (tt, 85 °C) | 0.464 | extracted |
 | Active power, tt | ≤ 6 mW | | 3.31 | | extracted |

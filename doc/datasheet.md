@@ -239,7 +239,7 @@ rst_n low, clears every register at once, and en = en_q & rx_on, pchg = pchg_q &
 powers down with no clock edge (design review F6). PCHG's length is set by the generator's slowest
 start, 0.46 us at ss_cold (row bias_settle, run B).
 
-The wake with the sequencer co-simulated at each corner (run A, bench wake_seq: d_cosim with Icarus, EN and PCHG through the kit's buffer cells into the transistor macro), and its sleeps with the clock stopped:
+The wake with the sequencer co-simulated at each corner (run A, bench wake_seq: d_cosim with Icarus, EN and PCHG through the kit's buffer cells into the transistor macro), and its sleeps with the clock stopped. Each wake in this table follows 2.9 us of sleep from the operating point, so it starts from the state that a short sleep leaves; the wake from a long sleep, from the powered-down operating point, is that of the PWL wake bench (row wake):
 
 | Corner | wake (us) | PCHG (ns) | gate error after release (mV) | RDY after EN (us) | RDY after wake (us) | EN fall, clock stopped (ns) | PCHG fall, clock stopped (ns) | I(LNA) asleep (uA) | sequence errors |
 |---|---|---|---|---|---|---|---|---|---|
